@@ -1,0 +1,53 @@
+"""Builds the views of every cell under build/."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import lef
+from .gds import write_gds
+from .library import ROOT, cells
+from .views import verilog
+
+BUILD = ROOT / "build"
+
+
+def build_layout(names, library):
+    (BUILD / "gds").mkdir(parents=True, exist_ok=True)
+    (BUILD / "lef").mkdir(parents=True, exist_ok=True)
+    (BUILD / "lef" / f"{lef.TEMPLATE.site}.lef").write_text(lef.site())
+    for name in names:
+        cell = library[name]
+        drawing = cell.draw()
+        if drawing.name != name:
+            raise ValueError(f"{cell.source} draws {drawing.name} for {name}")
+        gds = write_gds(drawing, BUILD / "gds" / f"{name}.gds")
+        ports = dict(cell.ports)
+        cell_class = "CORE WELLTAP" if cell.kind == "tap" else "CORE"
+        lef.write(gds, name, ports, BUILD / "lef" / f"{name}.lef", cell_class)
+        print(f"layout {name}: {drawing.width:.2f} x {drawing.template.height:.2f} um")
+
+
+def build_verilog(names, library):
+    (BUILD / "verilog").mkdir(parents=True, exist_ok=True)
+    for name in names:
+        cell = library[name]
+        (BUILD / "verilog" / f"{name}.v").write_text(verilog(name, cell, cell.source))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m itsel.build")
+    parser.add_argument("step", choices=("layout", "verilog"))
+    parser.add_argument("cells", nargs="*", help="default: every cell")
+    args = parser.parse_args(argv)
+    library = cells()
+    names = args.cells or sorted(library)
+    unknown = [n for n in names if n not in library]
+    if unknown:
+        parser.error(f"unknown cells: {', '.join(unknown)}")
+    {"layout": build_layout, "verilog": build_verilog}[args.step](names, library)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

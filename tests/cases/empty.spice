@@ -1,0 +1,1 @@
+* no circuit at all

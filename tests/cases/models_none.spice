@@ -1,0 +1,2 @@
+* header for benches whose cell holds no device
+.temp 25

@@ -1,0 +1,91 @@
+import klayout.db as kdb
+import pytest
+
+from itsel import lef
+from itsel.gds import LAYERS, write_gds
+from itsel.library import cells
+
+MUX_PORTS = {"A": "input", "B": "input", "S": "input", "Y": "output"}
+
+
+def edited(source, target, change):
+    layout = kdb.Layout()
+    layout.read(str(source))
+    change(layout, layout.top_cell())
+    layout.write(str(target))
+    return target
+
+
+def clear(name):
+    def change(layout, cell):
+        cell.shapes(layout.find_layer(*LAYERS[name])).clear()
+    return change
+
+
+def test_mux_abstract(mux_gds):
+    text = lef.macro(mux_gds["mux2i_tg_2"], "mux2i_tg_2", MUX_PORTS)
+    assert "SIZE 4.140 BY 5.780 ;" in text
+    assert "SITE itsel_tall ;" in text
+    for pin in ("A", "B", "S", "Y", "VDD", "VSS"):
+        assert f"  PIN {pin}\n" in text
+    assert "PIN Y\n    DIRECTION OUTPUT ;" in text
+    assert "USE POWER ;" in text and "USE GROUND ;" in text
+    assert "  OBS\n    LAYER li1 ;" in text and "    LAYER met1 ;" in text
+
+
+def test_site():
+    assert "SIZE 0.460 BY 5.780 ;" in lef.site()
+
+
+def test_pin_outside_the_cell_fails(tmp_path, library):
+    drawing = library["mux2i_tg_2"].draw()
+    drawing.pins[0].box = (drawing.width - 0.1, 2.0, drawing.width + 0.07, 2.5)
+    drawing.rect("li", *drawing.pins[0].box, drawing.pins[0].net)
+    gds = write_gds(drawing, tmp_path / "mux2i_tg_2.gds")
+    with pytest.raises(lef.LefError, match="outside the cell"):
+        lef.macro(gds, "mux2i_tg_2", MUX_PORTS)
+
+
+@pytest.mark.parametrize("layer", ["li1", "met1", "boundary"])
+def test_missing_layer_fails(tmp_path, mux_gds, layer):
+    gds = edited(mux_gds["mux2i_tg_2"], tmp_path / "cut.gds", clear(layer))
+    with pytest.raises(lef.LefError):
+        lef.macro(gds, "mux2i_tg_2", MUX_PORTS)
+
+
+def test_missing_label_fails(tmp_path, mux_gds):
+    def drop_y(layout, cell):
+        shapes = cell.shapes(layout.find_layer(*LAYERS["li1.label"]))
+        for shape in list(shapes.each()):
+            if shape.text.string == "Y":
+                shapes.erase(shape)
+    gds = edited(mux_gds["mux2i_tg_2"], tmp_path / "cut.gds", drop_y)
+    with pytest.raises(lef.LefError, match="no label for Y"):
+        lef.macro(gds, "mux2i_tg_2", MUX_PORTS)
+
+
+def test_shorted_labels_fail(tmp_path, mux_gds):
+    def second_label(layout, cell):
+        shapes = cell.shapes(layout.find_layer(*LAYERS["li1.label"]))
+        y = next(s.text for s in shapes.each() if s.text.string == "Y")
+        shapes.insert(kdb.Text("A", y.trans))
+    gds = edited(mux_gds["mux2i_tg_2"], tmp_path / "short.gds", second_label)
+    with pytest.raises(lef.LefError, match="shorted"):
+        lef.macro(gds, "mux2i_tg_2", MUX_PORTS)
+
+
+def test_label_of_no_port_fails(tmp_path, mux_gds):
+    with pytest.raises(lef.LefError, match="no port"):
+        lef.macro(mux_gds["mux2i_tg_2"], "mux2i_tg_2", {"A": "input", "B": "input", "Y": "output"})
+
+
+def test_garbled_gds_fails(tmp_path):
+    gds = tmp_path / "garbled.gds"
+    gds.write_bytes(b"\x00\x06\x00\x02\x00\x03" + bytes(range(256)) * 4)
+    with pytest.raises(lef.LefError, match="unreadable"):
+        lef.macro(gds, "mux2i_tg_2", MUX_PORTS)
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(lef.LefError):
+        lef.macro(tmp_path / "none.gds", "mux2i_tg_2", MUX_PORTS)

@@ -1,0 +1,69 @@
+# Itsel
+
+Itsel is a standard-cell library for SKY130 that settles which mux, adder and compressor
+topologies a shuttle team should tape out. Rival forms of one function are drawn in the
+same tall template, extracted, characterised with our own ngspice runs and compared with
+the kit's cells (sky130_fd_sc_hd). Every view is rebuilt from source at every landing.
+
+## Cells
+
+| Cell | Function | Ports | Size (um) | Notes |
+| --- | --- | --- | --- | --- |
+| mux2i_tg_2 | Y = !(S ? A : B) | A B S Y | 4.14 x 5.78 | transmission-gate form, N1 and N2 strapped |
+| mux2i_ts_2 | Y = !(S ? A : B) | A B S Y | 4.14 x 5.78 | tristate form, the same layout without the straps |
+| tap | none | | 0.46 x 5.78 | the library's tap cell and endcap |
+
+Every cell also has VDD and VSS. The mux pair is drawn from one source,
+cells/mux2i/mux2i.py, and the two cells differ only in the licons and li1 that join the
+n and p sides of N1 and N2. Each holds 8 data-path devices (nfet 1.3 um, pfet 2.0 um,
+one finger each) and its own select inverter of the same size. The adders, the
+compressor and the row cells for the routed block follow in later landings, and
+signoff/pending lists every part that is not built yet.
+
+## Template
+
+All template values are in itsel/template.py, and rule values come from c4m-pdk-sky130's
+PDKMaster technology wherever it holds them.
+
+| Item | Value |
+| --- | --- |
+| height | 17 tracks of 0.34 um (5.78 um) |
+| site | itsel_tall, 0.46 um by 5.78 um, CLASS CORE, SYMMETRY Y |
+| rails | met1 0.48 um over li1 0.34 um, both centred on the cell edge, mcon at every site |
+| taps | continuous ptap under VSS and ntap under VDD in every cell |
+| signal pins | li1, each covering at least one point of the kit's li1 grid |
+| devices | nfet_01v8 and pfet_01v8, L = 0.15 um |
+
+The height is the fewest tracks from 15 to 18 at which the mux's split select column
+holds its three poly contact rows between nfet 1.3 um and pfet 2.0 um. Cells are drawn
+as PDKMaster shapes on the kit's masks by itsel/draw.py. c4m-flexcell's
+ActiveColumnsCell compactor is not used for drawing: at this height it offers only its
+own minimum or maximum widths, it cannot place the met1 select wire that the strapped
+mux needs, and a mux column with mixed widths came out with diffusion, li1 and poly
+spacing errors. The GDS writer (itsel/gds.py) adds what PDKMaster's sky130 technology
+lacks: the tap layer, npc over poly contacts and the met1 rails.
+
+## Use
+
+Two commands build and check everything:
+
+    make          # builds every cell into build/ and runs signoff run signoff/itsel.toml
+    make test     # the project's own tests
+
+`make views` copies the built LEF and Verilog into lef/ and verilog/, and those
+committed views must equal the rebuilt ones. `make extract` writes the extracted
+netlists that characterisation uses.
+
+The project needs these tools on the machine: magic, netgen, klayout, ngspice, openroad,
+sta, yosys and `signoff`. The Python packages are pinned in pyproject.toml, and .ci/run
+installs them into a virtual environment without installing the project itself.
+pdkmaster 0.12.1 and c4m-pdk-sky130 0.2.7 are the latest that PyPI serves. gdstk is not
+needed, because the GDS writer uses KLayout's Python module.
+
+## Sign-off
+
+`signoff` is the project's sign-off. It judges DRC, abutment, LVS, extraction, LEF,
+originality, logic, Liberty, arcs, the routed block, the specification rows, rebuilt
+views and planted faults, and the project writes no check of its own for any of these.
+Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints.
