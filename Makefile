@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/itsel.toml
 
-.PHONY: all layout verilog extract views signoff test clean
+.PHONY: all layout verilog extract views signoff release test clean
 
 all: signoff
 
@@ -22,6 +22,9 @@ views: layout verilog
 
 signoff: layout verilog
 	signoff run $(CONFIG)
+
+release: layout verilog
+	signoff run $(CONFIG) --release
 
 test:
 	$(PYTHON) -m pytest -q

@@ -30,3 +30,9 @@ def read_pending():
             key, _, reason = line.partition(" ")
             rows[key] = reason.strip()
     return rows
+
+
+def pending_miss(key):
+    """xfail(strict=True) for a case listed as a miss on signoff/pending, else no mark."""
+    reason = read_pending().get(key)
+    return [pytest.mark.xfail(strict=True, reason=f"{key}: {reason}")] if reason else []

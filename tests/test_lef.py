@@ -4,6 +4,8 @@ import pytest
 from itsel import lef
 from itsel.gds import LAYERS, write_gds
 from itsel.library import cells
+from itsel.template import TEMPLATE
+from conftest import pending_miss
 
 MUX_PORTS = {"A": "input", "B": "input", "S": "input", "Y": "output"}
 
@@ -89,3 +91,34 @@ def test_garbled_gds_fails(tmp_path):
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(lef.LefError):
         lef.macro(tmp_path / "none.gds", "mux2i_tg_2", MUX_PORTS)
+
+
+def on_grid(value, pitch, offset):
+    steps = (value - offset) / pitch
+    return abs(steps - round(steps)) < 1e-6
+
+
+def grid_points(rect):
+    """Points of the kit's li1 grid inside a rectangle."""
+    (pitch_x, pitch_y), (offset_x, offset_y) = TEMPLATE.li_grid, TEMPLATE.li_offset
+    left, bottom, right, top = rect
+    xs = [offset_x + pitch_x * i for i in range(int(right / pitch_x) + 2)]
+    ys = [offset_y + pitch_y * i for i in range(int(top / pitch_y) + 2)]
+    return [(round(x, 6), round(y, 6)) for x in xs for y in ys
+            if left <= x <= right and bottom <= y <= top]
+
+
+@pytest.mark.parametrize("cell", [
+    pytest.param(name, marks=pending_miss(f"miss:pins:{name}")) for name in ("mux2i_tg_2", "mux2i_ts_2")
+])
+def test_every_signal_pin_covers_a_point_of_the_li1_grid(mux_gds, cell):
+    _, _, pins, _, scale = lef.abstract(mux_gds[cell], cell, MUX_PORTS)
+    for net in MUX_PORTS:
+        rects = [(b.left * scale, b.bottom * scale, b.right * scale, b.top * scale)
+                 for layer, b in pins[net] if layer == "li1"]
+        assert any(grid_points(r) for r in rects), f"{cell} pin {net} covers no li1 grid point"
+
+
+def test_grid_points_of_a_rectangle():
+    assert grid_points((2.445, 0.395, 2.615, 0.6)) == [(2.53, 0.51)]
+    assert grid_points((0.815, 2.1, 0.985, 2.78)) == []

@@ -1,0 +1,116 @@
+Architecture changes
+====================
+
+These notes record where the library departs from the plan (Itsel architecture) and
+why. Everything not named here stands as the plan gives it.
+
+Drawing and template
+--------------------
+
+Cells are PDKMaster shapes on c4m-pdk-sky130's masks, placed by our own code
+(itsel/draw.py) with rule values read from the kit's PDKMaster technology.
+c4m-flexcell's ActiveColumnsCell compactor is not used, for three reasons:
+
+- it sizes a device only to the canvas minimum or to the most that its column holds,
+  so the kit-convention widths (nfet 1.3 um, pfet 2.0 um) can't be set;
+- its routing knows poly rows and li1 rows and columns only, while the strapped mux
+  needs one met1 wire;
+- a mux column that mixes a small select inverter with the large data path came out with
+  difftap.3, li.3 and poly.4 errors at 18 tracks.
+
+Without flexcell's tap rows, the li1 rails need not be 0.95 um wide. The template now
+has these values (itsel/template.py):
+
+- height 17 tracks (5.78 um), the fewest from 15 to 18 at which three poly contact
+  rows fit between nfet 1.3 um and pfet 2.0 um; 16 tracks leave room for pfet 1.815 um
+  only;
+- met1 rails 0.48 um and li1 rails 0.34 um, both centred on the cell edge, with an mcon
+  at the centre of every site;
+- continuous ptap and ntap strips, 0.29 um tall and centred on the cell edges, with a
+  licon at the centre of every site, so abutted cells share one strip;
+- n-diffusion from 0.415 um to 1.715 um and p-diffusion from 3.365 um to 5.365 um in
+  every cell, poly contact rows at 1.99, 2.44 and 2.89 um, nwell from 2.62 um and the
+  nsdm/psdm split at 3.16 um;
+- implants extend 0.125 um and the nwell 0.18 um past the cell's sides, so that a
+  lone cell and the end of a row keep their enclosures while abutted cells overlap
+  only on the same layer.
+
+The GDS writer draws the tap layer (65/44) where diffusion lies under the implant of
+the opposite device type, npc over every poly contact (joined where two pieces would be
+closer than 0.27 um) and the met1 rails.
+
+Mux pair
+--------
+
+Both cells come from cells/mux2i/mux2i.py. Eleven columns run from left to right: SN
+contacts, the select gate, VSS and VDD contacts, the A gate, N1, the A pass gate, Y,
+the B pass gate, N2, the B gate, and VSS and VDD contacts. The transmission-gate form
+adds licons on the n and p sides of N1 and N2 and joins each pair in li1. The tristate
+form leaves those diffusions uncontacted and otherwise keeps every shape.
+
+- S runs in poly along the middle row from the select gate to both pass gates. The A
+  gate is split into an n and a p gate, each with its own contact, so that the S row
+  passes between them.
+- SN leaves the select inverter in met1 and drops to the two pass gates' contacts,
+  crossing the N1 strap and Y.
+- The select inverter has the data path's widths, because a narrower one would need a
+  diffusion jog that poly.4 and poly.7 leave no room for beside a 0.23 um step.
+- Each inverter gate and its pass gate are 0.69 um apart, so that the SN contact of
+  the pass gate fits between the li1 strap and Y. The tristate form keeps that spacing,
+  where it alone would need 0.53 um, and so carries 0.16 um more inner diffusion than a
+  layout of its own would.
+
+Characterisation budget
+-----------------------
+
+The plan's count of 3,000 transients a corner at 0.2 to 0.6 s each is 20 to 60
+core-minutes for tt and ss together, not 10 to 30. The budget is now 1,500 transients a
+corner for the whole library and 500 for cmp42_2. At 0.6 s a transient that is
+15 minutes on 2 cores for both corners. The characteriser prints the count and seconds
+of each job, and its test holds the count.
+
+Side states
+-----------
+
+The slowest side state is chosen for each output edge on its own, at the four corners of
+the table. Where the corners disagree, every state that was slowest at one of them runs
+the full table and the larger value is kept at each point. An arc can then hold its
+rising delay from one state and its falling delay from another, and no `when` is
+written.
+
+Elmore walk
+-----------
+
+- Textbook mode first gives each diffusion island its capacitance: an island shared by
+  exactly two series devices counts one width, and any other counts each terminal. Only
+  then are islands that a wire joins summed into one node, so the strapped N1 is 2C on
+  the n side plus 4C on the p side (6C), as the lecture counts it.
+- Extracted mode builds the conductance matrix of the whole network, resistors and
+  conducting devices together, and takes the first moment of the output's response
+  (the Elmore delay of a network with loops). The strap and the two conducting pass
+  devices form a loop through Y, which no tree walk can hold.
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Budget on 2 cores
+   * - install
+     - 4 min
+   * - layout and LEF, all cells
+     - 3 min
+   * - extract
+     - 1 min
+   * - characterise, tt and ss (3,000 transients at most)
+     - 15 min
+   * - block flow and STA
+     - 8 min
+   * - signoff run, whole
+     - 20 min
+   * - tests and study
+     - 4 min
+   * - unallocated
+     - 5 min

@@ -31,7 +31,7 @@ PDKMaster technology wherever it holds them.
 | site | itsel_tall, 0.46 um by 5.78 um, CLASS CORE, SYMMETRY Y |
 | rails | met1 0.48 um over li1 0.34 um, both centred on the cell edge, mcon at every site |
 | taps | continuous ptap under VSS and ntap under VDD in every cell |
-| signal pins | li1, each covering at least one point of the kit's li1 grid |
+| signal pins | li1; Y covers a point of the kit's li1 grid, while S, A and B of the mux pair miss it by 0.21 to 0.23 um (listed on signoff/pending) |
 | devices | nfet_01v8 and pfet_01v8, L = 0.15 um |
 
 The height is the fewest tracks from 15 to 18 at which the mux's split select column
@@ -50,7 +50,8 @@ Two commands build and check everything:
     make          # builds every cell into build/ and runs signoff run signoff/itsel.toml
     make test     # the project's own tests
 
-`make views` copies the built LEF and Verilog into lef/ and verilog/, and those
+`make release` runs `signoff run --release`, which checks up to 5,000 junctions in the
+abutment check instead of 500 and fails while signoff/pending holds a row. `make views` copies the built LEF and Verilog into lef/ and verilog/, and those
 committed views must equal the rebuilt ones. `make extract` writes the extracted
 netlists that characterisation uses.
 
