@@ -1,30 +1,40 @@
 PYTHON ?= python3
 CONFIG := signoff/itsel.toml
 
-.PHONY: all layout verilog extract views signoff release test clean
+.PHONY: all layout extract liberty verilog views signoff release study test clean
 
 all: signoff
 
 layout:
 	$(PYTHON) -m itsel.build layout
 
-verilog:
-	$(PYTHON) -m itsel.build verilog
-
 extract: layout
 	signoff extract $(CONFIG)
 
+# One ngspice job per cell, corner and related pin, as many at once as ITSEL_JOBS or the cores.
+liberty: extract
+	$(PYTHON) -m itsel.char
+
+# Specify delays come from the typical corner's Liberty tables.
+verilog: liberty
+	$(PYTHON) -m itsel.build verilog --results build/char/tt.json
+
 # Committed views change only here, so a source change without its views fails [[rebuilt]].
 views: layout verilog
-	mkdir -p lef verilog
+	mkdir -p lef verilog lib
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
+	cp build/lib/*.lib lib/
 
 signoff: layout verilog
 	signoff run $(CONFIG)
 
 release: layout verilog
 	signoff run $(CONFIG) --release
+
+study: layout
+	signoff extract $(CONFIG) mux2i_tg_2 mux2i_ts_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__mux2i_2
+	$(PYTHON) -m itsel.study
 
 test:
 	$(PYTHON) -m pytest -q

@@ -60,31 +60,44 @@ form leaves those diffusions uncontacted and otherwise keeps every shape.
   where it alone would need 0.53 um, and so carries 0.16 um more inner diffusion than a
   layout of its own would.
 
-Characterisation budget
------------------------
+Characterisation budget and side states
+---------------------------------------
 
 The plan's count of 3,000 transients a corner at 0.2 to 0.6 s each is 20 to 60
-core-minutes for tt and ss together, not 10 to 30. The budget is now 1,500 transients a
-corner for the whole library and 500 for cmp42_2. At 0.6 s a transient that is
-15 minutes on 2 cores for both corners. The characteriser prints the count and seconds
-of each job, and its test holds the count.
+core-minutes for tt and ss together, not 10 to 30. Side states are now chosen as
+follows, and the budget is set from that rule.
 
-Side states
------------
+- Every sensitising side state of a related pin runs at the four corners of the table.
+- For each output arc and output edge, the state that is slowest at the top-slew,
+  top-load corner runs the full table, and the four screened points are reused.
+- Where another screened corner has a different slowest state that is more than 2%
+  slower than the chosen one, that state runs the full table too, and the larger value
+  is kept at each point. An arc can then hold its rising delay from one state and its
+  falling delay from another, and no `when` is written.
 
-The slowest side state is chosen for each output edge on its own, at the four corners of
-the table. Where the corners disagree, every state that was slowest at one of them runs
-the full table and the larger value is kept at each point. An arc can then hold its
-rising delay from one state and its falling delay from another, and no `when` is
-written.
+For cmp42_2 every side state of every pin sensitises SUM, so the screen alone is
+5 x 16 x 4 = 320 transients. In the worst case each output arc and edge picks a state of
+its own, and each such state adds a table of 21 new points, which gives cmp42_2 866
+transients a corner and the planned library 1,916 (the test of the count works these
+out from the planned cells' functions). The budget is 900 transients a corner for
+cmp42_2 and 2,000 for the whole library, 4,000 for tt and ss. At the plan's upper
+estimate of 0.6 s a transient that is 20 minutes on 2 cores. The mux pair took 0.14 s a
+transient at tt (first characterisation run), so the usual cost is far lower. The
+characteriser prints the count and seconds of each job, and a library whose planned
+count passes a budget fails before any job starts.
 
 Elmore walk
 -----------
 
 - Textbook mode first gives each diffusion island its capacitance: an island shared by
-  exactly two series devices counts one width, and any other counts each terminal. Only
-  then are islands that a wire joins summed into one node, so the strapped N1 is 2C on
-  the n side plus 4C on the p side (6C), as the lecture counts it.
+  exactly two series devices of one type, on a net that is no port or rail, counts one
+  width, and any other counts each terminal. Only then are islands that a wire joins
+  summed into one node, so the strapped N1 is 2C on the n side plus 4C on the p side
+  (6C), and Y stays 2+4+2+4 = 12C however its islands are drawn, as the lecture counts.
+- Both modes take the delay as the first moment of the whole conducting network, so a
+  node that hangs off the output through a conducting device (the tristate form's inner
+  node on the other side of its pass gate) counts with the resistance that it shares
+  with the output's path.
 - Extracted mode builds the conductance matrix of the whole network, resistors and
   conducting devices together, and takes the first moment of the output's response
   (the Elmore delay of a network with loops). The strap and the two conducting pass
@@ -104,13 +117,13 @@ Budgets
      - 3 min
    * - extract
      - 1 min
-   * - characterise, tt and ss (3,000 transients at most)
-     - 15 min
+   * - characterise, tt and ss (4,000 transients at most)
+     - 20 min
    * - block flow and STA
      - 8 min
    * - signoff run, whole
-     - 20 min
+     - 16 min
    * - tests and study
      - 4 min
    * - unallocated
-     - 5 min
+     - 4 min

@@ -34,12 +34,13 @@ Review of the plan
      - high
      - Jobs per (cell, corner, related pin), one transient for both edges, side states
        pruned at the table corners, a count budget (see P1 for its new value).
-     - open: the characteriser's count test
+     - tests/test_char.py (the planned library's count against the budget); `make
+       liberty` prints transients and seconds per job
    * - R3
      - A .control loop that keeps every plot needs 68 GB for 7,200 transients.
      - high
      - `destroy all` after each run, only pins and supply currents saved.
-     - open: the 50-transient memory test
+     - tests/test_char.py (50 transients of one arc, ngspice's resident size flat)
    * - R4
      - Layout and Liberty steps wrote into the committed views, so [[rebuilt]] compared
        a file with itself.
@@ -53,14 +54,15 @@ Review of the plan
        of 12, 17 and 16.
      - medium
      - Textbook mode counts per diffusion island, as amended by P2.
-     - open: the unit-sizing cases of the Elmore walk
+     - tests/test_elmore.py (unit-sized netlists of both forms give 12/12 and 17/16)
    * - R6
      - On extracted netlists the walk saw only diffusion, so the strap had no
        capacitance and its resistors split N1.
      - medium
      - Extracted mode reads R and C elements and turns AD, AS, PD and PS into farads,
        as amended by P2.
-     - open: the doubled-strap and removed-resistor cases
+     - tests/test_elmore.py (strap capacitors doubled raise the delay; the strap
+       resistor removed gives the tristate result)
    * - R7
      - Timing-driven placement removes the buf_8 on the select net and port buffering
        adds 42 buf_8.
@@ -97,8 +99,8 @@ Second review of the plan
 -------------------------
 
 These cases were found by reading the plan. Each held when its numbers were worked
-again, and none of the parts it touches is built yet, so each fix is written into the
-changed plan (Architecture changes) and the part's row stays on signoff/pending.
+again. The fixes are written into the changed plan (Architecture changes), and the
+characteriser and the Elmore walk were built with them.
 
 .. list-table::
    :header-rows: 1
@@ -113,9 +115,10 @@ changed plan (Architecture changes) and the part's row stays on signoff/pending.
      - 3,000 transients a corner at 0.2 to 0.6 s is 20 to 60 core-minutes for tt and
        ss, not the 10 to 30 that the plan states, so CI could take 75 minutes.
      - high
-     - 1,500 transients a corner for the library and 500 for cmp42_2, 15 minutes for
-       characterisation on 2 cores, 5 minutes of the 60 left unallocated.
-     - open: the characteriser's count test and the timed `make liberty`
+     - A count budget set from the side-state rule (see C1), 20 minutes for
+       characterisation on 2 cores at 0.6 s a transient, 4 minutes of the 60 left
+       unallocated.
+     - tests/test_char.py (count); `make liberty` prints seconds per job
    * - P2
      - Textbook mode counts the strapped N1, reached by four devices, as 12C, so the
        strapped form gives 15RC, not 12RC. In extracted mode the strap and the two
@@ -123,11 +126,49 @@ changed plan (Architecture changes) and the part's row stays on signoff/pending.
      - high
      - Count each diffusion island before joining strapped islands, and solve the
        conductance matrix of the whole network for the first moment.
-     - open: the unit cases and a hand-solved loop
+     - tests/test_elmore.py (unit cases and a hand-solved loop)
    * - P3
      - With one slowest side state per arc, fa_mirror_2 A to COUT takes its rise from
        one state and its fall from another, so one edge in Liberty is optimistic.
      - medium
      - The slowest state is chosen per output edge, and where the table corners
        disagree every such state runs the full table and the larger value is kept.
-     - open: the side-state test with unequal delays in both orders, per edge
+     - tests/test_char.py (unequal side-state delays in both orders, a corner just past
+       and just inside the 2% margin, the larger value kept at every point)
+
+Review of the architecture changes
+----------------------------------
+
+The changes (Architecture changes) were reviewed in the same way, by a reviewer who got
+only the requirements, the plan and the changes. The vertical stack, rails, taps and mux
+columns were checked against the kit's rules with no fault found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Every side state of cmp42_2 sensitises SUM, so screening alone is 5 x 16 x 4 = 320
+       transients. With per-edge states the cell needs 520 or more against a budget of
+       500, and the library about 1,555 against 1,500, so the count test fails CI.
+     - high
+     - One full table per output arc and edge, chosen at the top-slew, top-load corner,
+       with screened points reused, a second only where another corner disagrees by more
+       than 2%. The budgets come from that rule's worst case: 900 for cmp42_2 and 2,000
+       for the library a corner, 20 minutes at 0.6 s a transient, with signoff's share
+       cut to 16 minutes.
+     - tests/test_char.py (the planned cells' count, and a cell and a library just past
+       their budgets)
+   * - C2
+     - Y's n side joins exactly two nfets in series, like the strapped N1, so "an island
+       shared by two series devices counts once" makes Y 6C, and the walk gives 7.5RC,
+       11RC and 10RC.
+     - medium
+     - An island counts once only on a net that is no port or rail, and the delay is the
+       first moment of the whole conducting network.
+     - tests/test_elmore.py (Y drawn as an n island and a p island joined by a wire)

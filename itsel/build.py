@@ -1,6 +1,7 @@
 """Builds the views of every cell under build/."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -28,24 +29,36 @@ def build_layout(names, library):
         print(f"layout {name}: {drawing.width:.2f} x {drawing.template.height:.2f} um")
 
 
-def build_verilog(names, library):
+def build_verilog(names, library, results):
+    """Verilog models whose specify delays come from one corner's characterisation."""
     (BUILD / "verilog").mkdir(parents=True, exist_ok=True)
+    try:
+        data = json.loads(Path(results).read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"cannot read the characterisation results {results}: {error}")
     for name in names:
         cell = library[name]
-        (BUILD / "verilog" / f"{name}.v").write_text(verilog(name, cell, cell.source))
+        if name not in data["cells"]:
+            raise SystemExit(f"{results} holds no results for {name}")
+        (BUILD / "verilog" / f"{name}.v").write_text(verilog(name, cell, cell.source, data))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m itsel.build")
     parser.add_argument("step", choices=("layout", "verilog"))
     parser.add_argument("cells", nargs="*", help="default: every cell")
+    parser.add_argument("--results", default=str(BUILD / "char" / "tt.json"),
+                        help="characterisation results that the specify delays come from")
     args = parser.parse_args(argv)
     library = cells()
     names = args.cells or sorted(library)
     unknown = [n for n in names if n not in library]
     if unknown:
         parser.error(f"unknown cells: {', '.join(unknown)}")
-    {"layout": build_layout, "verilog": build_verilog}[args.step](names, library)
+    if args.step == "layout":
+        build_layout(names, library)
+    else:
+        build_verilog(names, library, args.results)
     return 0
 
 

@@ -1,0 +1,127 @@
+"""ngspice runs for the project's own benches, on the kit's combined models."""
+
+import math
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .library import ROOT
+
+LIMITS = ROOT / "signoff" / "itsel.limits.toml"
+# Decks print their results as "@ name = value", apart from what meas prints itself.
+FIGURE = re.compile(r"^@ ([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(path=LIMITS):
+    """The corners that the locked specification names, in its order."""
+    with open(path, "rb") as handle:
+        entries = tomllib.load(handle).get("corner", [])
+    if not entries:
+        raise SpiceError(f"{path} names no corner")
+    return {c["name"]: Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
+            for c in entries}
+
+
+def model_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SpiceError(f"no model library at {path}")
+    return path
+
+
+def model_section(process):
+    """The lines of the kit's .lib section for a process corner, with absolute include paths.
+
+    The section is inlined because ngspice takes several seconds longer to load the same
+    models through .lib than through their includes.
+    """
+    library = model_library()
+    lines, inside = [], False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", process]:
+            inside = True
+        elif words[:2] == [".endl", process]:
+            return lines
+        elif inside and words and words[0].lower() == ".include":
+            lines.append(f".include {library.parent / words[1]}")
+        elif inside and words and not line.startswith("*"):
+            lines.append(line)
+    raise SpiceError(f"{library} has no complete .lib {process} section")
+
+
+def header(corner, seed=1):
+    return "\n".join([
+        *model_section(corner.process),
+        f".option seed={seed}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        "",
+    ])
+
+
+def run(deck, folder, name, timeout=1800):
+    """Run one batch deck in its own folder on one thread; any error fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout, env=env)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{path}: ngspice ran past {timeout} s") from None
+    (folder / f"{name}.out").write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).splitlines()
+              if re.search(r"\berror\b|failed", line, re.IGNORECASE)]
+    if done.returncode or errors:
+        detail = "; ".join(errors[:3]) or f"exit {done.returncode}"
+        raise SpiceError(f"{path}: {detail}")
+    return done.stdout
+
+
+def echo(name):
+    """The control line that prints a vector for figures()."""
+    return f'echo "@ {name} = $&{name}"'
+
+
+def figures(output, names):
+    """Values printed by echo(); every name must appear once and be finite."""
+    found = {}
+    for match in FIGURE.finditer(output):
+        name, value = match.groups()
+        if name in names:
+            if name in found:
+                raise SpiceError(f"{name} is printed twice")
+            found[name] = value
+    values = {}
+    for name in names:
+        if name not in found:
+            raise SpiceError(f"{name} is missing from the output")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise SpiceError(f"{name} is {found[name]!r}") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{name} is {found[name]}")
+        values[name] = value
+    return values

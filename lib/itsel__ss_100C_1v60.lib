@@ -1,0 +1,574 @@
+library ("itsel__ss_100C_1v60") {
+  technology ("cmos");
+  delay_model : "table_lookup";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, "pf");
+  pulling_resistance_unit : "1kohm";
+  nom_process : 1;
+  nom_voltage : 1.6;
+  nom_temperature : 100;
+  operating_conditions ("ss_100C_1v60") {
+    process : 1;
+    voltage : 1.6;
+    temperature : 100;
+  }
+  default_operating_conditions : "ss_100C_1v60";
+  voltage_map ("VDD", 1.6);
+  voltage_map ("VSS", 0);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1.0;
+
+  /* TEMPLATES */
+  /* The indices here are placeholders, because every table states its own slews and loads. */
+  lu_table_template ("delay_5x5") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("1, 2, 3, 4, 5");
+    index_2 ("1, 2, 3, 4, 5");
+  }
+  power_lut_template ("energy_5x5") {
+    variable_1 : "input_transition_time";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("1, 2, 3, 4, 5");
+    index_2 ("1, 2, 3, 4, 5");
+  }
+
+  cell ("mux2i_tg_2") {
+    area : 23.9292;
+    cell_leakage_power : 6.31917;
+    leakage_power () {
+      when : "!A&!B&!S";
+      value : 0.0559896;
+    }
+    leakage_power () {
+      when : "!A&!B&S";
+      value : 3.18591;
+    }
+    leakage_power () {
+      when : "!A&B&!S";
+      value : 6.32549;
+    }
+    leakage_power () {
+      when : "!A&B&S";
+      value : 9.45659;
+    }
+    leakage_power () {
+      when : "A&!B&!S";
+      value : 6.32673;
+    }
+    leakage_power () {
+      when : "A&!B&S";
+      value : 9.45534;
+    }
+    leakage_power () {
+      when : "A&B&!S";
+      value : 6.30872;
+    }
+    leakage_power () {
+      when : "A&B&S";
+      value : 9.4386;
+    }
+    pg_pin ("VDD") {
+      pg_type : "primary_power";
+      voltage_name : "VDD";
+    }
+    pg_pin ("VSS") {
+      pg_type : "primary_ground";
+      voltage_name : "VSS";
+    }
+    pin ("A") {
+      direction : "input";
+      capacitance : 0.00490593;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin ("B") {
+      direction : "input";
+      capacitance : 0.00477376;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin ("S") {
+      direction : "input";
+      capacitance : 0.00988725;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin ("Y") {
+      direction : "output";
+      function : "!((S & A) | (!S & B))";
+      max_capacitance : 0.04;
+      max_transition : 0.5;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "A";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0731227, 0.079216, 0.0968521, 0.148054, 0.298116", \
+                  "0.0766311, 0.0827534, 0.100458, 0.151735, 0.301852", \
+                  "0.0893171, 0.0955422, 0.1133, 0.164699, 0.314953", \
+                  "0.132121, 0.138783, 0.15706, 0.208309, 0.358779", \
+                  "0.209123, 0.220234, 0.250039, 0.322369, 0.48829");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0824982, 0.0921184, 0.12137, 0.211402, 0.481742", \
+                  "0.0825061, 0.092126, 0.121403, 0.211396, 0.481737", \
+                  "0.0828967, 0.0924181, 0.121381, 0.211324, 0.4817", \
+                  "0.102189, 0.109914, 0.134697, 0.216483, 0.481937", \
+                  "0.174223, 0.18315, 0.209085, 0.281612, 0.512793");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0494032, 0.0532855, 0.0646121, 0.097817, 0.194903", \
+                  "0.0535336, 0.0574296, 0.0687775, 0.102025, 0.199151", \
+                  "0.06704, 0.0709511, 0.0822526, 0.115465, 0.212578", \
+                  "0.106572, 0.11154, 0.124438, 0.158774, 0.256045", \
+                  "0.175923, 0.183915, 0.205572, 0.258605, 0.377879");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0370301, 0.0416018, 0.0563884, 0.104262, 0.249551", \
+                  "0.0371372, 0.0416788, 0.0564407, 0.104269, 0.249551", \
+                  "0.0384132, 0.043076, 0.0570449, 0.104411, 0.249567", \
+                  "0.0559276, 0.0589788, 0.0699196, 0.109343, 0.249625", \
+                  "0.107005, 0.111644, 0.125099, 0.16361, 0.27778");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0718363, 0.0780971, 0.0961526, 0.148209, 0.300234", \
+                  "0.0752187, 0.0815219, 0.0996376, 0.151771, 0.303852", \
+                  "0.0879564, 0.0942075, 0.112434, 0.164663, 0.316875", \
+                  "0.131505, 0.138251, 0.15667, 0.208457, 0.360699", \
+                  "0.20963, 0.220895, 0.251049, 0.323988, 0.49103");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0836773, 0.0932263, 0.122466, 0.213003, 0.486276", \
+                  "0.08369, 0.0932323, 0.122466, 0.213025, 0.486281", \
+                  "0.0840206, 0.0934185, 0.122422, 0.212939, 0.486257", \
+                  "0.103321, 0.110931, 0.135667, 0.217855, 0.486433", \
+                  "0.176088, 0.185077, 0.210751, 0.283463, 0.516653");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0507792, 0.0546958, 0.0660409, 0.0988045, 0.193492", \
+                  "0.0548415, 0.0587636, 0.0701321, 0.10292, 0.197648", \
+                  "0.0682206, 0.0721758, 0.0835418, 0.116342, 0.211064", \
+                  "0.107376, 0.112322, 0.125195, 0.159296, 0.254455", \
+                  "0.176654, 0.18448, 0.205808, 0.258032, 0.375625");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0385561, 0.0432229, 0.0580019, 0.105052, 0.247225", \
+                  "0.0386182, 0.043311, 0.0580553, 0.105042, 0.247222", \
+                  "0.0397536, 0.0446003, 0.0589087, 0.105263, 0.247271", \
+                  "0.0566049, 0.0598805, 0.0710993, 0.110279, 0.247454", \
+                  "0.10663, 0.111345, 0.124923, 0.163442, 0.275958");
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : "non_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0636978, 0.0681407, 0.0820658, 0.13397, 0.289903", \
+                  "0.0676309, 0.072117, 0.0861719, 0.136758, 0.293014", \
+                  "0.0805577, 0.085154, 0.0995984, 0.147653, 0.304819", \
+                  "0.122076, 0.12694, 0.14149, 0.188238, 0.344154", \
+                  "0.192262, 0.198958, 0.218161, 0.290025, 0.444163");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0793512, 0.0889075, 0.118063, 0.19774, 0.48092", \
+                  "0.079162, 0.0887366, 0.117904, 0.197743, 0.480946", \
+                  "0.0769488, 0.0866849, 0.116009, 0.197448, 0.480806", \
+                  "0.0704456, 0.0802078, 0.109727, 0.200281, 0.480001", \
+                  "0.0701274, 0.0801228, 0.109713, 0.265132, 0.504045");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0731507, 0.0764399, 0.0859165, 0.113926, 0.201042", \
+                  "0.0761579, 0.0794743, 0.0890586, 0.117239, 0.204541", \
+                  "0.0887931, 0.092155, 0.102025, 0.130573, 0.218096", \
+                  "0.132902, 0.13663, 0.147144, 0.176353, 0.263569", \
+                  "0.212327, 0.217752, 0.231528, 0.266895, 0.362296");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0615971, 0.0655394, 0.0773246, 0.11472, 0.248833", \
+                  "0.0606397, 0.0646621, 0.0766082, 0.114429, 0.248785", \
+                  "0.0593932, 0.0633236, 0.075199, 0.114038, 0.248734", \
+                  "0.0534321, 0.0580047, 0.0708965, 0.112396, 0.248781", \
+                  "0.0571523, 0.0623413, 0.0765629, 0.11962, 0.25636");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0249863, 0.0249909, 0.0249844, 0.0248115, 0.023218", \
+                  "0.0247114, 0.0247283, 0.0247539, 0.0246603, 0.0232798", \
+                  "0.0242866, 0.0243213, 0.0244086, 0.0244683, 0.0236533", \
+                  "0.0241609, 0.0241781, 0.024239, 0.0243623, 0.0243365", \
+                  "0.0252303, 0.0251983, 0.0251261, 0.0250173, 0.0249834");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.00494109, 0.00494246, 0.00494573, 0.00494989, 0.00495243", \
+                  "0.00469524, 0.00469908, 0.00471122, 0.00472735, 0.00473679", \
+                  "0.00433486, 0.00434968, 0.00438194, 0.00443846, 0.00448875", \
+                  "0.00398766, 0.00400827, 0.00408225, 0.00424431, 0.00441597", \
+                  "0.00428611, 0.00428329, 0.00429191, 0.00437311, 0.00457361");
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0209641, 0.0209691, 0.0209638, 0.0207826, 0.0191088", \
+                  "0.0206931, 0.0207097, 0.0207354, 0.0206379, 0.0191852", \
+                  "0.020291, 0.0203246, 0.0204038, 0.0204607, 0.019588", \
+                  "0.0201837, 0.0201953, 0.0202471, 0.0203645, 0.0203192", \
+                  "0.021264, 0.0212307, 0.0211564, 0.0210418, 0.0209971");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0089759, 0.00897785, 0.00898137, 0.00898892, 0.00899049", \
+                  "0.00875404, 0.00873158, 0.00874708, 0.00877637, 0.00878085", \
+                  "0.00836353, 0.00838305, 0.00841396, 0.00847441, 0.00852722", \
+                  "0.00801073, 0.00804161, 0.00813805, 0.00830523, 0.00846623", \
+                  "0.00833185, 0.00833253, 0.00833794, 0.00842028, 0.0086195");
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        rise_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0129256, 0.0127403, 0.0122798, 0.0268584, 0.0253099", \
+                  "0.0127335, 0.0125165, 0.0120621, 0.0264373, 0.0251963", \
+                  "0.0122982, 0.0121357, 0.0117222, 0.0257035, 0.0251825", \
+                  "0.0123928, 0.0122787, 0.0119793, 0.0112967, 0.0256084", \
+                  "0.0139553, 0.0138686, 0.013617, 0.0270331, 0.0269928");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0316961, 0.0315356, 0.0311398, 0.030422, 0.0296543", \
+                  "0.0313241, 0.0311659, 0.0307781, 0.0300713, 0.0293124", \
+                  "0.0310077, 0.0308643, 0.0304844, 0.0297794, 0.0289642", \
+                  "0.0317318, 0.0316049, 0.0312502, 0.0305218, 0.0295373", \
+                  "0.0345179, 0.0344019, 0.0340923, 0.0333589, 0.0320971");
+        }
+      }
+    }
+  }
+
+  cell ("mux2i_ts_2") {
+    area : 23.9292;
+    cell_leakage_power : 3.36143;
+    leakage_power () {
+      when : "!A&!B&!S";
+      value : 0.0392682;
+    }
+    leakage_power () {
+      when : "!A&!B&S";
+      value : 3.16919;
+    }
+    leakage_power () {
+      when : "!A&B&!S";
+      value : 5.01319;
+    }
+    leakage_power () {
+      when : "!A&B&S";
+      value : 3.17359;
+    }
+    leakage_power () {
+      when : "A&!B&!S";
+      value : 0.0436604;
+    }
+    leakage_power () {
+      when : "A&!B&S";
+      value : 8.14305;
+    }
+    leakage_power () {
+      when : "A&B&!S";
+      value : 2.08981;
+    }
+    leakage_power () {
+      when : "A&B&S";
+      value : 5.21971;
+    }
+    pg_pin ("VDD") {
+      pg_type : "primary_power";
+      voltage_name : "VDD";
+    }
+    pg_pin ("VSS") {
+      pg_type : "primary_ground";
+      voltage_name : "VSS";
+    }
+    pin ("A") {
+      direction : "input";
+      capacitance : 0.00461403;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin ("B") {
+      direction : "input";
+      capacitance : 0.00450976;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin ("S") {
+      direction : "input";
+      capacitance : 0.00985097;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin ("Y") {
+      direction : "output";
+      function : "!((S & A) | (!S & B))";
+      max_capacitance : 0.04;
+      max_transition : 0.5;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "A";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0919763, 0.100413, 0.125198, 0.197878, 0.408961", \
+                  "0.0954921, 0.103986, 0.128889, 0.2017, 0.412833", \
+                  "0.107215, 0.115792, 0.140914, 0.214107, 0.425596", \
+                  "0.142284, 0.150992, 0.176133, 0.249499, 0.46147", \
+                  "0.211151, 0.224411, 0.260502, 0.350942, 0.568883");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0755807, 0.086903, 0.120761, 0.222219, 0.520116", \
+                  "0.0756009, 0.0869179, 0.120839, 0.222261, 0.520121", \
+                  "0.0757566, 0.0869807, 0.120953, 0.22229, 0.52015", \
+                  "0.0822132, 0.0923624, 0.123989, 0.222465, 0.520162", \
+                  "0.129009, 0.139878, 0.171125, 0.256715, 0.527814");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0535583, 0.0583688, 0.0722527, 0.112061, 0.22575", \
+                  "0.0575449, 0.0623743, 0.0762948, 0.116096, 0.229823", \
+                  "0.0695398, 0.074411, 0.0885412, 0.128532, 0.242392", \
+                  "0.102911, 0.108411, 0.124045, 0.165001, 0.279375", \
+                  "0.168262, 0.177268, 0.201476, 0.259993, 0.391536");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0405599, 0.0461913, 0.0631103, 0.114131, 0.265076", \
+                  "0.0406031, 0.0462276, 0.063121, 0.114115, 0.265062", \
+                  "0.0408549, 0.0464237, 0.0631493, 0.114184, 0.265128", \
+                  "0.0491769, 0.0537377, 0.0687605, 0.11637, 0.26514", \
+                  "0.0840785, 0.0905221, 0.108099, 0.15543, 0.284858");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0923498, 0.100899, 0.126014, 0.199607, 0.413214", \
+                  "0.0956935, 0.1043, 0.129532, 0.203253, 0.416915", \
+                  "0.107503, 0.116187, 0.141627, 0.215717, 0.429725", \
+                  "0.143062, 0.151844, 0.177267, 0.251471, 0.465926", \
+                  "0.21257, 0.225972, 0.262263, 0.353409, 0.573526");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0776909, 0.0889832, 0.122904, 0.22503, 0.5259", \
+                  "0.0776972, 0.0890003, 0.122948, 0.225057, 0.525909", \
+                  "0.0778941, 0.0891052, 0.123081, 0.225116, 0.525938", \
+                  "0.0842069, 0.0943692, 0.125994, 0.225166, 0.525937", \
+                  "0.13133, 0.142136, 0.173165, 0.259096, 0.533344");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.056236, 0.0610566, 0.0749055, 0.114332, 0.226392", \
+                  "0.0601732, 0.0650047, 0.0788808, 0.118289, 0.230377", \
+                  "0.0719264, 0.0767697, 0.0908146, 0.130436, 0.242646", \
+                  "0.103935, 0.109531, 0.125021, 0.16571, 0.278545", \
+                  "0.168765, 0.177696, 0.201558, 0.259478, 0.389758");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0415355, 0.047187, 0.0640288, 0.114411, 0.263076", \
+                  "0.041596, 0.0472429, 0.0640544, 0.114395, 0.263064", \
+                  "0.041982, 0.0475836, 0.0642896, 0.114537, 0.263129", \
+                  "0.049453, 0.0540319, 0.0691561, 0.116597, 0.263129", \
+                  "0.0832305, 0.0897405, 0.107516, 0.15487, 0.283008");
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : "non_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.105579, 0.113495, 0.13685, 0.206581, 0.414201", \
+                  "0.109719, 0.117677, 0.141096, 0.210812, 0.418261", \
+                  "0.12217, 0.130312, 0.154194, 0.224551, 0.432137", \
+                  "0.154914, 0.163382, 0.188177, 0.260234, 0.469227", \
+                  "0.212362, 0.221061, 0.24643, 0.320544, 0.532228");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0754839, 0.0868371, 0.120741, 0.222245, 0.520155", \
+                  "0.0755093, 0.0868441, 0.120813, 0.222298, 0.520156", \
+                  "0.0755398, 0.0870125, 0.120892, 0.222343, 0.520186", \
+                  "0.0744955, 0.0859558, 0.120728, 0.222393, 0.520191", \
+                  "0.0674233, 0.0782744, 0.11214, 0.215931, 0.516321");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0899295, 0.0945937, 0.107877, 0.145621, 0.254581", \
+                  "0.0930233, 0.0977083, 0.111019, 0.148809, 0.257922", \
+                  "0.105967, 0.110678, 0.124075, 0.161982, 0.271323", \
+                  "0.149505, 0.154262, 0.1682, 0.206291, 0.31572", \
+                  "0.22474, 0.230702, 0.246502, 0.287491, 0.398687");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0478409, 0.0532313, 0.0690513, 0.116876, 0.263376", \
+                  "0.047807, 0.0531785, 0.069047, 0.116867, 0.263358", \
+                  "0.0481828, 0.0536786, 0.0691931, 0.116865, 0.263372", \
+                  "0.0482671, 0.0533779, 0.0694715, 0.117232, 0.263447", \
+                  "0.0470684, 0.0529509, 0.0686239, 0.116298, 0.262498");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0211275, 0.021137, 0.0211419, 0.0209342, 0.0185651", \
+                  "0.0209921, 0.0210143, 0.0210499, 0.0209371, 0.0188743", \
+                  "0.0207519, 0.0207892, 0.0208665, 0.0209185, 0.0196585", \
+                  "0.0206209, 0.0206508, 0.0207276, 0.0208725, 0.0207882", \
+                  "0.0207923, 0.0207958, 0.020814, 0.0208704, 0.0210165");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.00342873, 0.00343913, 0.0034667, 0.0035346, 0.00362874", \
+                  "0.00325011, 0.00326301, 0.0032907, 0.00335649, 0.00345146", \
+                  "0.00292001, 0.00296653, 0.00302551, 0.00314395, 0.00328887", \
+                  "0.00262214, 0.00265012, 0.00272945, 0.00291355, 0.00313569", \
+                  "0.00256072, 0.00257782, 0.00262159, 0.00275156, 0.00299716");
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0178725, 0.0178792, 0.0178752, 0.0176365, 0.015091", \
+                  "0.0177243, 0.017743, 0.01777, 0.0176318, 0.0154138", \
+                  "0.0174736, 0.0175045, 0.0175753, 0.0176116, 0.0162323", \
+                  "0.0173237, 0.0173522, 0.0174199, 0.0175516, 0.0174177", \
+                  "0.0174565, 0.0174599, 0.0174768, 0.0175291, 0.0176646");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.00702235, 0.00703497, 0.00706476, 0.00713796, 0.00723683", \
+                  "0.00683949, 0.00685666, 0.00686746, 0.00697008, 0.00705495", \
+                  "0.00659852, 0.0066117, 0.00668293, 0.00678334, 0.00692976", \
+                  "0.00621426, 0.00624236, 0.0063342, 0.00652236, 0.00674978", \
+                  "0.00616441, 0.00617948, 0.00622361, 0.0063559, 0.00660427");
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        rise_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0135559, 0.0134811, 0.013247, 0.0125366, 0.00956994", \
+                  "0.0133472, 0.0132533, 0.0130475, 0.012432, 0.00972758", \
+                  "0.0127029, 0.0126665, 0.0125374, 0.012142, 0.0102304", \
+                  "0.0117069, 0.0117296, 0.0117486, 0.0116954, 0.0111223", \
+                  "0.0118527, 0.0118718, 0.0119506, 0.0120804, 0.0121139");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0299405, 0.0298028, 0.0294628, 0.0288669, 0.028301", \
+                  "0.0295918, 0.0294577, 0.0291261, 0.0285397, 0.0279824", \
+                  "0.029233, 0.029096, 0.0287884, 0.0281921, 0.0276149", \
+                  "0.0294567, 0.0293547, 0.0291143, 0.0285641, 0.0278836", \
+                  "0.0311558, 0.0310875, 0.0309216, 0.0305143, 0.0297642");
+        }
+      }
+    }
+  }
+
+  cell ("tap") {
+    area : 2.6588;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0;
+    pg_pin ("VDD") {
+      pg_type : "primary_power";
+      voltage_name : "VDD";
+    }
+    pg_pin ("VSS") {
+      pg_type : "primary_ground";
+      voltage_name : "VSS";
+    }
+  }
+}

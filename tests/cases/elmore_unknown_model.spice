@@ -1,0 +1,5 @@
+* Inverter at unit sizing with a pull-down of no SKY130 model
+.subckt inverter A Y VDD VSS
+M0 Y A VSS VSS nokit_nfet w=2 l=0.15
+M1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+.ends inverter

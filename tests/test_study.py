@@ -1,0 +1,135 @@
+import math
+
+import pytest
+
+from conftest import ROOT
+from itsel import char, devices, elmore, mux_bench, spice, study
+
+
+# DEVICE PARAMETERS
+def test_effective_resistance_by_hand():
+    assert devices.effective_resistance(math.log(2) * 10e3 * 20e-15, 20e-15) == pytest.approx(10e3)
+    for t50, load in ((0.0, 1e-15), (1e-12, 0.0), (-1e-12, 1e-15)):
+        with pytest.raises(ValueError):
+            devices.effective_resistance(t50, load)
+
+
+def test_junction_by_hand():
+    vdd = 1.8
+    base = 1e-15 * 1 * vdd + 1e-16 * 3 * vdd + 5e-17
+    charges = {"base": base, "area": base + 1e-15 * 1 * vdd, "perimeter": base + 1e-16 * 2 * vdd}
+    assert devices.junction(charges, vdd) == (pytest.approx(1e-15), pytest.approx(1e-16))
+    with pytest.raises(ValueError):
+        devices.junction({**charges, "area": base}, vdd)
+    with pytest.raises(ValueError):
+        devices.junction({**charges, "perimeter": base - 1e-18}, vdd)
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    corner = spice.corners()["tt"]
+    return corner, devices.measure(corner, tmp_path_factory.mktemp("devices"))
+
+
+def second_run(corner, folder, lines, names):
+    deck = "\n".join([f"* second simulation at {corner.name}", spice.header(corner), *lines,
+                      ".control", "tran 1p 3n", *[n for n in names if n.startswith("meas")],
+                      *[spice.echo(n.split()[2]) for n in names if n.startswith("meas")],
+                      ".endc", ".end", ""])
+    return spice.figures(spice.run(deck, folder, "second"), [n.split()[2] for n in names])
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_resistance_scales_to_a_device_twice_as_wide(typical, tmp_path, kind):
+    # The resistance is taken at one load under the study's ramp, so it is checked where it
+    # holds: twice the width driving twice the load must give the same delay. The kit's
+    # threshold shifts with width, which leaves a few percent between the two.
+    corner, params = typical
+    vdd, load = corner.vdd, 2 * devices.LOAD_F
+    area, perimeter = 2 * devices.DRAIN[0], 2 * devices.DRAIN[1]
+    drain = f"ad={area} as={area} pd={perimeter} ps={perimeter}"
+    if kind == "nfet":
+        lines = [f"Vg g 0 pwl(0 0 100p 0 {100e-12 + devices.RAMP_S:.4g} {vdd})",
+                 f"Xd d g 0 0 {devices.MODELS['nfet']} w=2 l=0.15 {drain}", f".ic v(d)={vdd}"]
+        edges = "rise=1 targ v(d) val={half} fall=1"
+    else:
+        lines = [f"Vdd vdd 0 {vdd}", f"Vg g 0 pwl(0 {vdd} 100p {vdd} {100e-12 + devices.RAMP_S:.4g} 0)",
+                 f"Xd d g vdd vdd {devices.MODELS['pfet']} w=2 l=0.15 {drain}", ".ic v(d)=0"]
+        edges = "fall=1 targ v(d) val={half} rise=1"
+    lines.append(f"C1 d 0 {load}")
+    measure = f"meas tran t50 trig v(g) val={vdd / 2} " + edges.format(half=vdd / 2)
+    values = second_run(corner, tmp_path, lines, [measure])
+    device = params[kind]
+    predicted = math.log(2) * device.r_per_um / 2 * (load + device.cj * area + device.cjsw * perimeter)
+    assert values["t50"] == pytest.approx(predicted, rel=0.05)
+
+
+def test_junction_predicts_another_drain(typical, tmp_path):
+    corner, params = typical
+    vdd = corner.vdd
+    lines = [f"Vr r 0 pwl(0 0 1n {vdd})"]
+    for name, (area, perimeter) in (("base", devices.GEOMETRIES["base"]), ("other", (3.0, 6.0))):
+        lines += [f"V{name} r d{name} 0",
+                  f"X{name} d{name} 0 0 0 {devices.MODELS['nfet']} w=1 l=0.15 ad={area} as={area} "
+                  f"pd={perimeter} ps={perimeter}"]
+    values = second_run(corner, tmp_path, lines, ["meas tran qbase integ i(Vbase) from=0 to=1n",
+                                                  "meas tran qother integ i(Vother) from=0 to=1n"])
+    nfet = params["nfet"]
+    predicted = abs(values["qbase"]) + (nfet.cj * 2.0 + nfet.cjsw * 3.0) * vdd
+    assert abs(values["qother"]) == pytest.approx(predicted, rel=0.02)
+
+
+# MUX BENCH
+def test_kit_ports_map_to_our_pins():
+    text = ".subckt sky130_fd_sc_hd__mux2i_1 A0 A1 S VGND VNB VPB VPWR Y\n.ends\n"
+    mapping = mux_bench.ports(text, "sky130_fd_sc_hd__mux2i_1")
+    assert dict(mapping) == {"A0": "B", "A1": "A", "S": "S", "VGND": "VSS", "VNB": "VSS",
+                             "VPB": "VDD", "VPWR": "VDD", "Y": "Y"}
+    assert mux_bench.instance("x", mapping) == "Xdut b a s 0 0 vdd vdd y x"
+
+
+@pytest.mark.parametrize("header", [".subckt cell A B S Y VDD VSS EXTRA", ".subckt cell A S Y VDD VSS",
+                                    ".subckt other A B S Y VDD VSS"])
+def test_unknown_or_missing_ports_fail(header):
+    with pytest.raises(spice.SpiceError):
+        mux_bench.ports(header + "\n.ends\n", "cell")
+
+
+def test_sequence_toggles_y_on_every_measured_edge(library):
+    cell = library["mux2i_tg_2"]
+    values = dict((pin.upper(), value) for pin, value in mux_bench.START.items())
+    y = char.outputs_of(cell, values)["Y"]
+    for pin, value, edge in mux_bench.SEQUENCE:
+        values[pin.upper()] = value
+        after = char.outputs_of(cell, values)["Y"]
+        if edge:
+            assert after != y and edge == ("rise" if after else "fall")
+        y = after
+    assert [e for _, _, e in mux_bench.SEQUENCE if e] == ["fall", "rise", "fall", "rise", "rise", "fall"]
+
+
+def test_energy_by_hand():
+    vdd, load, window = 1.8, 5e-15, mux_bench.STEP
+    leak = -1e-9
+    charge = -(10e-15 * vdd / vdd + 1e-9 * window)
+    rising = mux_bench.energy(charge, leak, vdd, load, True)
+    assert rising == pytest.approx(10e-15 * vdd - load * vdd * vdd)
+    assert mux_bench.energy(charge, leak, vdd, load, False) == pytest.approx(10e-15 * vdd)
+
+
+# STUDY
+def test_load_is_added_inside_the_subcircuit():
+    text = study.with_load(".subckt x Y VSS\nR1 Y VSS 1k\n.ends x\n", 5e-15)
+    assert text.splitlines()[2] == "Cstudy_load Y VSS 5e-15"
+    with pytest.raises(elmore.NetlistError):
+        study.with_load(".subckt x Y VSS\n.ends\n.subckt y Y\n.ends\n", 5e-15)
+
+
+def test_textbook_ratios_are_the_lectures():
+    found = study.textbook()
+    assert found["tg_a_fall"] == pytest.approx(12) and found["tg_a_rise"] == pytest.approx(12)
+    assert found["ts_a_fall"] == pytest.approx(17) and found["ts_a_rise"] == pytest.approx(16)
+
+
+def test_revision_names_a_commit():
+    assert len(study.revision().split()[0]) == 12

@@ -43,20 +43,42 @@ mux needs, and a mux column with mixed widths came out with diffusion, li1 and p
 spacing errors. The GDS writer (itsel/gds.py) adds what PDKMaster's sky130 technology
 lacks: the tap layer, npc over poly contacts and the met1 rails.
 
+## Characterisation
+
+itsel/char.py characterises every cell on the netlist that `signoff extract` writes, at
+the specification's corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C). One ngspice
+session serves one cell, corner and related pin, loads the models once and runs one
+transient a table point, in which the pin rises and then falls. Side states are
+screened at the four corners of the table, and the slowest one for each output arc and
+edge runs the full 5 by 5 table. Slews run from 5 to 500 ps (20 to 80 %) and loads
+from 0.25 to 20 fF times the drive. The planned library is budgeted by count at 2,000
+transients a corner (900 for cmp42_2), and the characteriser refuses a plan past it.
+itsel/liberty.py writes one Liberty file a corner into lib/, and the Verilog models in
+verilog/ take their specify delays from the centre of the tt tables.
+
+## Study
+
+`make study` runs our mux pair and the kit's sky130_fd_sc_hd__mux2i_1 and mux2i_2 under
+one driver and two loads, measures the devices' effective resistance and junction
+capacitance, walks the Elmore model (itsel/elmore.py) in its textbook and extracted
+modes, and writes doc/mux_study.rst, which names the run that made its figures.
+
 ## Use
 
 Two commands build and check everything:
 
-    make          # builds every cell into build/ and runs signoff run signoff/itsel.toml
-    make test     # the project's own tests
+    make          # builds and characterises every cell into build/, then runs signoff run signoff/itsel.toml
+    make test     # the project's own tests, after make
 
+`make views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and
+those committed views must equal the rebuilt ones. `make extract` writes the extracted
+netlists, `make liberty` characterises (ITSEL_JOBS sets the number of ngspice jobs at
+once, the default being the number of cores) and `make study` runs the mux study.
 `make release` runs `signoff run --release`, which checks up to 5,000 junctions in the
-abutment check instead of 500 and fails while signoff/pending holds a row. `make views` copies the built LEF and Verilog into lef/ and verilog/, and those
-committed views must equal the rebuilt ones. `make extract` writes the extracted
-netlists that characterisation uses.
+abutment check instead of 500 and fails while signoff/pending holds a row.
 
 The project needs these tools on the machine: magic, netgen, klayout, ngspice, openroad,
-sta, yosys and `signoff`. The Python packages are pinned in pyproject.toml, and .ci/run
+sta, yosys and `signoff`, and PDK_ROOT must name the folder that holds sky130A. The Python packages are pinned in pyproject.toml, and .ci/run
 installs them into a virtual environment without installing the project itself.
 pdkmaster 0.12.1 and c4m-pdk-sky130 0.2.7 are the latest that PyPI serves. gdstk is not
 needed, because the GDS writer uses KLayout's Python module.
