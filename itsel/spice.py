@@ -68,10 +68,13 @@ def model_section(process):
     raise SpiceError(f"{library} has no complete .lib {process} section")
 
 
+GMIN = 1e-15                                         # as [spice] options in signoff/itsel.toml
+
+
 def header(corner, seed=1):
     return "\n".join([
         *model_section(corner.process),
-        f".option seed={seed}",
+        f".option seed={seed} gmin={GMIN:g}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
         "",

@@ -45,38 +45,38 @@ library ("itsel__ss_100C_1v60") {
 
   cell ("mux2i_tg_2") {
     area : 23.9292;
-    cell_leakage_power : 6.31917;
+    cell_leakage_power : 6.30127;
     leakage_power () {
       when : "!A&!B&!S";
-      value : 0.0559896;
+      value : 0.0380878;
     }
     leakage_power () {
       when : "!A&!B&S";
-      value : 3.18591;
+      value : 3.16801;
     }
     leakage_power () {
       when : "!A&B&!S";
-      value : 6.32549;
+      value : 6.30758;
     }
     leakage_power () {
       when : "!A&B&S";
-      value : 9.45659;
+      value : 9.43869;
     }
     leakage_power () {
       when : "A&!B&!S";
-      value : 6.32673;
+      value : 6.30883;
     }
     leakage_power () {
       when : "A&!B&S";
-      value : 9.45534;
+      value : 9.43743;
     }
     leakage_power () {
       when : "A&B&!S";
-      value : 6.30872;
+      value : 6.29082;
     }
     leakage_power () {
       when : "A&B&S";
-      value : 9.4386;
+      value : 9.42069;
     }
     pg_pin ("VDD") {
       pg_type : "primary_power";
@@ -149,7 +149,7 @@ library ("itsel__ss_100C_1v60") {
                   "0.0371372, 0.0416788, 0.0564407, 0.104269, 0.249551", \
                   "0.0384132, 0.043076, 0.0570449, 0.104411, 0.249567", \
                   "0.0559276, 0.0589788, 0.0699196, 0.109343, 0.249625", \
-                  "0.107005, 0.111644, 0.125099, 0.16361, 0.27778");
+                  "0.107005, 0.111644, 0.125099, 0.163609, 0.27778");
         }
       }
       timing () {
@@ -179,7 +179,7 @@ library ("itsel__ss_100C_1v60") {
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
           values ("0.0507792, 0.0546958, 0.0660409, 0.0988045, 0.193492", \
                   "0.0548415, 0.0587636, 0.0701321, 0.10292, 0.197648", \
-                  "0.0682206, 0.0721758, 0.0835418, 0.116342, 0.211064", \
+                  "0.0682207, 0.0721758, 0.0835419, 0.116342, 0.211064", \
                   "0.107376, 0.112322, 0.125195, 0.159296, 0.254455", \
                   "0.176654, 0.18448, 0.205808, 0.258032, 0.375625");
         }
@@ -229,7 +229,7 @@ library ("itsel__ss_100C_1v60") {
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
           values ("0.0615971, 0.0655394, 0.0773246, 0.11472, 0.248833", \
                   "0.0606397, 0.0646621, 0.0766082, 0.114429, 0.248785", \
-                  "0.0593932, 0.0633236, 0.075199, 0.114038, 0.248734", \
+                  "0.0593932, 0.0633235, 0.075199, 0.114038, 0.248734", \
                   "0.0534321, 0.0580047, 0.0708965, 0.112396, 0.248781", \
                   "0.0571523, 0.0623413, 0.0765629, 0.11962, 0.25636");
         }
@@ -239,20 +239,20 @@ library ("itsel__ss_100C_1v60") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0249863, 0.0249909, 0.0249844, 0.0248115, 0.023218", \
-                  "0.0247114, 0.0247283, 0.0247539, 0.0246603, 0.0232798", \
-                  "0.0242866, 0.0243213, 0.0244086, 0.0244683, 0.0236533", \
-                  "0.0241609, 0.0241781, 0.024239, 0.0243623, 0.0243365", \
-                  "0.0252303, 0.0251983, 0.0251261, 0.0250173, 0.0249834");
+          values ("0.0249863, 0.0249909, 0.0249842, 0.0248114, 0.0232181", \
+                  "0.0247114, 0.0247284, 0.0247539, 0.0246603, 0.0232797", \
+                  "0.0242866, 0.0243213, 0.0244085, 0.0244683, 0.0236534", \
+                  "0.024161, 0.0241782, 0.0242389, 0.0243624, 0.0243364", \
+                  "0.0252302, 0.0251982, 0.0251262, 0.0250174, 0.0249835");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.00494109, 0.00494246, 0.00494573, 0.00494989, 0.00495243", \
+          values ("0.00494109, 0.00494247, 0.00494572, 0.00494989, 0.00495243", \
                   "0.00469524, 0.00469908, 0.00471122, 0.00472735, 0.00473679", \
-                  "0.00433486, 0.00434968, 0.00438194, 0.00443846, 0.00448875", \
-                  "0.00398766, 0.00400827, 0.00408225, 0.00424431, 0.00441597", \
-                  "0.00428611, 0.00428329, 0.00429191, 0.00437311, 0.00457361");
+                  "0.00433486, 0.00434968, 0.00438194, 0.00443846, 0.00448876", \
+                  "0.00398765, 0.00400826, 0.00408224, 0.00424431, 0.00441599", \
+                  "0.00428611, 0.00428328, 0.00429192, 0.00437312, 0.00457362");
         }
       }
       internal_power () {
@@ -260,20 +260,20 @@ library ("itsel__ss_100C_1v60") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0209641, 0.0209691, 0.0209638, 0.0207826, 0.0191088", \
-                  "0.0206931, 0.0207097, 0.0207354, 0.0206379, 0.0191852", \
+          values ("0.0209642, 0.0209691, 0.0209638, 0.0207826, 0.0191088", \
+                  "0.0206931, 0.0207096, 0.0207354, 0.0206379, 0.0191852", \
                   "0.020291, 0.0203246, 0.0204038, 0.0204607, 0.019588", \
-                  "0.0201837, 0.0201953, 0.0202471, 0.0203645, 0.0203192", \
-                  "0.021264, 0.0212307, 0.0211564, 0.0210418, 0.0209971");
+                  "0.0201838, 0.0201953, 0.0202471, 0.0203645, 0.0203193", \
+                  "0.0212641, 0.0212308, 0.0211565, 0.0210418, 0.020997");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0089759, 0.00897785, 0.00898137, 0.00898892, 0.00899049", \
-                  "0.00875404, 0.00873158, 0.00874708, 0.00877637, 0.00878085", \
-                  "0.00836353, 0.00838305, 0.00841396, 0.00847441, 0.00852722", \
-                  "0.00801073, 0.00804161, 0.00813805, 0.00830523, 0.00846623", \
-                  "0.00833185, 0.00833253, 0.00833794, 0.00842028, 0.0086195");
+          values ("0.0089759, 0.00897784, 0.00898138, 0.00898892, 0.00899049", \
+                  "0.00875403, 0.00873158, 0.00874708, 0.00877637, 0.00878085", \
+                  "0.00836353, 0.00838306, 0.00841396, 0.0084744, 0.00852722", \
+                  "0.00801072, 0.0080416, 0.00813806, 0.00830523, 0.00846623", \
+                  "0.00833184, 0.00833252, 0.00833795, 0.00842027, 0.00861952");
         }
       }
       internal_power () {
@@ -281,20 +281,20 @@ library ("itsel__ss_100C_1v60") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0129256, 0.0127403, 0.0122798, 0.0268584, 0.0253099", \
-                  "0.0127335, 0.0125165, 0.0120621, 0.0264373, 0.0251963", \
-                  "0.0122982, 0.0121357, 0.0117222, 0.0257035, 0.0251825", \
-                  "0.0123928, 0.0122787, 0.0119793, 0.0112967, 0.0256084", \
-                  "0.0139553, 0.0138686, 0.013617, 0.0270331, 0.0269928");
+          values ("0.0129256, 0.0127403, 0.0122797, 0.0268584, 0.0253099", \
+                  "0.0127335, 0.0125165, 0.0120621, 0.0264374, 0.0251962", \
+                  "0.0122982, 0.0121357, 0.0117222, 0.0257033, 0.0251825", \
+                  "0.0123929, 0.0122787, 0.0119794, 0.0112967, 0.0256085", \
+                  "0.0139553, 0.0138686, 0.0136171, 0.0270332, 0.0269929");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0316961, 0.0315356, 0.0311398, 0.030422, 0.0296543", \
-                  "0.0313241, 0.0311659, 0.0307781, 0.0300713, 0.0293124", \
-                  "0.0310077, 0.0308643, 0.0304844, 0.0297794, 0.0289642", \
-                  "0.0317318, 0.0316049, 0.0312502, 0.0305218, 0.0295373", \
-                  "0.0345179, 0.0344019, 0.0340923, 0.0333589, 0.0320971");
+          values ("0.0316961, 0.0315356, 0.0311399, 0.030422, 0.0296542", \
+                  "0.0313241, 0.0311659, 0.0307781, 0.0300713, 0.0293123", \
+                  "0.0310077, 0.0308643, 0.0304844, 0.0297794, 0.0289643", \
+                  "0.0317318, 0.031605, 0.0312503, 0.0305219, 0.0295373", \
+                  "0.0345178, 0.034402, 0.0340923, 0.0333589, 0.0320972");
         }
       }
     }
@@ -302,38 +302,38 @@ library ("itsel__ss_100C_1v60") {
 
   cell ("mux2i_ts_2") {
     area : 23.9292;
-    cell_leakage_power : 3.36143;
+    cell_leakage_power : 3.34975;
     leakage_power () {
       when : "!A&!B&!S";
-      value : 0.0392682;
+      value : 0.0274758;
     }
     leakage_power () {
       when : "!A&!B&S";
-      value : 3.16919;
+      value : 3.1574;
     }
     leakage_power () {
       when : "!A&B&!S";
-      value : 5.01319;
+      value : 5.00173;
     }
     leakage_power () {
       when : "!A&B&S";
-      value : 3.17359;
+      value : 3.16185;
     }
     leakage_power () {
       when : "A&!B&!S";
-      value : 0.0436604;
+      value : 0.0319239;
     }
     leakage_power () {
       when : "A&!B&S";
-      value : 8.14305;
+      value : 8.13159;
     }
     leakage_power () {
       when : "A&B&!S";
-      value : 2.08981;
+      value : 2.07806;
     }
     leakage_power () {
       when : "A&B&S";
-      value : 5.21971;
+      value : 5.20796;
     }
     pg_pin ("VDD") {
       pg_type : "primary_power";
@@ -345,13 +345,13 @@ library ("itsel__ss_100C_1v60") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00461403;
+      capacitance : 0.0046151;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.00450976;
+      capacitance : 0.00451082;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
@@ -375,10 +375,10 @@ library ("itsel__ss_100C_1v60") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0919763, 0.100413, 0.125198, 0.197878, 0.408961", \
-                  "0.0954921, 0.103986, 0.128889, 0.2017, 0.412833", \
-                  "0.107215, 0.115792, 0.140914, 0.214107, 0.425596", \
-                  "0.142284, 0.150992, 0.176133, 0.249499, 0.46147", \
+          values ("0.0919762, 0.100413, 0.125198, 0.197878, 0.408961", \
+                  "0.095492, 0.103986, 0.128889, 0.2017, 0.412833", \
+                  "0.107215, 0.115792, 0.140914, 0.214106, 0.425596", \
+                  "0.142284, 0.150992, 0.176133, 0.249498, 0.46147", \
                   "0.211151, 0.224411, 0.260502, 0.350942, 0.568883");
         }
         rise_transition ("delay_5x5") {
@@ -387,26 +387,26 @@ library ("itsel__ss_100C_1v60") {
           values ("0.0755807, 0.086903, 0.120761, 0.222219, 0.520116", \
                   "0.0756009, 0.0869179, 0.120839, 0.222261, 0.520121", \
                   "0.0757566, 0.0869807, 0.120953, 0.22229, 0.52015", \
-                  "0.0822132, 0.0923624, 0.123989, 0.222465, 0.520162", \
+                  "0.0822132, 0.0923625, 0.123989, 0.222465, 0.520162", \
                   "0.129009, 0.139878, 0.171125, 0.256715, 0.527814");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0535583, 0.0583688, 0.0722527, 0.112061, 0.22575", \
-                  "0.0575449, 0.0623743, 0.0762948, 0.116096, 0.229823", \
-                  "0.0695398, 0.074411, 0.0885412, 0.128532, 0.242392", \
-                  "0.102911, 0.108411, 0.124045, 0.165001, 0.279375", \
-                  "0.168262, 0.177268, 0.201476, 0.259993, 0.391536");
+          values ("0.0536187, 0.0584289, 0.0723127, 0.112121, 0.22581", \
+                  "0.0576028, 0.0624342, 0.0763533, 0.116156, 0.229882", \
+                  "0.0696159, 0.0744823, 0.0886123, 0.128605, 0.242464", \
+                  "0.102995, 0.1085, 0.124124, 0.165077, 0.279452", \
+                  "0.168399, 0.177405, 0.201588, 0.260084, 0.39161");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0405599, 0.0461913, 0.0631103, 0.114131, 0.265076", \
-                  "0.0406031, 0.0462276, 0.063121, 0.114115, 0.265062", \
-                  "0.0408549, 0.0464237, 0.0631493, 0.114184, 0.265128", \
-                  "0.0491769, 0.0537377, 0.0687605, 0.11637, 0.26514", \
-                  "0.0840785, 0.0905221, 0.108099, 0.15543, 0.284858");
+          values ("0.0405605, 0.0461906, 0.0631099, 0.114131, 0.265076", \
+                  "0.0406019, 0.0462271, 0.0631225, 0.114115, 0.265062", \
+                  "0.040862, 0.046431, 0.0631426, 0.114188, 0.265127", \
+                  "0.0491518, 0.0537042, 0.0687285, 0.116357, 0.265141", \
+                  "0.0839986, 0.0904293, 0.108021, 0.155374, 0.284835");
         }
       }
       timing () {
@@ -416,38 +416,38 @@ library ("itsel__ss_100C_1v60") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0923498, 0.100899, 0.126014, 0.199607, 0.413214", \
-                  "0.0956935, 0.1043, 0.129532, 0.203253, 0.416915", \
+          values ("0.0923496, 0.100899, 0.126014, 0.199607, 0.413214", \
+                  "0.0956934, 0.1043, 0.129531, 0.203253, 0.416915", \
                   "0.107503, 0.116187, 0.141627, 0.215717, 0.429725", \
                   "0.143062, 0.151844, 0.177267, 0.251471, 0.465926", \
-                  "0.21257, 0.225972, 0.262263, 0.353409, 0.573526");
+                  "0.21257, 0.225973, 0.262263, 0.353409, 0.573526");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0776909, 0.0889832, 0.122904, 0.22503, 0.5259", \
+          values ("0.0776909, 0.0889832, 0.122904, 0.22503, 0.525899", \
                   "0.0776972, 0.0890003, 0.122948, 0.225057, 0.525909", \
                   "0.0778941, 0.0891052, 0.123081, 0.225116, 0.525938", \
-                  "0.0842069, 0.0943692, 0.125994, 0.225166, 0.525937", \
+                  "0.0842069, 0.0943693, 0.125994, 0.225166, 0.525937", \
                   "0.13133, 0.142136, 0.173165, 0.259096, 0.533344");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.056236, 0.0610566, 0.0749055, 0.114332, 0.226392", \
-                  "0.0601732, 0.0650047, 0.0788808, 0.118289, 0.230377", \
-                  "0.0719264, 0.0767697, 0.0908146, 0.130436, 0.242646", \
-                  "0.103935, 0.109531, 0.125021, 0.16571, 0.278545", \
-                  "0.168765, 0.177696, 0.201558, 0.259478, 0.389758");
+          values ("0.056304, 0.0611245, 0.0749734, 0.1144, 0.22646", \
+                  "0.0602384, 0.0650725, 0.0789472, 0.118357, 0.230444", \
+                  "0.0720032, 0.0768522, 0.0908945, 0.130516, 0.242727", \
+                  "0.104022, 0.109627, 0.125104, 0.16579, 0.278623", \
+                  "0.168892, 0.177835, 0.201671, 0.259569, 0.389832");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0415355, 0.047187, 0.0640288, 0.114411, 0.263076", \
-                  "0.041596, 0.0472429, 0.0640544, 0.114395, 0.263064", \
-                  "0.041982, 0.0475836, 0.0642896, 0.114537, 0.263129", \
-                  "0.049453, 0.0540319, 0.0691561, 0.116597, 0.263129", \
-                  "0.0832305, 0.0897405, 0.107516, 0.15487, 0.283008");
+          values ("0.0415369, 0.0471888, 0.0640305, 0.114412, 0.263076", \
+                  "0.0415972, 0.0472441, 0.064058, 0.114396, 0.263063", \
+                  "0.0419821, 0.0475848, 0.0642958, 0.11454, 0.263129", \
+                  "0.0494247, 0.0539992, 0.0691223, 0.116583, 0.263131", \
+                  "0.0831504, 0.0896473, 0.107439, 0.154815, 0.282978");
         }
       }
       timing () {
@@ -460,7 +460,7 @@ library ("itsel__ss_100C_1v60") {
           values ("0.105579, 0.113495, 0.13685, 0.206581, 0.414201", \
                   "0.109719, 0.117677, 0.141096, 0.210812, 0.418261", \
                   "0.12217, 0.130312, 0.154194, 0.224551, 0.432137", \
-                  "0.154914, 0.163382, 0.188177, 0.260234, 0.469227", \
+                  "0.154914, 0.163382, 0.188177, 0.260234, 0.469228", \
                   "0.212362, 0.221061, 0.24643, 0.320544, 0.532228");
         }
         rise_transition ("delay_5x5") {
@@ -475,20 +475,20 @@ library ("itsel__ss_100C_1v60") {
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0899295, 0.0945937, 0.107877, 0.145621, 0.254581", \
-                  "0.0930233, 0.0977083, 0.111019, 0.148809, 0.257922", \
-                  "0.105967, 0.110678, 0.124075, 0.161982, 0.271323", \
-                  "0.149505, 0.154262, 0.1682, 0.206291, 0.31572", \
-                  "0.22474, 0.230702, 0.246502, 0.287491, 0.398687");
+          values ("0.0899289, 0.0945931, 0.107877, 0.14562, 0.25458", \
+                  "0.0930226, 0.0977076, 0.111018, 0.148808, 0.257921", \
+                  "0.105966, 0.110677, 0.124074, 0.161981, 0.271323", \
+                  "0.149504, 0.154261, 0.168199, 0.206291, 0.315719", \
+                  "0.22474, 0.230701, 0.246501, 0.28749, 0.398686");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0478409, 0.0532313, 0.0690513, 0.116876, 0.263376", \
-                  "0.047807, 0.0531785, 0.069047, 0.116867, 0.263358", \
-                  "0.0481828, 0.0536786, 0.0691931, 0.116865, 0.263372", \
-                  "0.0482671, 0.0533779, 0.0694715, 0.117232, 0.263447", \
-                  "0.0470684, 0.0529509, 0.0686239, 0.116298, 0.262498");
+          values ("0.0478413, 0.0532317, 0.0690515, 0.116876, 0.263376", \
+                  "0.0478073, 0.0531788, 0.0690472, 0.116867, 0.263358", \
+                  "0.0481834, 0.0536788, 0.0691932, 0.116865, 0.263372", \
+                  "0.0482672, 0.0533779, 0.0694716, 0.117232, 0.263447", \
+                  "0.0470685, 0.0529511, 0.068624, 0.116298, 0.262498");
         }
       }
       internal_power () {
@@ -497,19 +497,19 @@ library ("itsel__ss_100C_1v60") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
           values ("0.0211275, 0.021137, 0.0211419, 0.0209342, 0.0185651", \
-                  "0.0209921, 0.0210143, 0.0210499, 0.0209371, 0.0188743", \
-                  "0.0207519, 0.0207892, 0.0208665, 0.0209185, 0.0196585", \
-                  "0.0206209, 0.0206508, 0.0207276, 0.0208725, 0.0207882", \
-                  "0.0207923, 0.0207958, 0.020814, 0.0208704, 0.0210165");
+                  "0.0209921, 0.0210143, 0.0210499, 0.0209371, 0.0188741", \
+                  "0.0207519, 0.0207892, 0.0208665, 0.0209185, 0.0196584", \
+                  "0.0206209, 0.0206508, 0.0207276, 0.0208723, 0.0207883", \
+                  "0.0207923, 0.0207956, 0.020814, 0.0208705, 0.0210165");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.00342873, 0.00343913, 0.0034667, 0.0035346, 0.00362874", \
-                  "0.00325011, 0.00326301, 0.0032907, 0.00335649, 0.00345146", \
-                  "0.00292001, 0.00296653, 0.00302551, 0.00314395, 0.00328887", \
-                  "0.00262214, 0.00265012, 0.00272945, 0.00291355, 0.00313569", \
-                  "0.00256072, 0.00257782, 0.00262159, 0.00275156, 0.00299716");
+          values ("0.00342866, 0.00343905, 0.00346669, 0.00353458, 0.00362871", \
+                  "0.0032507, 0.00326235, 0.00329078, 0.0033556, 0.00345126", \
+                  "0.00292336, 0.00296037, 0.00302686, 0.00314278, 0.00328956", \
+                  "0.00262083, 0.0026488, 0.00272831, 0.00291286, 0.00313533", \
+                  "0.002559, 0.00257607, 0.00262011, 0.00275036, 0.00299647");
         }
       }
       internal_power () {
@@ -517,20 +517,20 @@ library ("itsel__ss_100C_1v60") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0178725, 0.0178792, 0.0178752, 0.0176365, 0.015091", \
-                  "0.0177243, 0.017743, 0.01777, 0.0176318, 0.0154138", \
-                  "0.0174736, 0.0175045, 0.0175753, 0.0176116, 0.0162323", \
-                  "0.0173237, 0.0173522, 0.0174199, 0.0175516, 0.0174177", \
-                  "0.0174565, 0.0174599, 0.0174768, 0.0175291, 0.0176646");
+          values ("0.0178725, 0.0178791, 0.0178752, 0.0176365, 0.015091", \
+                  "0.0177243, 0.0177431, 0.01777, 0.0176318, 0.0154138", \
+                  "0.0174737, 0.0175045, 0.0175753, 0.0176117, 0.0162323", \
+                  "0.0173237, 0.0173522, 0.0174199, 0.0175514, 0.0174177", \
+                  "0.0174565, 0.0174599, 0.0174769, 0.0175291, 0.0176644");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.00702235, 0.00703497, 0.00706476, 0.00713796, 0.00723683", \
-                  "0.00683949, 0.00685666, 0.00686746, 0.00697008, 0.00705495", \
-                  "0.00659852, 0.0066117, 0.00668293, 0.00678334, 0.00692976", \
-                  "0.00621426, 0.00624236, 0.0063342, 0.00652236, 0.00674978", \
-                  "0.00616441, 0.00617948, 0.00622361, 0.0063559, 0.00660427");
+          values ("0.00702822, 0.00704109, 0.00707071, 0.00714403, 0.0072429", \
+                  "0.00684741, 0.00686101, 0.00687178, 0.00697492, 0.00706139", \
+                  "0.00661341, 0.00660946, 0.00669304, 0.00678724, 0.00693731", \
+                  "0.00621938, 0.00624763, 0.00633982, 0.00652841, 0.0067562", \
+                  "0.00616865, 0.00618383, 0.00622818, 0.00636073, 0.00660959");
         }
       }
       internal_power () {
@@ -538,20 +538,20 @@ library ("itsel__ss_100C_1v60") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0135559, 0.0134811, 0.013247, 0.0125366, 0.00956994", \
-                  "0.0133472, 0.0132533, 0.0130475, 0.012432, 0.00972758", \
-                  "0.0127029, 0.0126665, 0.0125374, 0.012142, 0.0102304", \
+          values ("0.0135559, 0.0134811, 0.013247, 0.0125366, 0.00956997", \
+                  "0.0133472, 0.0132533, 0.0130475, 0.012432, 0.0097276", \
+                  "0.012703, 0.0126665, 0.0125374, 0.012142, 0.0102304", \
                   "0.0117069, 0.0117296, 0.0117486, 0.0116954, 0.0111223", \
-                  "0.0118527, 0.0118718, 0.0119506, 0.0120804, 0.0121139");
+                  "0.0118528, 0.0118718, 0.0119506, 0.0120805, 0.012114");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0299405, 0.0298028, 0.0294628, 0.0288669, 0.028301", \
-                  "0.0295918, 0.0294577, 0.0291261, 0.0285397, 0.0279824", \
-                  "0.029233, 0.029096, 0.0287884, 0.0281921, 0.0276149", \
-                  "0.0294567, 0.0293547, 0.0291143, 0.0285641, 0.0278836", \
-                  "0.0311558, 0.0310875, 0.0309216, 0.0305143, 0.0297642");
+          values ("0.0299404, 0.0298026, 0.0294627, 0.0288668, 0.0283009", \
+                  "0.0295916, 0.0294575, 0.0291259, 0.0285395, 0.0279823", \
+                  "0.029233, 0.0290958, 0.0287883, 0.0281919, 0.0276147", \
+                  "0.0294566, 0.0293545, 0.0291142, 0.028564, 0.0278834", \
+                  "0.0311557, 0.0310874, 0.0309215, 0.0305143, 0.029764");
         }
       }
     }

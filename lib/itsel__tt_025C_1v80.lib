@@ -45,38 +45,38 @@ library ("itsel__tt_025C_1v80") {
 
   cell ("mux2i_tg_2") {
     area : 23.9292;
-    cell_leakage_power : 1.35869;
+    cell_leakage_power : 1.33604;
     leakage_power () {
       when : "!A&!B&!S";
-      value : 0.0247823;
+      value : 0.00212475;
     }
     leakage_power () {
       when : "!A&!B&S";
-      value : 0.690827;
+      value : 0.66817;
     }
     leakage_power () {
       when : "!A&B&!S";
-      value : 1.35825;
+      value : 1.33559;
     }
     leakage_power () {
       when : "!A&B&S";
-      value : 2.02428;
+      value : 2.00163;
     }
     leakage_power () {
       when : "A&!B&!S";
-      value : 1.35824;
+      value : 1.33558;
     }
     leakage_power () {
       when : "A&!B&S";
-      value : 2.02429;
+      value : 2.00164;
     }
     leakage_power () {
       when : "A&B&!S";
-      value : 1.36142;
+      value : 1.33877;
     }
     leakage_power () {
       when : "A&B&S";
-      value : 2.02747;
+      value : 2.00481;
     }
     pg_pin ("VDD") {
       pg_type : "primary_power";
@@ -140,14 +140,14 @@ library ("itsel__tt_025C_1v80") {
                   "0.0363479, 0.0389974, 0.0466263, 0.0686851, 0.132696", \
                   "0.0483865, 0.05103, 0.0586891, 0.0806693, 0.144668", \
                   "0.0735604, 0.0774586, 0.0885128, 0.11578, 0.182334", \
-                  "0.103184, 0.110254, 0.129114, 0.175089, 0.273169");
+                  "0.103184, 0.110255, 0.129114, 0.175089, 0.273169");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
           values ("0.022809, 0.0258944, 0.0357209, 0.0670474, 0.16174", \
                   "0.0229951, 0.0260585, 0.0357892, 0.0670629, 0.161747", \
-                  "0.0264685, 0.0289799, 0.0369765, 0.0673913, 0.161765", \
+                  "0.0264684, 0.0289799, 0.0369765, 0.0673913, 0.161765", \
                   "0.0456079, 0.0485062, 0.0552405, 0.0790383, 0.164354", \
                   "0.0914599, 0.0953311, 0.106295, 0.135533, 0.212735");
         }
@@ -180,7 +180,7 @@ library ("itsel__tt_025C_1v80") {
           values ("0.033296, 0.0359638, 0.0436037, 0.0653127, 0.12732", \
                   "0.0369447, 0.0396177, 0.0472689, 0.0689987, 0.131023", \
                   "0.0488139, 0.0515059, 0.0591941, 0.0809224, 0.142966", \
-                  "0.0738556, 0.077745, 0.0886486, 0.11548, 0.180459", \
+                  "0.0738556, 0.077745, 0.0886487, 0.11548, 0.180459", \
                   "0.103422, 0.110399, 0.128935, 0.174006, 0.270393");
         }
         fall_transition ("delay_5x5") {
@@ -239,20 +239,20 @@ library ("itsel__tt_025C_1v80") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.030459, 0.0304797, 0.0305104, 0.0305194, 0.0302018", \
-                  "0.0299803, 0.0300254, 0.0301138, 0.0302062, 0.0299995", \
-                  "0.029428, 0.0294807, 0.0296073, 0.0298301, 0.0298982", \
-                  "0.029851, 0.0298318, 0.0298357, 0.0299197, 0.0301089", \
-                  "0.0331745, 0.0330792, 0.032843, 0.0324038, 0.0319304");
+          values ("0.030459, 0.0304795, 0.0305104, 0.0305194, 0.0302018", \
+                  "0.0299803, 0.0300254, 0.0301139, 0.0302062, 0.0299995", \
+                  "0.029428, 0.0294806, 0.0296073, 0.0298301, 0.0298981", \
+                  "0.029851, 0.0298318, 0.0298357, 0.0299196, 0.0301089", \
+                  "0.0331744, 0.0330792, 0.0328431, 0.0324037, 0.0319305");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.00524024, 0.00524454, 0.00524955, 0.00525325, 0.00525486", \
-                  "0.0049283, 0.00494911, 0.00497272, 0.00499181, 0.00500383", \
-                  "0.00437192, 0.00445815, 0.00457705, 0.00470251, 0.00478884", \
-                  "0.00417646, 0.00419483, 0.00424698, 0.00446173, 0.00471078", \
-                  "0.00562229, 0.00554788, 0.00541802, 0.00529583, 0.00538516");
+          values ("0.00524025, 0.00524453, 0.00524954, 0.00525325, 0.00525486", \
+                  "0.0049283, 0.00494911, 0.00497271, 0.00499181, 0.00500381", \
+                  "0.00437192, 0.00445815, 0.00457705, 0.00470252, 0.00478885", \
+                  "0.00417647, 0.00419484, 0.00424698, 0.00446173, 0.00471078", \
+                  "0.00562229, 0.0055479, 0.00541801, 0.00529584, 0.00538516");
         }
       }
       internal_power () {
@@ -260,19 +260,19 @@ library ("itsel__tt_025C_1v80") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0251589, 0.0251798, 0.0252122, 0.0252173, 0.0248661", \
+          values ("0.0251589, 0.0251796, 0.0252122, 0.0252174, 0.0248661", \
                   "0.0246908, 0.0247353, 0.0248229, 0.0249122, 0.0246759", \
-                  "0.0242013, 0.024241, 0.0243591, 0.0245553, 0.0245951", \
-                  "0.0246305, 0.0246154, 0.0246144, 0.0246772, 0.0248454", \
-                  "0.0279706, 0.0278713, 0.0276323, 0.027185, 0.0266983");
+                  "0.0242014, 0.024241, 0.0243591, 0.0245553, 0.0245949", \
+                  "0.0246305, 0.0246152, 0.0246144, 0.0246771, 0.0248454", \
+                  "0.0279706, 0.0278713, 0.0276324, 0.0271849, 0.0266984");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
           values ("0.0105434, 0.0105468, 0.0105513, 0.0105555, 0.0105599", \
                   "0.0102426, 0.0102552, 0.0102759, 0.0102994, 0.0103107", \
-                  "0.0098174, 0.00980323, 0.00986293, 0.00998744, 0.010079", \
-                  "0.00946317, 0.00950291, 0.00958468, 0.00979673, 0.0100358", \
+                  "0.0098174, 0.00980324, 0.00986293, 0.00998743, 0.010079", \
+                  "0.00946318, 0.00950292, 0.00958468, 0.00979673, 0.0100358", \
                   "0.0109568, 0.0108798, 0.0107495, 0.0106241, 0.0107099");
         }
       }
@@ -281,20 +281,20 @@ library ("itsel__tt_025C_1v80") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0160455, 0.0157876, 0.0151639, 0.0333701, 0.0331882", \
-                  "0.0157507, 0.0154947, 0.0148864, 0.0325288, 0.0326165", \
-                  "0.0153642, 0.0151405, 0.0146081, 0.031474, 0.0320106", \
-                  "0.0157118, 0.0155808, 0.0152139, 0.0317349, 0.0322166", \
-                  "0.0193106, 0.0384304, 0.0380074, 0.037319, 0.0366215");
+          values ("0.0160455, 0.0157876, 0.0151638, 0.0333701, 0.0331883", \
+                  "0.0157507, 0.0154947, 0.0148865, 0.0325289, 0.0326166", \
+                  "0.0153642, 0.0151406, 0.0146079, 0.031474, 0.0320107", \
+                  "0.0157118, 0.0155808, 0.0152139, 0.0317349, 0.0322167", \
+                  "0.0193105, 0.0384305, 0.0380074, 0.0373191, 0.0366216");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
           values ("0.0395168, 0.0393103, 0.0388019, 0.0378965, 0.0369542", \
-                  "0.038889, 0.0386875, 0.0381961, 0.0373176, 0.0363902", \
-                  "0.0386804, 0.038495, 0.0380113, 0.0371064, 0.0360972", \
-                  "0.0404777, 0.0402936, 0.0398568, 0.0389634, 0.0376598", \
-                  "0.0468238, 0.0466804, 0.0462792, 0.0453178, 0.0435554");
+                  "0.038889, 0.0386875, 0.0381961, 0.0373176, 0.0363903", \
+                  "0.0386805, 0.038495, 0.0380113, 0.0371064, 0.036097", \
+                  "0.0404777, 0.0402936, 0.0398568, 0.0389634, 0.0376599", \
+                  "0.0468237, 0.0466805, 0.0462791, 0.0453177, 0.0435553");
         }
       }
     }
@@ -302,38 +302,38 @@ library ("itsel__tt_025C_1v80") {
 
   cell ("mux2i_ts_2") {
     area : 23.9292;
-    cell_leakage_power : 0.65112;
+    cell_leakage_power : 0.636352;
     leakage_power () {
       when : "!A&!B&!S";
-      value : 0.0162947;
+      value : 0.00131257;
     }
     leakage_power () {
       when : "!A&!B&S";
-      value : 0.682339;
+      value : 0.667357;
     }
     leakage_power () {
       when : "!A&B&!S";
-      value : 0.94921;
+      value : 0.934834;
     }
     leakage_power () {
       when : "!A&B&S";
-      value : 0.682848;
+      value : 0.667996;
     }
     leakage_power () {
       when : "A&!B&!S";
-      value : 0.0168035;
+      value : 0.00195134;
     }
     leakage_power () {
       when : "A&!B&S";
-      value : 1.61525;
+      value : 1.60088;
     }
     leakage_power () {
       when : "A&B&!S";
-      value : 0.290084;
+      value : 0.275222;
     }
     leakage_power () {
       when : "A&B&S";
-      value : 0.956127;
+      value : 0.941266;
     }
     pg_pin ("VDD") {
       pg_type : "primary_power";
@@ -345,13 +345,13 @@ library ("itsel__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00469545;
+      capacitance : 0.00470144;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.00459103;
+      capacitance : 0.00459694;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
@@ -375,10 +375,10 @@ library ("itsel__tt_025C_1v80") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.06968, 0.0762131, 0.0953784, 0.15154, 0.314771", \
-                  "0.0729753, 0.0795747, 0.0989041, 0.155288, 0.318667", \
-                  "0.0838738, 0.0905168, 0.10998, 0.166693, 0.330484", \
-                  "0.115963, 0.123596, 0.144411, 0.201233, 0.365368", \
+          values ("0.0696798, 0.0762129, 0.0953782, 0.15154, 0.314771", \
+                  "0.0729752, 0.0795745, 0.0989039, 0.155287, 0.318667", \
+                  "0.0838736, 0.0905167, 0.10998, 0.166693, 0.330484", \
+                  "0.115962, 0.123596, 0.144411, 0.201233, 0.365368", \
                   "0.178378, 0.189734, 0.220539, 0.296616, 0.473189");
         }
         rise_transition ("delay_5x5") {
@@ -393,20 +393,20 @@ library ("itsel__tt_025C_1v80") {
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0338488, 0.0370287, 0.0461186, 0.0718887, 0.145229", \
-                  "0.0373654, 0.0405715, 0.0497055, 0.0755124, 0.148856", \
-                  "0.0473216, 0.0504623, 0.0596502, 0.0856649, 0.159149", \
-                  "0.0693946, 0.0740878, 0.0861923, 0.116451, 0.191483", \
-                  "0.0971402, 0.105038, 0.126285, 0.176259, 0.279652");
+          values ("0.034048, 0.0372292, 0.046319, 0.072089, 0.14543", \
+                  "0.0375764, 0.0407849, 0.049914, 0.0757235, 0.149067", \
+                  "0.0475688, 0.0506939, 0.0598912, 0.0859057, 0.159388", \
+                  "0.0697629, 0.0743857, 0.086477, 0.116699, 0.191712", \
+                  "0.0976729, 0.105519, 0.126722, 0.176605, 0.2799");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0255309, 0.0291455, 0.0400381, 0.0729676, 0.170734", \
-                  "0.0255679, 0.0291705, 0.040054, 0.0729796, 0.170729", \
-                  "0.0269661, 0.03049, 0.0405394, 0.0731778, 0.170826", \
-                  "0.0396633, 0.0425162, 0.0525299, 0.0808559, 0.172159", \
-                  "0.0741313, 0.0791394, 0.0932695, 0.127813, 0.212134");
+          values ("0.0255345, 0.0291476, 0.0400394, 0.0729661, 0.170733", \
+                  "0.0255752, 0.029178, 0.0400452, 0.0729827, 0.170727", \
+                  "0.026876, 0.0304691, 0.0405489, 0.073182, 0.170823", \
+                  "0.0394594, 0.042344, 0.0523397, 0.0807517, 0.17213", \
+                  "0.0737669, 0.0788517, 0.092937, 0.127562, 0.211984");
         }
       }
       timing () {
@@ -416,9 +416,9 @@ library ("itsel__tt_025C_1v80") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0701651, 0.0768371, 0.0963799, 0.153487, 0.31914", \
-                  "0.0733179, 0.080052, 0.0997483, 0.157071, 0.322864", \
-                  "0.0844084, 0.091144, 0.110931, 0.168538, 0.334725", \
+          values ("0.0701648, 0.0768368, 0.0963798, 0.153487, 0.31914", \
+                  "0.0733177, 0.0800519, 0.0997481, 0.157071, 0.322863", \
+                  "0.0844082, 0.0911438, 0.110931, 0.168538, 0.334725", \
                   "0.116917, 0.124604, 0.145702, 0.203339, 0.36982", \
                   "0.179826, 0.191337, 0.222467, 0.299323, 0.477872");
         }
@@ -427,27 +427,27 @@ library ("itsel__tt_025C_1v80") {
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
           values ("0.0593359, 0.0681594, 0.0946983, 0.174647, 0.41036", \
                   "0.0593339, 0.068176, 0.0947361, 0.174665, 0.410368", \
-                  "0.0596586, 0.0682879, 0.0947469, 0.174743, 0.410404", \
-                  "0.0703545, 0.0779207, 0.101214, 0.176274, 0.410408", \
+                  "0.0596586, 0.068288, 0.0947469, 0.174743, 0.410404", \
+                  "0.0703545, 0.0779208, 0.101214, 0.176274, 0.410408", \
                   "0.114685, 0.12368, 0.149233, 0.218644, 0.425253");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0356134, 0.0388152, 0.0479148, 0.0734353, 0.145437", \
-                  "0.0390553, 0.0422663, 0.0514043, 0.0769562, 0.148958", \
-                  "0.0484587, 0.0516293, 0.0608845, 0.0866559, 0.158793", \
-                  "0.0699158, 0.0744378, 0.0864326, 0.116394, 0.190309", \
-                  "0.0975202, 0.105243, 0.126134, 0.175306, 0.277266");
+          values ("0.0358428, 0.0390435, 0.0481466, 0.0736691, 0.145669", \
+                  "0.0392892, 0.0425052, 0.0516487, 0.0771991, 0.149201", \
+                  "0.0487093, 0.051899, 0.0611587, 0.0869288, 0.159059", \
+                  "0.0702999, 0.0747418, 0.086725, 0.116647, 0.190541", \
+                  "0.0980675, 0.105734, 0.126576, 0.175651, 0.27752");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.026533, 0.0301416, 0.0409227, 0.0731868, 0.168803", \
-                  "0.0265219, 0.0301535, 0.0409639, 0.0732098, 0.168799", \
-                  "0.0275194, 0.0313378, 0.0414743, 0.0734255, 0.1689", \
-                  "0.0394629, 0.0424032, 0.052478, 0.0807678, 0.170331", \
-                  "0.0733464, 0.0783898, 0.0924985, 0.126726, 0.21008");
+          values ("0.0265397, 0.0301537, 0.0409284, 0.073192, 0.168804", \
+                  "0.0265547, 0.0301479, 0.0409711, 0.0732115, 0.168801", \
+                  "0.0274368, 0.031298, 0.0414783, 0.073428, 0.168901", \
+                  "0.0392504, 0.0422402, 0.052288, 0.0806667, 0.170307", \
+                  "0.0729318, 0.0780403, 0.0921725, 0.126484, 0.209913");
         }
       }
       timing () {
@@ -457,11 +457,11 @@ library ("itsel__tt_025C_1v80") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0780098, 0.0841724, 0.102259, 0.156106, 0.316652", \
+          values ("0.0780099, 0.0841724, 0.102259, 0.156106, 0.316652", \
                   "0.0815026, 0.0877119, 0.105918, 0.159867, 0.320318", \
                   "0.0906648, 0.0971101, 0.115843, 0.170741, 0.331706", \
                   "0.110068, 0.116744, 0.135799, 0.192126, 0.354619", \
-                  "0.134225, 0.140971, 0.168588, 0.251018, 0.444469");
+                  "0.134225, 0.140971, 0.168582, 0.249805, 0.443764");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
@@ -470,25 +470,25 @@ library ("itsel__tt_025C_1v80") {
                   "0.0573062, 0.0661531, 0.0926477, 0.171903, 0.404722", \
                   "0.057311, 0.0663394, 0.0928137, 0.171995, 0.404761", \
                   "0.0529707, 0.0625531, 0.0893857, 0.170237, 0.404778", \
-                  "0.0501044, 0.0581088, 0.15196, 0.233738, 0.452497");
+                  "0.0501045, 0.0581088, 0.15196, 0.232842, 0.452955");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0643828, 0.0675934, 0.0765769, 0.101451, 0.172077", \
-                  "0.0672113, 0.0704538, 0.0794672, 0.10439, 0.175048", \
-                  "0.0799753, 0.0830595, 0.0922568, 0.117308, 0.187945", \
-                  "0.116779, 0.120576, 0.130362, 0.156103, 0.226727", \
-                  "0.178248, 0.182716, 0.1946, 0.223118, 0.295505");
+          values ("0.0643801, 0.0675907, 0.0765742, 0.101448, 0.172074", \
+                  "0.0672085, 0.0704511, 0.0794646, 0.104388, 0.175045", \
+                  "0.079973, 0.0830571, 0.0922544, 0.117305, 0.187943", \
+                  "0.116777, 0.120574, 0.13036, 0.156101, 0.226725", \
+                  "0.178247, 0.182715, 0.194599, 0.223117, 0.295504");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0317039, 0.0352096, 0.0453878, 0.0757505, 0.169246", \
-                  "0.0317918, 0.0353043, 0.0454217, 0.0757545, 0.169242", \
-                  "0.0325613, 0.0361127, 0.0459057, 0.0758965, 0.169274", \
-                  "0.0319456, 0.0349146, 0.0463046, 0.0764453, 0.169571", \
-                  "0.0349605, 0.0386328, 0.0482361, 0.0777956, 0.168767");
+          values ("0.0317054, 0.035211, 0.045389, 0.075751, 0.169246", \
+                  "0.0317939, 0.0353059, 0.0454227, 0.075755, 0.169242", \
+                  "0.032564, 0.0361135, 0.0459066, 0.0758968, 0.169274", \
+                  "0.0319472, 0.0349162, 0.0463052, 0.0764459, 0.169571", \
+                  "0.0349609, 0.0386332, 0.0482367, 0.0777961, 0.168767");
         }
       }
       internal_power () {
@@ -496,20 +496,20 @@ library ("itsel__tt_025C_1v80") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0262825, 0.0263097, 0.0263576, 0.0264058, 0.025989", \
-                  "0.0260126, 0.0260606, 0.0261594, 0.0262825, 0.0259954", \
-                  "0.0256041, 0.0256689, 0.0257944, 0.0260043, 0.0260292", \
-                  "0.0254173, 0.0254292, 0.0255065, 0.025709, 0.0259957", \
-                  "0.0262441, 0.026202, 0.026125, 0.0260226, 0.0260198");
+          values ("0.0262823, 0.0263097, 0.0263576, 0.0264058, 0.0259891", \
+                  "0.0260126, 0.0260604, 0.0261594, 0.0262825, 0.0259954", \
+                  "0.0256041, 0.0256689, 0.0257942, 0.0260043, 0.0260293", \
+                  "0.0254171, 0.0254292, 0.0255065, 0.0257088, 0.0259958", \
+                  "0.0262441, 0.0262019, 0.0261248, 0.0260226, 0.0260197");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.00363171, 0.0036442, 0.00367239, 0.00372633, 0.00382404", \
-                  "0.00335513, 0.00337818, 0.0034323, 0.00350862, 0.00360709", \
-                  "0.00289481, 0.00294932, 0.00307026, 0.00321265, 0.00337135", \
-                  "0.00246928, 0.0025238, 0.00263989, 0.00288462, 0.00316702", \
-                  "0.00290703, 0.00286577, 0.00284323, 0.00286113, 0.00305334");
+          values ("0.00363184, 0.00364416, 0.00367207, 0.00372576, 0.00382366", \
+                  "0.00335925, 0.00337973, 0.00343309, 0.00350738, 0.0036053", \
+                  "0.00289854, 0.00295101, 0.00306525, 0.00320541, 0.00336301", \
+                  "0.00246099, 0.0025167, 0.00263494, 0.00288372, 0.0031689", \
+                  "0.00288193, 0.00284252, 0.00282345, 0.00284671, 0.00304505");
         }
       }
       internal_power () {
@@ -517,20 +517,20 @@ library ("itsel__tt_025C_1v80") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0218352, 0.0218596, 0.0219, 0.0219279, 0.0214241", \
+          values ("0.0218352, 0.0218595, 0.0218999, 0.0219279, 0.0214239", \
                   "0.0215546, 0.0216024, 0.0216927, 0.0217937, 0.0214303", \
-                  "0.0211632, 0.0212116, 0.0213279, 0.0215199, 0.0214773", \
-                  "0.0209595, 0.0209783, 0.0210564, 0.0212361, 0.0214868", \
-                  "0.0217685, 0.0217266, 0.0216456, 0.021538, 0.0215249");
+                  "0.0211631, 0.0212116, 0.0213279, 0.0215199, 0.0214774", \
+                  "0.0209595, 0.0209783, 0.0210564, 0.0212361, 0.0214869", \
+                  "0.0217685, 0.0217267, 0.0216456, 0.0215379, 0.021525");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.00839347, 0.00840603, 0.00843483, 0.00849136, 0.00859051", \
-                  "0.00812023, 0.00812145, 0.00817815, 0.00826764, 0.0083652", \
-                  "0.00765267, 0.00773921, 0.0078131, 0.00795836, 0.00812007", \
-                  "0.00725241, 0.00729661, 0.00743812, 0.00767204, 0.00796236", \
-                  "0.00766579, 0.00762898, 0.0076058, 0.00762324, 0.0078191");
+          values ("0.0084344, 0.00844662, 0.00847536, 0.00853171, 0.00863058", \
+                  "0.00816468, 0.00815881, 0.00821961, 0.00830456, 0.00840326", \
+                  "0.00770023, 0.00778328, 0.00784911, 0.00799226, 0.00815263", \
+                  "0.00728456, 0.00733133, 0.00747523, 0.00771286, 0.00800538", \
+                  "0.00768154, 0.00764594, 0.00762655, 0.00764866, 0.00785038");
         }
       }
       internal_power () {
@@ -538,20 +538,20 @@ library ("itsel__tt_025C_1v80") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0163266, 0.0162526, 0.0160029, 0.015411, 0.0142636", \
+          values ("0.0163268, 0.0162528, 0.0160029, 0.015411, 0.0142636", \
                   "0.0159244, 0.0158623, 0.0156491, 0.0151017, 0.0140168", \
                   "0.0146553, 0.0146271, 0.014573, 0.0142958, 0.0135449", \
-                  "0.0134879, 0.0135238, 0.0135947, 0.0136968, 0.0135408", \
-                  "0.0148397, 0.0148792, 0.0382187, 0.0367629, 0.0360533");
+                  "0.0134879, 0.0135238, 0.0135949, 0.0136968, 0.0135408", \
+                  "0.0148398, 0.0148794, 0.0382157, 0.0366048, 0.0358952");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0373904, 0.0372101, 0.036765, 0.0359904, 0.0352473", \
-                  "0.036772, 0.0366009, 0.0361768, 0.0354382, 0.0347106", \
-                  "0.0363911, 0.0362471, 0.0358222, 0.0350607, 0.0342468", \
-                  "0.0371675, 0.0370495, 0.0367592, 0.036125, 0.0352588", \
-                  "0.0412205, 0.04117, 0.0410269, 0.0405812, 0.039696");
+          values ("0.0373893, 0.037209, 0.0367639, 0.0359892, 0.0352459", \
+                  "0.0367707, 0.0365996, 0.0361756, 0.035437, 0.0347094", \
+                  "0.03639, 0.0362461, 0.0358211, 0.0350597, 0.0342456", \
+                  "0.0371668, 0.0370488, 0.0367585, 0.0361241, 0.0352578", \
+                  "0.0412204, 0.0411699, 0.0410265, 0.0405807, 0.0396952");
         }
       }
     }

@@ -133,3 +133,9 @@ def test_textbook_ratios_are_the_lectures():
 
 def test_revision_names_a_commit():
     assert len(study.revision().split()[0]) == 12
+
+
+def test_our_gmin_is_the_one_signoff_uses():
+    import tomllib
+    options = tomllib.loads((ROOT / "signoff" / "itsel.toml").read_text())["spice"]["options"]
+    assert f"gmin={spice.GMIN:g}" in options.split()
