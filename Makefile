@@ -32,7 +32,12 @@ signoff: layout verilog
 release: layout verilog
 	signoff run $(CONFIG) --release
 
+# The kit's cells come out of signoff extract with capacitance only, so our pair is also
+# run from a capacitance-only extraction, kept apart before the RC one overwrites it.
 study: layout
+	signoff extract signoff/study_c.toml
+	mkdir -p build/study/capacitance
+	cp build/extracted/mux2i_tg_2.spice build/extracted/mux2i_ts_2.spice build/study/capacitance/
 	signoff extract $(CONFIG) mux2i_tg_2 mux2i_ts_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__mux2i_2
 	$(PYTHON) -m itsel.study
 

@@ -81,8 +81,9 @@ its own, and each such state adds a table of 21 new points, which gives cmp42_2 
 transients a corner and the planned library 1,916 (the test of the count works these
 out from the planned cells' functions). The budget is 900 transients a corner for
 cmp42_2 and 2,000 for the whole library, 4,000 for tt and ss. At the plan's upper
-estimate of 0.6 s a transient that is 20 minutes on 2 cores. The mux pair took 0.14 s a
-transient at tt (first characterisation run), so the usual cost is far lower. The
+estimate of 0.6 s a transient that is 20 minutes on 2 cores. The mux pair took 0.13 to 0.19 s
+a transient at tt and ss (commit a79e504237ec, `make liberty`, 8 jobs at once), so the
+usual cost is far lower. The
 characteriser prints the count and seconds of each job, and a library whose planned
 count passes a budget fails before any job starts.
 

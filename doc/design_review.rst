@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan (Itsel architecture) was reviewed before any design work by reviewers who had
-only the requirements and the plan, and every later change to it gets the same review.
+The plan (Itsel architecture) went through a review before any design work, with only
+the requirements and the plan to work from, and every later change to it gets the same
+review.
 Each row below is a failing case that held, with its severity, the fix or the reason
 for none, and the test or run that covers it. A row whose test or run does not exist
 yet is marked open, and its part is on signoff/pending.
@@ -139,9 +140,9 @@ characteriser and the Elmore walk were built with them.
 Review of the architecture changes
 ----------------------------------
 
-The changes (Architecture changes) were reviewed in the same way, by a reviewer who got
-only the requirements, the plan and the changes. The vertical stack, rails, taps and mux
-columns were checked against the kit's rules with no fault found.
+The changes (Architecture changes) went through the same review, with only the
+requirements, the plan and the changes to work from. Its check of the vertical stack,
+rails, taps and mux columns against the kit's rules found no fault.
 
 .. list-table::
    :header-rows: 1

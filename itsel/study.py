@@ -16,6 +16,8 @@ BUILD = ROOT / "build" / "study"
 EXTRACTED = ROOT / "build" / "extracted"
 LECTURE = ROOT / "cells" / "mux2i"
 OURS = ("mux2i_tg_2", "mux2i_ts_2")
+CAPACITANCE_ONLY = BUILD / "capacitance"                # our pair extracted as the kit's cells are
+C_ONLY = " (C only)"
 KIT = ("sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__mux2i_2")
 ELMORE_ARCS = {                                      # arc: (final input values, changed input)
     "a_fall": ({"A": 1, "B": 0, "S": 1}, "A"),
@@ -97,6 +99,9 @@ def run(corner_names):
         for cell in OURS + KIT:
             entry["cells"][cell] = mux_bench.measure(cell, EXTRACTED / f"{cell}.spice", corner, folder)
         for cell in OURS:
+            entry["cells"][cell + C_ONLY] = mux_bench.measure(
+                cell, CAPACITANCE_ONLY / f"{cell}.spice", corner, folder / "capacitance")
+        for cell in OURS:
             entry["elmore"][cell] = {f"{load * 1e15:g}": predictions(cell, params, load)
                                      for load in mux_bench.LOADS}
         results["corners"][name] = entry
@@ -132,8 +137,8 @@ def report(results, command):
         f"Every figure below comes from one run: commit {results['revision']}, command "
         f"`{command}`, corners {names}. Our cells are simulated on the netlists that "
         "`signoff extract` writes with resistance and capacitance. The kit's cells come from "
-        "the same command, which extracts them with capacitance only, so their wires carry no "
-        "resistance here.",
+        "the same command, which extracts them with capacitance only, so our pair is also run "
+        f"from a capacitance-only extraction (rows marked{C_ONLY}) to set like beside like.",
         "",
         f"Each input is a straight ramp of {mux_bench.RAMP * 1e12:g} ps from 0 to 100 %, "
         "and delays are taken at 50 % of VDD. Energy is the mean over the six transitions of "
@@ -149,7 +154,8 @@ def report(results, command):
                                          for a in arcs] + ["Energy (fJ)", "Leakage (nW)", "Area (um2)"]
         rows = []
         for cell, result in entry["cells"].items():
-            area = our_area(cell) if cell in OURS else kit_area(cell)
+            base = cell.removesuffix(C_ONLY)
+            area = our_area(base) if base in OURS else kit_area(base)
             leak = sum(result["leakage"].values()) / len(result["leakage"])
             for load, figures in result["loads"].items():
                 energy = sum(f["energy"] for f in figures.values()) / len(figures)
