@@ -4,66 +4,17 @@ import argparse
 import os
 import sys
 
-MOS_MODELS = ("nfet_01v8", "pfet_01v8")
+from itsel.elmore import NetlistError, load_netlist, net_of
 
 
-class NetlistError(ValueError):
-    pass
-
-
-def logical_lines(text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"line {number}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
-
-
-def devices(text):
-    """(name, model, drain, gate, source) of each MOSFET; any line not understood is an error."""
-    found, subcircuits = [], 0
-    for number, line in logical_lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            subcircuits += 1
-        elif head in (".ends", ".end"):
-            continue
-        elif head[0] in "rc" and len(words) >= 4:
-            continue
-        elif head[0] in "xm" and len(words) >= 6:
-            model = words[5].lower()
-            if not model.endswith(MOS_MODELS):
-                raise NetlistError(f"line {number}: {words[5]} is no MOSFET of the kit")
-            found.append((words[0], model, words[1], words[2], words[3]))
-        else:
-            raise NetlistError(f"line {number}: cannot read {line!r}")
-    if subcircuits != 1:
-        raise NetlistError(f"expected one .subckt, found {subcircuits}")
-    if not found:
-        raise NetlistError("no MOSFET in the netlist")
-    return found
-
-
-def on_net(node, net):
-    node, net = node.lower(), net.lower()
-    return node == net or node.startswith(net + "__")
-
-
-def datapath_devices(text, select_net):
+def datapath_devices(netlist, select_net):
     """Devices with no source or drain on the select inverter's output."""
-    mosfets = devices(text)
-    select = [d for d in mosfets if on_net(d[2], select_net) or on_net(d[4], select_net)]
+    if not netlist.devices:
+        raise NetlistError("no MOSFET in the netlist")
+    select = [d for d in netlist.devices if select_net.lower() in (net_of(d.drain), net_of(d.source))]
     if not select:
         raise NetlistError(f"no device drives {select_net}")
-    return len(mosfets) - len(select)
+    return len(netlist.devices) - len(select)
 
 
 def main(argv=None):
@@ -74,9 +25,8 @@ def main(argv=None):
     if not args.netlist:
         parser.error("no netlist given and SIGNOFF_NETLIST is not set")
     try:
-        with open(args.netlist) as handle:
-            count = datapath_devices(handle.read(), args.select)
-    except (OSError, NetlistError) as error:
+        count = datapath_devices(load_netlist(args.netlist), args.select)
+    except NetlistError as error:
         print(f"datapath_devices: {error}", file=sys.stderr)
         return 1
     print(f"datapath_devices = {count}")

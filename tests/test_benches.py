@@ -1,16 +1,17 @@
+import os
 import subprocess
 import sys
 
 import pytest
 
-import datapath_devices as dd
-import supply_current as sc
+from benches import datapath_devices as dd
 from conftest import CASES, ROOT
+from itsel.elmore import NetlistError, read_netlist
 
 
 # DATA-PATH DEVICE COUNT
 def count(case):
-    return dd.datapath_devices((CASES / case).read_text(), "SN")
+    return dd.datapath_devices(read_netlist((CASES / case).read_text()), "SN")
 
 
 def test_count_of_eight_agrees_with_a_hand_count():
@@ -24,52 +25,44 @@ def test_one_folded_device_counts_nine():
 @pytest.mark.parametrize("case, message", [
     ("garbled_line.spice", "cannot read"),
     ("no_select.spice", "no device drives"),
-    ("two_subckts.spice", "one .subckt"),
-    ("unknown_model.spice", "no MOSFET of the kit"),
-    ("empty.spice", "one .subckt"),
+    ("two_subckts.spice", "second .subckt"),
+    ("unknown_model.spice", "is no nfet_01v8"),
+    ("empty.spice", "empty"),
 ])
 def test_unreadable_netlists_fail(case, message):
-    with pytest.raises(dd.NetlistError, match=message):
+    with pytest.raises(NetlistError, match=message):
         count(case)
 
 
+def test_a_netlist_without_devices_fails():
+    with pytest.raises(NetlistError, match="no MOSFET"):
+        dd.datapath_devices(read_netlist(".subckt x A Y\nR1 A Y 1k\n.ends\n"), "SN")
+
+
+def bench(module, *arguments, env=None):
+    return subprocess.run([sys.executable, "-m", f"benches.{module}", *map(str, arguments)],
+                          capture_output=True, text=True, cwd=ROOT, env=env)
+
+
 def test_command_prints_the_figure_and_fails_on_a_missing_file(tmp_path):
-    script = ROOT / "benches" / "datapath_devices.py"
-    good = subprocess.run([sys.executable, script, "--select", "SN", CASES / "mux_datapath_8.spice"],
-                          capture_output=True, text=True)
+    good = bench("datapath_devices", "--select", "SN", CASES / "mux_datapath_8.spice")
     assert (good.returncode, good.stdout) == (0, "datapath_devices = 8\n")
-    missing = subprocess.run([sys.executable, script, "--select", "SN", tmp_path / "none.spice"],
-                             capture_output=True, text=True)
+    missing = bench("datapath_devices", "--select", "SN", tmp_path / "none.spice")
     assert missing.returncode == 1 and missing.stdout == ""
 
 
 # SUPPLY CURRENT AND RAIL CAPACITANCE
-def test_parse_reads_both_figures():
-    assert sc.parse("x\nsupply_na = 2.5\nrail_cap_ff = 0.45\n") == {"supply_na": 2.5, "rail_cap_ff": 0.45}
-
-
-@pytest.mark.parametrize("output", [
-    "supply_na = 2.5\n",
-    "supply_na = 2.5\nsupply_na = 3\nrail_cap_ff = 1\n",
-    "supply_na = abc\nrail_cap_ff = 1\n",
-    "supply_na = nan\nrail_cap_ff = 1\n",
-    "",
-])
-def test_parse_refuses_missing_repeated_or_garbled_figures(output):
-    with pytest.raises(ValueError):
-        sc.parse(output)
-
-
 def run_bench(tmp_path, netlist, vdd="1.8"):
     env = {"SIGNOFF_HEADER": str(CASES / "models_none.spice"), "SIGNOFF_NETLIST": str(CASES / netlist),
-           "SIGNOFF_VDD": vdd, "SIGNOFF_DIR": str(tmp_path), "PATH": __import__("os").environ["PATH"]}
-    return subprocess.run([sys.executable, ROOT / "benches" / "supply_current.py", "--cell", "railcell",
-                           "--ports", "VDD VSS"], capture_output=True, text=True, env=env)
+           "SIGNOFF_VDD": vdd, "SIGNOFF_DIR": str(tmp_path), "PATH": os.environ["PATH"]}
+    return bench("supply_current", "--cell", "railcell", "--ports", "VDD VSS", env=env)
 
 
 def figures(run):
     assert run.returncode == 0, run.stderr
-    return sc.parse(run.stdout)
+    found = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert set(found) == {"supply_na", "rail_cap_ff"}
+    return {name: float(value) for name, value in found.items()}
 
 
 def test_capacitance_agrees_with_the_drawn_capacitor(tmp_path):
@@ -84,8 +77,8 @@ def test_current_agrees_with_ohms_law(tmp_path):
 
 
 def test_missing_environment_fails(tmp_path):
-    run = subprocess.run([sys.executable, ROOT / "benches" / "supply_current.py", "--cell", "railcell",
-                          "--ports", "VDD VSS"], capture_output=True, text=True, env={})
+    run = bench("supply_current", "--cell", "railcell", "--ports", "VDD VSS",
+                env={"PATH": os.environ["PATH"]})
     assert run.returncode == 1
 
 

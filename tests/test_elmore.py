@@ -94,7 +94,7 @@ def test_hvt_pfet_is_a_pfet():
     assert textbook(netlist, "Y", inputs("rise")) == ("rise", approx(3))
 
 
-# EXTRACTED MODE BY HAND
+# EXTRACTED MODE AGAINST HAND CALCULATIONS
 def test_ladder_matches_the_hand_calculation():
     netlist = case("ladder")
     drain = 1e-15 * 0.5 + 1e-16 * 2

@@ -1,4 +1,4 @@
-* One nfet into two parallel paths to the output, a loop small enough to solve by hand
+* One nfet into two parallel paths to the output, a loop whose first moment has a short closed form
 .subckt loop A Y VPWR VGND VPB VNB
 X0 x A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
