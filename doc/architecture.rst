@@ -87,6 +87,29 @@ usual cost is far lower. The
 characteriser prints the count and seconds of each job, and a library whose planned
 count passes a budget fails before any job starts.
 
+Simulation settings
+-------------------
+
+- Every ngspice run, ours and signoff's ([spice] options in signoff/itsel.toml), uses a
+  gmin of 1e-15 S. At ngspice's default of 1e-12 S the conductance across off junctions
+  carries more current than the kit's hvt pfets leak: the kit's mux2i_1 drew 5.7 to
+  11 pA a state at the default (commit 47e32dcc02e1, `make study`, tt) and 0.24 to
+  4.5 pA at 1e-15 S (commit cdcdd9f5fd81, `make study`, tt).
+- The characteriser keeps one ngspice process a job and drives it through ngspice's pipe
+  mode rather than a fixed .control block, so the screened side states choose the full
+  tables inside the same session and the models load once a job.
+- Our own decks inline the kit's `.lib` section for the corner as includes, because
+  ngspice loads the same models several seconds slower through `.lib`.
+
+Study netlists
+--------------
+
+`signoff extract` gives the kit's cells capacitance only, whatever the configuration
+sets, so the study runs our mux pair twice: from the RC netlist that signoff signs off,
+and from a capacitance-only extraction (signoff/study_c.toml) that sets like beside
+like. The capacitance-only rows ran 9 to 11% faster (commit cdcdd9f5fd81, `make study`,
+tt).
+
 Elmore walk
 -----------
 
