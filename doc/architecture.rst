@@ -68,8 +68,11 @@ core-minutes for tt and ss together, not 10 to 30. Side states are now chosen as
 follows, and the budget is set from that rule.
 
 - Every sensitising side state of a related pin runs at the four corners of the table.
-- For each output arc and output edge, the state that is slowest at the top-slew,
-  top-load corner runs the full table, and the four screened points are reused.
+- A pin with no more sensitising states than output arcs and edges (each pin of the mux
+  pair, for example) runs every state in full, so its tables hold the slowest state at
+  every point.
+- Otherwise, for each output arc and output edge, the state that is slowest at the
+  top-slew, top-load corner runs the full table, and the four screened points are reused.
 - Where another screened corner has a different slowest state that is more than 2%
   slower than the chosen one, that state runs the full table too, and the larger value
   is kept at each point. An arc can then hold its rising delay from one state and its

@@ -364,12 +364,19 @@ def run_job(job):
 
 
 def choose(states, screened):
-    """The states whose full tables an output arc and edge needs (see Architecture changes)."""
+    """The states whose full tables an output arc and edge needs (see Architecture changes).
+
+    A pin with no more sensitising states than output arcs and edges runs every state in
+    full, which the budget already allows, so its tables hold the slowest state at every
+    point and not only at the screened corners.
+    """
     arcs = {}
     for index, (_, edges) in enumerate(states):
         for out in edges:
             for edge in ("rise", "fall"):
                 arcs.setdefault((out, edge), []).append(index)
+    if len(states) <= len(arcs):
+        return {arc: list(candidates) for arc, candidates in arcs.items()}
     chosen = {}
     for arc, candidates in arcs.items():
         def delay(index, point):

@@ -375,38 +375,38 @@ library ("itsel__tt_025C_1v80") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0696798, 0.0762129, 0.0953782, 0.15154, 0.314771", \
-                  "0.0729752, 0.0795745, 0.0989039, 0.155287, 0.318667", \
-                  "0.0838736, 0.0905167, 0.10998, 0.166693, 0.330484", \
-                  "0.115962, 0.123596, 0.144411, 0.201233, 0.365368", \
+          values ("0.06968, 0.0762135, 0.0953787, 0.15154, 0.314773", \
+                  "0.0729758, 0.0795751, 0.0989039, 0.155288, 0.318667", \
+                  "0.083874, 0.0905169, 0.10998, 0.166693, 0.330484", \
+                  "0.115962, 0.123596, 0.144411, 0.201234, 0.365368", \
                   "0.178378, 0.189734, 0.220539, 0.296616, 0.473189");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.057412, 0.0662321, 0.0926405, 0.171874, 0.404704", \
-                  "0.0574367, 0.0662588, 0.0927006, 0.1719, 0.404714", \
-                  "0.0577472, 0.0665449, 0.0928399, 0.171922, 0.404752", \
-                  "0.0684329, 0.076059, 0.0994454, 0.173607, 0.404771", \
+          values ("0.0574123, 0.0662323, 0.0926504, 0.171874, 0.404705", \
+                  "0.0574369, 0.066259, 0.0927006, 0.1719, 0.404715", \
+                  "0.0577476, 0.0665451, 0.0928401, 0.171922, 0.404752", \
+                  "0.0684346, 0.076059, 0.0994454, 0.173607, 0.404771", \
                   "0.112507, 0.121811, 0.147117, 0.216288, 0.419956");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.034048, 0.0372292, 0.046319, 0.072089, 0.14543", \
-                  "0.0375764, 0.0407849, 0.049914, 0.0757235, 0.149067", \
-                  "0.0475688, 0.0506939, 0.0598912, 0.0859057, 0.159388", \
-                  "0.0697629, 0.0743857, 0.086477, 0.116699, 0.191712", \
-                  "0.0976729, 0.105519, 0.126722, 0.176605, 0.2799");
+          values ("0.0340526, 0.0372327, 0.0463214, 0.0720912, 0.145434", \
+                  "0.0375792, 0.0407872, 0.0499154, 0.0757238, 0.149067", \
+                  "0.0475719, 0.0506964, 0.0598932, 0.085907, 0.159389", \
+                  "0.0697657, 0.0743877, 0.0864785, 0.1167, 0.191713", \
+                  "0.0976756, 0.105521, 0.126724, 0.176606, 0.2799");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0255345, 0.0291476, 0.0400394, 0.0729661, 0.170733", \
-                  "0.0255752, 0.029178, 0.0400452, 0.0729827, 0.170727", \
-                  "0.026876, 0.0304691, 0.0405489, 0.073182, 0.170823", \
-                  "0.0394594, 0.042344, 0.0523397, 0.0807517, 0.17213", \
-                  "0.0737669, 0.0788517, 0.092937, 0.127562, 0.211984");
+          values ("0.0255333, 0.0291471, 0.0400401, 0.0729679, 0.170736", \
+                  "0.0255742, 0.0291777, 0.0400458, 0.0729845, 0.170727", \
+                  "0.0268749, 0.0304691, 0.0405501, 0.0731839, 0.170825", \
+                  "0.0394585, 0.0423439, 0.05234, 0.0807532, 0.172133", \
+                  "0.0737686, 0.0788506, 0.0929379, 0.127563, 0.211984");
         }
       }
       timing () {
@@ -416,7 +416,7 @@ library ("itsel__tt_025C_1v80") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0701648, 0.0768368, 0.0963798, 0.153487, 0.31914", \
+          values ("0.0701648, 0.0768368, 0.0963798, 0.153487, 0.319142", \
                   "0.0733177, 0.0800519, 0.0997481, 0.157071, 0.322863", \
                   "0.0844082, 0.0911438, 0.110931, 0.168538, 0.334725", \
                   "0.116917, 0.124604, 0.145702, 0.203339, 0.36982", \
@@ -425,7 +425,7 @@ library ("itsel__tt_025C_1v80") {
         rise_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0593359, 0.0681594, 0.0946983, 0.174647, 0.41036", \
+          values ("0.0593359, 0.0681594, 0.0946983, 0.174647, 0.410366", \
                   "0.0593339, 0.068176, 0.0947361, 0.174665, 0.410368", \
                   "0.0596586, 0.068288, 0.0947469, 0.174743, 0.410404", \
                   "0.0703545, 0.0779208, 0.101214, 0.176274, 0.410408", \
@@ -434,20 +434,20 @@ library ("itsel__tt_025C_1v80") {
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0358428, 0.0390435, 0.0481466, 0.0736691, 0.145669", \
-                  "0.0392892, 0.0425052, 0.0516487, 0.0771991, 0.149201", \
-                  "0.0487093, 0.051899, 0.0611587, 0.0869288, 0.159059", \
-                  "0.0702999, 0.0747418, 0.086725, 0.116647, 0.190541", \
-                  "0.0980675, 0.105734, 0.126576, 0.175651, 0.27752");
+          values ("0.0358485, 0.03905, 0.0481503, 0.0736726, 0.145677", \
+                  "0.0392934, 0.0425091, 0.0516523, 0.0772013, 0.149202", \
+                  "0.0487118, 0.0519014, 0.0611606, 0.0869295, 0.159059", \
+                  "0.0703013, 0.0747427, 0.0867257, 0.116647, 0.190541", \
+                  "0.0980684, 0.105735, 0.126576, 0.175651, 0.27752");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0265397, 0.0301537, 0.0409284, 0.073192, 0.168804", \
-                  "0.0265547, 0.0301479, 0.0409711, 0.0732115, 0.168801", \
-                  "0.0274368, 0.031298, 0.0414783, 0.073428, 0.168901", \
-                  "0.0392504, 0.0422402, 0.052288, 0.0806667, 0.170307", \
-                  "0.0729318, 0.0780403, 0.0921725, 0.126484, 0.209913");
+          values ("0.0265418, 0.0301556, 0.0409297, 0.0731923, 0.168805", \
+                  "0.0265571, 0.0301502, 0.0409723, 0.0732118, 0.168801", \
+                  "0.0274375, 0.031299, 0.0414792, 0.0734286, 0.168901", \
+                  "0.0392505, 0.0422409, 0.0522887, 0.0806667, 0.170307", \
+                  "0.0729334, 0.0780418, 0.0921725, 0.126484, 0.209913");
         }
       }
       timing () {
@@ -496,20 +496,20 @@ library ("itsel__tt_025C_1v80") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0262823, 0.0263097, 0.0263576, 0.0264058, 0.0259891", \
-                  "0.0260126, 0.0260604, 0.0261594, 0.0262825, 0.0259954", \
-                  "0.0256041, 0.0256689, 0.0257942, 0.0260043, 0.0260293", \
-                  "0.0254171, 0.0254292, 0.0255065, 0.0257088, 0.0259958", \
+          values ("0.026267, 0.026294, 0.0263431, 0.0264058, 0.0259748", \
+                  "0.0259975, 0.0260453, 0.0261594, 0.0262675, 0.0259804", \
+                  "0.0255889, 0.025654, 0.0257794, 0.0260043, 0.0260293", \
+                  "0.0254025, 0.0254292, 0.0255065, 0.0256944, 0.0259958", \
                   "0.0262441, 0.0262019, 0.0261248, 0.0260226, 0.0260197");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.00363184, 0.00364416, 0.00367207, 0.00372576, 0.00382366", \
-                  "0.00335925, 0.00337973, 0.00343309, 0.00350738, 0.0036053", \
-                  "0.00289854, 0.00295101, 0.00306525, 0.00320541, 0.00336301", \
-                  "0.00246099, 0.0025167, 0.00263494, 0.00288372, 0.0031689", \
-                  "0.00288193, 0.00284252, 0.00282345, 0.00284671, 0.00304505");
+          values ("0.00361823, 0.00363025, 0.00365792, 0.0037116, 0.0038107", \
+                  "0.00334519, 0.00336542, 0.00341886, 0.00349309, 0.0036053", \
+                  "0.00288435, 0.00293696, 0.00305073, 0.00319099, 0.0033486", \
+                  "0.00244667, 0.00250231, 0.00262083, 0.00286967, 0.0031549", \
+                  "0.00286763, 0.00282837, 0.00280924, 0.00283256, 0.00304505");
         }
       }
       internal_power () {
@@ -517,7 +517,7 @@ library ("itsel__tt_025C_1v80") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0218352, 0.0218595, 0.0218999, 0.0219279, 0.0214239", \
+          values ("0.0218352, 0.0218595, 0.0218999, 0.0219279, 0.021419", \
                   "0.0215546, 0.0216024, 0.0216927, 0.0217937, 0.0214303", \
                   "0.0211631, 0.0212116, 0.0213279, 0.0215199, 0.0214774", \
                   "0.0209595, 0.0209783, 0.0210564, 0.0212361, 0.0214869", \
@@ -526,11 +526,11 @@ library ("itsel__tt_025C_1v80") {
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0084344, 0.00844662, 0.00847536, 0.00853171, 0.00863058", \
-                  "0.00816468, 0.00815881, 0.00821961, 0.00830456, 0.00840326", \
-                  "0.00770023, 0.00778328, 0.00784911, 0.00799226, 0.00815263", \
-                  "0.00728456, 0.00733133, 0.00747523, 0.00771286, 0.00800538", \
-                  "0.00768154, 0.00764594, 0.00762655, 0.00764866, 0.00785038");
+          values ("0.00842781, 0.00844044, 0.00846917, 0.00852569, 0.00862791", \
+                  "0.00815825, 0.00815211, 0.00821295, 0.00829809, 0.00839669", \
+                  "0.00769553, 0.00777749, 0.00784265, 0.00798621, 0.00815263", \
+                  "0.00727799, 0.00732507, 0.00746971, 0.00771286, 0.00800538", \
+                  "0.00767542, 0.00763985, 0.00762655, 0.00764866, 0.00785038");
         }
       }
       internal_power () {

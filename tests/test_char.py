@@ -77,7 +77,10 @@ def screened(delays):
             for state, row in enumerate(delays) for point, value in zip(char.SCREEN, row)}
 
 
-STATES = [({"B": 0}, {"Y": "rise"}), ({"B": 1}, {"Y": "rise"})]
+# Three states of one output, more than its two edges, so the screen must choose.
+STATES = [({"B": 0, "C": 0}, {"Y": "rise"}), ({"B": 1, "C": 0}, {"Y": "rise"}),
+          ({"B": 0, "C": 1}, {"Y": "rise"})]
+QUIET = [10, 10, 10, 50]
 
 
 @pytest.mark.parametrize("slow", [0, 1])
@@ -85,14 +88,22 @@ def test_the_slowest_state_at_the_top_corner_is_kept_in_either_order(slow):
     rows = [[10, 10, 10, 100], [10, 10, 10, 90]]
     if slow:
         rows.reverse()
-    assert char.choose(STATES, screened(rows))[("Y", "rise")] == [slow]
+    assert char.choose(STATES, screened(rows + [QUIET]))[("Y", "rise")] == [slow]
 
 
 def test_a_corner_that_disagrees_by_more_than_the_margin_adds_its_state():
     just_past = 10 * (1 + char.DISAGREE) + 0.001
-    assert char.choose(STATES, screened([[10, 10, 10, 100], [just_past, 10, 10, 90]]))[("Y", "rise")] == [0, 1]
+    rows = [[10, 10, 10, 100], [just_past, 10, 10, 90], QUIET]
+    assert char.choose(STATES, screened(rows))[("Y", "rise")] == [0, 1]
     within = 10 * (1 + char.DISAGREE) - 0.001
-    assert char.choose(STATES, screened([[10, 10, 10, 100], [within, 10, 10, 90]]))[("Y", "rise")] == [0]
+    rows = [[10, 10, 10, 100], [within, 10, 10, 90], QUIET]
+    assert char.choose(STATES, screened(rows))[("Y", "rise")] == [0]
+
+
+def test_a_pin_with_no_more_states_than_arc_edges_runs_every_state():
+    two = STATES[:2]
+    chosen = char.choose(two, screened([[10, 10, 10, 100], [10, 10, 10, 90]]))
+    assert chosen == {("Y", "rise"): [0, 1], ("Y", "fall"): [0, 1]}
 
 
 def test_assembly_keeps_the_larger_value_at_every_point(library):
