@@ -173,3 +173,32 @@ rails, taps and mux columns against the kit's rules found no fault.
      - An island counts once only on a net that is no port or rail, and the delay is the
        first moment of the whole conducting network.
      - tests/test_elmore.py (Y drawn as an n island and a p island joined by a wire)
+
+Found in our own runs
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - mux2i_ts_2 S to Y rise at 500 ps and 13.5 fF: the tt table gives 249.8 ps, while
+       signoff's ngspice runs reach 277.6 ps (commit 3560df8c0464, `make`, tt). Our
+       transient measures the second input edge after the first, and the tristate
+       form's floating inner nodes carry that history, where a start from the operating
+       point leaves them elsewhere. signoff's arcs check passes the table.
+     - medium
+     - None yet. Measuring each edge from the operating point doubles the transients,
+       which the budget does not hold for cmp42_2.
+     - open: named in the landing's notes
+   * - O2
+     - S, A and B of the mux pair miss the kit's li1 grid by 0.21 to 0.23 um, because
+       the 0.69 um step beside the A gate flips the parity of every column after it.
+     - low
+     - None yet. Putting every pin on the grid needs a tenth site.
+     - tests/test_lef.py, listed as misses on signoff/pending
