@@ -94,7 +94,9 @@ Simulation settings
 -------------------
 
 - Every ngspice run, ours and signoff's ([spice] options in signoff/itsel.toml), uses a
-  gmin of 1e-15 S. At ngspice's default of 1e-12 S the conductance across off junctions
+  gmin of 1e-15 S, and signoff/itsel_pvt.toml must carry the same line. gmin and the
+  temperature sit in each deck as `.option` and `.temp` lines, because ngspice drops
+  options that the pipe sends at the next `reset`. At ngspice's default of 1e-12 S the conductance across off junctions
   carries more current than the kit's hvt pfets leak: the kit's mux2i_1 drew 5.7 to
   11 pA a state at the default (commit 47e32dcc02e1, `make study`, tt) and 0.24 to
   4.5 pA at 1e-15 S (commit cdcdd9f5fd81, `make study`, tt).
@@ -111,7 +113,15 @@ Study netlists
 sets, so the study runs our mux pair twice: from the RC netlist that signoff signs off,
 and from a capacitance-only extraction (signoff/study_c.toml) that sets like beside
 like. The capacitance-only rows ran 9 to 11% faster (commit cdcdd9f5fd81, `make study`,
-tt).
+tt). The capacitance-only netlists are copied into build/study before the RC extraction
+writes build/extracted again, so characterisation never reads them. The adders' study
+takes the same path for fa_mirror_2, fa_tg_2 and ha_2.
+
+The kit's cells use pfet_01v8_hvt and, at _1, half our widths, so the study gives every
+row's devices and widths beside it, and the kit's _2 cells are run as well.
+
+At -40 C even 1e-15 S adds about a third to the leakage of a state whose off devices
+pass some tens of fA, so the ff and cold corners state that floor beside their leakage.
 
 Elmore walk
 -----------

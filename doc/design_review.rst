@@ -174,6 +174,58 @@ rails, taps and mux columns against the kit's rules found no fault.
        first moment of the whole conducting network.
      - tests/test_elmore.py (Y drawn as an n island and a p island joined by a wire)
 
+Review of the simulation settings and study netlists
+----------------------------------------------------
+
+The later changes (simulation settings and the study's netlists) went through the same
+review. It found the gmin claim, convergence at 1e-15 S, the inlined model section and
+the CI time sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ngspice drops an option sent through the pipe at the next `reset`. If gmin went
+       that way, mux2i_tg_2 at S=0, A=0, B=0 would read 13.8 pA where signoff reads
+       1.2 pA, and a temperature sent that way would put ss at 27 C.
+     - medium
+     - gmin and the temperature are `.option` and `.temp` lines of each deck, and only
+       alterparam, reset, tran, meas and destroy go through the pipe.
+     - tests/test_char.py (one leakage state before and after a reset)
+   * - D2
+     - The capacitance-only extraction writes build/extracted, so a later `make liberty`
+       would characterise it about 10% fast and fail arcs.
+     - medium
+     - `make study` copies the capacitance-only netlists into build/study and extracts
+       RC again before anything reads build/extracted.
+     - tests/test_char.py (the netlists that characterisation reads hold resistors)
+   * - D3
+     - The adders would still set our RC netlists beside the kit's capacitance-only fa_1
+       and ha_1.
+     - medium
+     - The adders' study takes the capacitance-only path too.
+     - open: the adders are not built yet
+   * - D4
+     - Our pfets are standard threshold and twice as wide as mux2i_1's hvt pfets, so
+       delay and leakage differences come from the devices as much as the topology.
+     - medium
+     - Every study row gives its devices and widths, and the kit's _2 cells are run.
+       Our topologies with hvt pfets are listed as not run.
+     - `make study` (doc/mux_study.rst)
+   * - D5
+     - signoff/itsel_pvt.toml would not inherit the gmin setting, and at -40 C even
+       1e-15 S adds about a third to a state that leaks tens of fA.
+     - low
+     - The pvt configuration must carry the same [spice] line, and the cold corners state
+       the floor.
+     - open: `make pvt` is not built yet
+
 Found in our own runs
 ---------------------
 

@@ -55,6 +55,18 @@ def our_area(cell):
     return float(width) * float(height)
 
 
+def devices_of(path):
+    """The device models, widths and counts of a netlist, as 'pfet_01v8_hvt 1 (x5), ...'."""
+    found = {}
+    for match in re.finditer(r"sky130_fd_pr__(\w+)\s.*?\bw=([\d.]+)", Path(path).read_text()):
+        key = (match.group(1), float(match.group(2)))
+        found[key] = found.get(key, 0) + 1
+    if not found:
+        raise RuntimeError(f"no kit device in {path}")
+    return ", ".join(f"{model} {width:g} (x{count})"
+                     for (model, width), count in sorted(found.items(), reverse=True))
+
+
 def with_load(text, load):
     """The netlist with a load capacitor from Y to VSS added to its subcircuit."""
     lines = text.splitlines()
@@ -146,21 +158,28 @@ def report(results, command):
         "load's C V^2. Leakage is the mean over the eight input states. The kit names A1 "
         "and A0 what we call A and B.",
         "",
+        "Our cells use pfet_01v8, as the requirements set, where the kit's use "
+        "pfet_01v8_hvt, which leaks far less and drives less per micron. The leakage column "
+        "therefore shows the device choice as much as the topology, and the Devices column "
+        "gives each cell's models and widths (um).",
+        "",
     ]
     arcs = mux_bench.ARCS
     for name, entry in corners.items():
         lines += [f"Delay, energy and leakage at {name}", "-" * (31 + len(name)), ""]
         header = ["Cell", "Load (fF)"] + [f"{a.split('_')[0].upper()} to Y {a.split('_')[1]} (ps)"
-                                         for a in arcs] + ["Energy (fJ)", "Leakage (nW)", "Area (um2)"]
+                                         for a in arcs] + ["Energy (fJ)", "Leakage (nW)", "Area (um2)",
+                                                           "Devices"]
         rows = []
         for cell, result in entry["cells"].items():
             base = cell.removesuffix(C_ONLY)
             area = our_area(base) if base in OURS else kit_area(base)
+            devices = devices_of((CAPACITANCE_ONLY if cell != base else EXTRACTED) / f"{base}.spice")
             leak = sum(result["leakage"].values()) / len(result["leakage"])
             for load, figures in result["loads"].items():
                 energy = sum(f["energy"] for f in figures.values()) / len(figures)
                 rows.append([cell, load] + [_ps(figures[a]["delay"]) for a in arcs]
-                            + [f"{energy * 1e15:.2f}", f"{leak * 1e9:.3f}", f"{area:.2f}"])
+                            + [f"{energy * 1e15:.2f}", f"{leak * 1e9:.3f}", f"{area:.2f}", devices])
         lines += _table(header, rows)
 
     lines += ["Elmore predictions", "------------------", "",
@@ -190,6 +209,8 @@ def report(results, command):
               "- Elmore predictions for the kit's cells, whose hvt pfets have no measured "
               "parameters here, and for S, whose transition passes through the select "
               "inverter first.",
+              "- Our topologies with the kit's hvt pfets, which would part the device choice "
+              "from the topology.",
               ""]
     return "\n".join(lines)
 

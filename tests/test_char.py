@@ -202,3 +202,27 @@ def test_memory_stays_flat_over_fifty_transients(library, tmp_path):
         session.close()
     assert session.transients == 50
     assert sizes[1] < sizes[0] * 1.1, f"ngspice grew from {sizes[0]} kB to {sizes[1]} kB"
+
+
+def test_settings_hold_across_a_reset(library, tmp_path):
+    # gmin and the temperature sit in the deck, because options sent through the pipe
+    # are lost at the reset that every alterparam needs.
+    cell = library["mux2i_tg_2"]
+    corner = spice.corners()["ss"]
+    deck = char.job_deck(cell, "mux2i_tg_2", netlist("mux2i_tg_2"), corner, "A")
+    session = char.Session(deck, tmp_path, "reset")
+    try:
+        probe = ["alterparam v_b=0", "alterparam v_s=0", "reset", "op", "let leak = -i(vdd)",
+                 spice.echo("leak")]
+        first = spice.figures(session.command(probe), ["leak"])["leak"]
+        second = spice.figures(session.command(["alterparam cload=2f"] + probe), ["leak"])["leak"]
+    finally:
+        session.close()
+    assert second == pytest.approx(first, rel=1e-6)
+    assert f"gmin={spice.GMIN:g}" in deck and f".temp {corner.temp:g}" in deck
+
+
+def test_characterisation_reads_the_rc_netlist():
+    from itsel.elmore import load_netlist
+    for cell in ("mux2i_tg_2", "mux2i_ts_2"):
+        assert load_netlist(netlist(cell)).resistors, f"{cell}: the extracted netlist has no resistors"

@@ -139,3 +139,15 @@ def test_our_gmin_is_the_one_signoff_uses():
     import tomllib
     options = tomllib.loads((ROOT / "signoff" / "itsel.toml").read_text())["spice"]["options"]
     assert f"gmin={spice.GMIN:g}" in options.split()
+
+
+def test_devices_of_counts_models_and_widths(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt c A Y VDD VSS\n"
+                    "X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15\n"
+                    "X1 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+                    "X2 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n")
+    assert study.devices_of(path) == "pfet_01v8_hvt 1 (x2), nfet_01v8 0.65 (x1)"
+    path.write_text(".subckt c A Y\nR1 A Y 1k\n.ends\n")
+    with pytest.raises(RuntimeError):
+        study.devices_of(path)
