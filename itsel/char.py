@@ -469,7 +469,7 @@ def characterise(corner_name, names=None, workers=None):
     names = names or sorted(library)
     check_budget({n: library[n] for n in names})
     corner = spice.corners()[corner_name]
-    workers = workers or int(os.environ.get("ITSEL_JOBS") or os.cpu_count() or 1)
+    workers = workers or int(os.environ.get("ITSEL_JOBS") or len(os.sched_getaffinity(0)))
     jobs = jobs_for(names, library, corner_name)
     started = time.monotonic()
     with ProcessPoolExecutor(max_workers=workers) as pool:

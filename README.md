@@ -48,9 +48,11 @@ lacks: the tap layer, npc over poly contacts and the met1 rails.
 itsel/char.py characterises every cell on the netlist that `signoff extract` writes, at
 the specification's corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C). One ngspice
 session serves one cell, corner and related pin, loads the models once and runs one
-transient a table point, in which the pin rises and then falls. Side states are
-screened at the four corners of the table, and the slowest one for each output arc and
-edge runs the full 5 by 5 table. Slews run from 5 to 500 ps (20 to 80 %) and loads
+transient a table point, in which the pin rises and then falls. A pin with no more side
+states than output arcs and edges runs every state over the full 5 by 5 table, and the
+slowest value is kept at each point. Otherwise the side states are screened at the four
+corners of the table, and the slowest one for each output arc and edge runs the full
+table. Slews run from 5 to 500 ps (20 to 80 %) and loads
 from 0.25 to 20 fF times the drive. The planned library is budgeted by count at 2,000
 transients a corner (900 for cmp42_2), and the characteriser refuses a plan past it.
 itsel/liberty.py writes one Liberty file a corner into lib/, and the Verilog models in
@@ -73,15 +75,16 @@ Two commands build and check everything:
 `make views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and
 those committed views must equal the rebuilt ones. `make extract` writes the extracted
 netlists, `make liberty` characterises (ITSEL_JOBS sets the number of ngspice jobs at
-once, the default being the number of cores) and `make study` runs the mux study.
+once, the default being the cores this process may use) and `make study` runs the mux study.
 `make release` runs `signoff run --release`, which checks up to 5,000 junctions in the
 abutment check instead of 500 and fails while signoff/pending holds a row.
 
 The project needs these tools on the machine: magic, netgen, klayout, ngspice, openroad,
-sta, yosys and `signoff`, and PDK_ROOT must name the folder that holds sky130A. The Python packages are pinned in pyproject.toml, and .ci/run
-installs them into a virtual environment without installing the project itself.
-pdkmaster 0.12.1 and c4m-pdk-sky130 0.2.7 are the latest that PyPI serves. gdstk is not
-needed, because the GDS writer uses KLayout's Python module.
+sta, yosys and `signoff`, and PDK_ROOT must name the folder that holds sky130A. The
+Python packages are pinned in pyproject.toml, and .ci/run installs them into a virtual
+environment without installing the project itself. pdkmaster 0.12.1 and c4m-pdk-sky130
+0.2.7 are the latest that PyPI serves, and c4m-flexcell comes in as a dependency of the
+latter. gdstk is not needed, because the GDS writer uses KLayout's Python module.
 
 ## Sign-off
 
