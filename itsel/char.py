@@ -44,6 +44,10 @@ class CharError(RuntimeError):
     pass
 
 
+def opposite(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
 # LOGIC
 def evaluate(expression, values):
     """Value of a function written in ! & | ^ and parentheses, with ! binding tightest and | loosest."""
@@ -143,7 +147,7 @@ def planned_transients(cell):
     for pin in cell.inputs:
         states = sensitising(cell, pin)
         arcs = {(out, edge) for _, edges in states for out, e in edges.items()
-                for edge in (e, "fall" if e == "rise" else "rise")}
+                for edge in (e, opposite(e))}
         total += len(SCREEN) * len(states)
         total += min(len(states), len(arcs)) * (len(SLEWS) * 5 - len(SCREEN))
     return total
@@ -196,10 +200,10 @@ class Session:
                 break
             output.append(line)
         text = "".join(output)
-        # ngspice goes on past a line that it drops with a warning, so a warning stops the job.
-        bad = [l for l in output if re.search(r"\berror\b|warning|failed|singular|aborted", l, re.I)]
-        if bad:
-            raise CharError(f"{self.path}: {bad[0].strip()}")
+        try:
+            spice.check(text, self.path)
+        except spice.SpiceError as error:
+            raise CharError(str(error)) from None
         return text
 
     def close(self):
@@ -214,23 +218,25 @@ class Session:
 
 
 # DECKS
-def ports(netlist_text, name):
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", netlist_text, re.M | re.I)
+def dut(cell, name, netlist):
+    """The instance line of the cell, its ports wired to the deck's nodes."""
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
     if not match:
         raise CharError(f"no .subckt {name} in its netlist")
-    return match.group(1).split()
-
-
-def job_deck(cell, name, netlist, corner, pin):
-    """The circuit of one job: the related pin and side inputs as parameters, a load on each output."""
     nodes = []
-    for port in ports(Path(netlist).read_text(), name):
+    for port in match.group(1).split():
         if port.upper() in SUPPLIES:
             nodes.append(SUPPLIES[port.upper()])
         elif port in cell.inputs or port in cell.outputs:
             nodes.append(port.lower())
         else:
             raise CharError(f"{name}: port {port} is no pin of the cell")
+    return f"Xdut {' '.join(nodes)} {name}"
+
+
+def job_deck(cell, name, netlist, corner, pin):
+    """The circuit of one job: the related pin and side inputs as parameters, a load on each output."""
     vdd = corner.vdd
     lines = [f"* {name} {pin} at {corner.name}", spice.header(corner),
              f".include {Path(netlist).resolve()}",
@@ -239,16 +245,10 @@ def job_deck(cell, name, netlist, corner, pin):
              f"Vdd vdd 0 {vdd}",
              f"Vpin {pin.lower()} 0 pwl(0 0 {{t1}} 0 {{t1+full}} {vdd} {{t2}} {vdd} {{t2+full}} 0)",
              *(f"V{p.lower()} {p.lower()} 0 dc {{v_{p.lower()}*{vdd}}}" for p in cell.inputs if p != pin),
-             f"Xdut {' '.join(nodes)} {name}",
+             dut(cell, name, netlist),
              *(f"Cload_{o.lower()} {o.lower()} 0 {{cload}}" for o in cell.outputs),
              ".end", ""]
     return "\n".join(lines)
-
-
-@dataclass(frozen=True)
-class Point:
-    slew: int
-    load: int
 
 
 def window(slew, load):
@@ -276,7 +276,7 @@ def point_commands(cell, pin, state, edges, slew, load, vdd):
     for number, (start, end, in_edge) in enumerate(((t1, t2, "rise"), (t2, stop, "fall")), 1):
         begin = start - 1e-12
         for out, rising_edge in edges.items():
-            edge = rising_edge if in_edge == "rise" else ("fall" if rising_edge == "rise" else "rise")
+            edge = rising_edge if in_edge == "rise" else opposite(rising_edge)
             first, last = (low, high) if edge == "rise" else (high, low)
             out_node = out.lower()
             lines += [
@@ -304,13 +304,12 @@ def measure_point(session, cell, pin, state, edges, slew, load, vdd):
         energy -= len(rising) * load * vdd * vdd
         toggled = len(edges)
         for out, rising_edge in edges.items():
-            edge = rising_edge if in_edge == "rise" else ("fall" if rising_edge == "rise" else "rise")
+            edge = rising_edge if in_edge == "rise" else opposite(rising_edge)
             delay, transition = values[f"d{number}_{out}"], values[f"s{number}_{out}"]
             if delay <= 0 or transition <= 0:
                 raise CharError(f"{pin} to {out} {edge}: delay {delay}, transition {transition}")
             # An input edge that moves several outputs shares its energy among them.
-            result[(out, edge)] = {"delay": delay, "transition": transition,
-                                   "energy": energy / toggled, "input": in_edge}
+            result[(out, edge)] = {"delay": delay, "transition": transition, "energy": energy / toggled}
         result[f"charge_{in_edge}"] = abs(values[f"c{number}"])
     return result
 
@@ -394,11 +393,8 @@ def choose(states, screened):
 def leakage_job(cell, job, corner, netlist, folder, started):
     lines = [f"* {job.cell} leakage at {corner.name}", spice.header(corner),
              f".include {Path(netlist).resolve()}", f"Vdd vdd 0 {corner.vdd}"]
-    nodes = []
-    for port in ports(Path(netlist).read_text(), job.cell):
-        nodes.append(SUPPLIES.get(port.upper(), port.lower()))
     lines += [f"V{p.lower()} {p.lower()} 0 dc 0" for p in cell.inputs]
-    lines += [f"Xdut {' '.join(nodes)} {job.cell}", ".end", ""]
+    lines += [dut(cell, job.cell, netlist), ".end", ""]
     session = Session("\n".join(lines), folder, "leakage")
     states = []
     try:

@@ -6,7 +6,6 @@ A1 (selected by S = 1) and A0, which map to our A and B.
 """
 
 import itertools
-import json
 import re
 from pathlib import Path
 
@@ -56,19 +55,19 @@ def instance(cell, mapping):
     return f"Xdut {' '.join(nodes[name] for _, name in mapping)} {cell}"
 
 
+def edge_time(index):
+    return (index + 0.5) * STEP
+
+
 def pwl(pin, vdd):
     level = START[pin] * vdd
     points = [(0.0, level)]
     for index, (name, value, _) in enumerate(SEQUENCE):
         if name == pin:
-            start = (index + 0.5) * STEP
+            start = edge_time(index)
             points += [(start, level), (start + RAMP, value * vdd)]
             level = value * vdd
     return "pwl(" + " ".join(f"{t:.4g} {v:.4g}" for t, v in points) + ")"
-
-
-def edge_time(index):
-    return (index + 0.5) * STEP
 
 
 def transient_deck(cell, netlist, mapping, corner, load):
@@ -144,8 +143,3 @@ def measure(cell, netlist, corner, folder):
     values = spice.figures(spice.run(deck, folder, f"{cell}_{corner.name}_leakage"), names)
     result["leakage"] = {name[5:]: values[name] * corner.vdd for name in names}
     return result
-
-
-def write(result, path):
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")

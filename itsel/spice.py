@@ -94,12 +94,21 @@ def run(deck, folder, name, timeout=1800):
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{path}: ngspice ran past {timeout} s") from None
     (folder / f"{name}.out").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).splitlines()
-              if re.search(r"\berror\b|failed", line, re.IGNORECASE)]
-    if done.returncode or errors:
-        detail = "; ".join(errors[:3]) or f"exit {done.returncode}"
-        raise SpiceError(f"{path}: {detail}")
+    if done.returncode:
+        raise SpiceError(f"{path}: ngspice exited with {done.returncode}: {done.stderr.strip()[-300:]}")
+    check(done.stdout + done.stderr, path)
     return done.stdout
+
+
+# ngspice goes on past a line that it drops with a warning, so a warning fails the run too.
+TROUBLE = re.compile(r"\berror\b|warning|failed|singular|aborted", re.IGNORECASE)
+
+
+def check(output, where):
+    """Raise on any ngspice error, warning or failed measure in the output."""
+    bad = [line.strip() for line in output.splitlines() if TROUBLE.search(line)]
+    if bad:
+        raise SpiceError(f"{where}: {'; '.join(bad[:3])}")
 
 
 def echo(name):

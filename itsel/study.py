@@ -10,7 +10,8 @@ import sys
 from pathlib import Path
 
 from . import devices, elmore, mux_bench, spice
-from .library import ROOT
+from .lef import abstract
+from .library import ROOT, cells
 
 BUILD = ROOT / "build" / "study"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -50,9 +51,9 @@ def kit_area(cell):
 
 
 def our_area(cell):
-    text = (ROOT / "lef" / f"{cell}.lef").read_text()
-    width, height = re.search(r"SIZE\s+(\S+)\s+BY\s+(\S+)", text).groups()
-    return float(width) * float(height)
+    """The cell's area from its built GDS, read as the LEF writer and the characteriser read it."""
+    width, height, *_ = abstract(ROOT / "build" / "gds" / f"{cell}.gds", cell, dict(cells()[cell].ports))
+    return width * height
 
 
 def devices_of(path):

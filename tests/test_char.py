@@ -1,7 +1,4 @@
-import json
-import os
 import re
-import time
 import tomllib
 
 import pytest
@@ -115,7 +112,7 @@ def test_assembly_keeps_the_larger_value_at_every_point(library):
             for j in range(5):
                 slower = (index == 0) == ((i + j) % 2 == 0)
                 figures = {"delay": 2.0 if slower else 1.0, "transition": 3.0 if slower else 4.0,
-                           "energy": 5.0 if slower else 6.0, "input": "rise"}
+                           "energy": 5.0 if slower else 6.0}
                 tables[(index, (i, j))] = {("Y", "fall"): figures, ("Y", "rise"): figures}
     result = {"job": char.Job("mux2i_tg_2", "tt", "A"), "states": states,
               "chosen": {("Y", "rise"): [0, 1], ("Y", "fall"): [0, 1]}, "tables": tables,

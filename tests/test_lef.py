@@ -3,7 +3,6 @@ import pytest
 
 from itsel import lef
 from itsel.gds import LAYERS, write_gds
-from itsel.library import cells
 from itsel.template import TEMPLATE
 from conftest import pending_miss
 

@@ -1,5 +1,3 @@
-import pytest
-
 from itsel.template import RULES, TEMPLATE, Template, choose_tracks, snap
 
 
