@@ -32,13 +32,16 @@ signoff: layout verilog
 release: layout verilog
 	signoff run $(CONFIG) --release
 
-# The kit's cells come out of signoff extract with capacitance only, so our pair is also
-# run from a capacitance-only extraction, kept apart before the RC one overwrites it.
+# Every cell is run from an RC and from a capacitance-only extraction. The capacitance-only
+# netlists are set apart in build/study before the RC ones overwrite build/extracted.
+STUDY_OURS := mux2i_tg_2 mux2i_ts_2
+STUDY_KIT := sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__mux2i_2
 study: layout
-	signoff extract signoff/study_c.toml
+	signoff extract signoff/study_c.toml $(STUDY_OURS) $(STUDY_KIT)
 	mkdir -p build/study/capacitance
-	cp build/extracted/mux2i_tg_2.spice build/extracted/mux2i_ts_2.spice build/study/capacitance/
-	signoff extract $(CONFIG) mux2i_tg_2 mux2i_ts_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__mux2i_2
+	cd build/extracted && cp $(addsuffix .spice,$(STUDY_OURS) $(STUDY_KIT)) ../study/capacitance/
+	signoff extract $(CONFIG) $(STUDY_OURS)
+	signoff extract signoff/study.toml $(STUDY_KIT)
 	$(PYTHON) -m itsel.study
 
 test:

@@ -109,13 +109,18 @@ Simulation settings
 Study netlists
 --------------
 
-`signoff extract` gives the kit's cells capacitance only, whatever the configuration
-sets, so the study runs our mux pair twice: from the RC netlist that signoff signs off,
-and from a capacitance-only extraction (signoff/study_c.toml) that sets like beside
-like. The capacitance-only rows ran 9 to 11% faster (commit cdcdd9f5fd81, `make study`,
-tt). The capacitance-only netlists are copied into build/study before the RC extraction
-writes build/extracted again, so characterisation never reads them. The adders' study
-takes the same path for fa_mirror_2, fa_tg_2 and ha_2.
+The study runs every cell, ours and the kit's, from the netlist that `signoff extract`
+writes with resistance and capacitance, as the plan has it. The kit's cells take
+`parasitics = "rc"` from their `[[cell]]` entries in signoff/study.toml. Every cell is
+also run from a capacitance-only extraction (signoff/study_c.toml), and the study gives
+the delay that wire resistance adds as a column of its own. The capacitance-only
+netlists are copied into build/study before the RC extraction writes build/extracted
+again, so characterisation never reads them. The adders' study takes the same path.
+
+An earlier version of these notes said that `signoff extract` gives the kit's cells
+capacitance only whatever the configuration sets. That was wrong. With both sides
+extracted with RC, the kit's mux2i_2 ran about 20% slower than from its
+capacitance-only netlist, so the earlier kit rows of the mux study were fast.
 
 The kit's cells use pfet_01v8_hvt and, at _1, half our widths, so the study gives every
 row's devices and widths beside it, and the kit's _2 cells are run as well.

@@ -209,8 +209,10 @@ the CI time sound.
      - The adders would still set our RC netlists beside the kit's capacitance-only fa_1
        and ha_1.
      - medium
-     - The adders' study takes the capacitance-only path too.
-     - open: the adders are not built yet
+     - The case rested on O3's wrong claim. The kit's cells are extracted with RC like
+       ours, and the capacitance-only runs of both stay as a column.
+     - `make study` (the study refuses an RC netlist without resistors and a
+       capacitance-only one with them); tests/test_study_report.py
    * - D4
      - Our pfets are standard threshold and twice as wide as mux2i_1's hvt pfets, so
        delay and leakage differences come from the devices as much as the topology.
@@ -254,3 +256,14 @@ Found in our own runs
      - low
      - None yet. Putting every pin on the grid needs a tenth site.
      - tests/test_lef.py, listed as misses on signoff/pending
+   * - O3
+     - The pending list held a 'tool:' row saying that `signoff extract` writes the kit's
+       cells with capacitance only. A configuration with a `[[cell]]` entry of the kit
+       cell's name and `parasitics = "rc"` gives sky130_fd_sc_hd__mux2i_1 50 resistors,
+       and the kit's mux2i_2 then runs 10 to 29% slower than from its capacitance-only
+       netlist, so the study's kit rows were fast.
+     - medium
+     - signoff/study.toml extracts sky130_fd_sc_hd__mux2i_1, mux2i_2, fa_1, fa_2 and ha_1
+       with RC. The tool row is gone, and the capacitance-only runs of our cells and the
+       kit's stay as the Wire R column.
+     - `make study` (doc/mux_study.rst); tests/test_study_report.py

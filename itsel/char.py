@@ -20,7 +20,7 @@ from pathlib import Path
 
 from . import spice
 from .library import ROOT, cells as library_cells
-from .views import check_expression
+from .liberty import check_expression
 
 BUILD = ROOT / "build" / "char"
 EXTRACTED = ROOT / "build" / "extracted"

@@ -4,8 +4,6 @@ import itertools
 import math
 import re
 
-from .views import check_expression
-
 SIZE = 5                                             # slews and loads per table
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -14,6 +12,7 @@ TRANSITIONS = ("rise_transition", "fall_transition")
 DELAY_TEMPLATE = "delay_5x5"
 ENERGY_TEMPLATE = "energy_5x5"
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
 
 # UNITS
 NS = 1e9
@@ -68,6 +67,33 @@ def table(arc, key, where):
             raise ValueError(f"{where}: row {i} needs {SIZE} loads, got {shape}")
         checked.append([check(v, f"{where}[{i}][{j}]") for j, v in enumerate(row)])
     return checked
+
+
+# FUNCTIONS
+def check_expression(expression, inputs):
+    """The expression uses only the cell's inputs and the operators ! & | ^ and parentheses."""
+    position, depth, names = 0, 0, set()
+    text = expression.rstrip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise ValueError(f"cannot read {expression!r} at {text[position:]!r}")
+        name, operator = match.groups()
+        if name:
+            names.add(name)
+        elif operator == "(":
+            depth += 1
+        elif operator == ")":
+            depth -= 1
+            if depth < 0:
+                raise ValueError(f"unbalanced parentheses in {expression!r}")
+        position = match.end()
+    if depth:
+        raise ValueError(f"unbalanced parentheses in {expression!r}")
+    unknown = names - set(inputs)
+    if unknown:
+        raise ValueError(f"{expression!r} reads {', '.join(sorted(unknown))}, which are no inputs")
+    return names
 
 
 # NAMES
@@ -377,11 +403,3 @@ def liberty(results):
         write_cell(lines, cell, data, slews)
     lines += ["}", ""]
     return "\n".join(lines)
-
-
-def centre_delays(results, name):
-    """(input, output, rise, fall) in ns at table entry [2][2] for each arc of one cell."""
-    cell = check_cell(name, field(field(results, "cells", "results"), name, "results cells"))
-    middle = SIZE // 2
-    return [(arc["related_pin"], arc["pin"], arc["cell_rise"][middle][middle] * NS,
-             arc["cell_fall"][middle][middle] * NS) for arc in cell.get("arcs", [])]

@@ -17,8 +17,7 @@ BUILD = ROOT / "build" / "study"
 EXTRACTED = ROOT / "build" / "extracted"
 LECTURE = ROOT / "cells" / "mux2i"
 OURS = ("mux2i_tg_2", "mux2i_ts_2")
-CAPACITANCE_ONLY = BUILD / "capacitance"                # our pair extracted as the kit's cells are
-C_ONLY = " (C only)"
+CAPACITANCE_ONLY = BUILD / "capacitance"             # every cell extracted with capacitance only
 KIT = ("sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__mux2i_2")
 ELMORE_ARCS = {                                      # arc: (final input values, changed input)
     "a_fall": ({"A": 1, "B": 0, "S": 1}, "A"),
@@ -40,14 +39,19 @@ def revision():
     return commit + (" with uncommitted changes" if dirty else "")
 
 
-def kit_area(cell):
-    lef = Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A") / \
+def kit_lef():
+    return Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A") / \
         "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+
+
+def kit_area(cell, lef=None):
+    lef = Path(lef or kit_lef())
     text = lef.read_text()
-    match = re.search(rf"MACRO {cell}\n(?:.*\n)*?\s*SIZE\s+(\S+)\s+BY\s+(\S+)", text)
-    if not match:
+    macro = re.search(rf"^MACRO {re.escape(cell)}\n(.*?)^END {re.escape(cell)}$", text, re.M | re.S)
+    size = macro and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
+    if not size:
         raise RuntimeError(f"no SIZE for {cell} in {lef}")
-    return float(match.group(1)) * float(match.group(2))
+    return float(size.group(1)) * float(size.group(2))
 
 
 def our_area(cell):
@@ -68,6 +72,15 @@ def devices_of(path):
                      for (model, width), count in sorted(found.items(), reverse=True))
 
 
+def check_parasitics(path, resistors):
+    """The netlist holds resistors exactly when an RC extraction is expected."""
+    found = bool(elmore.load_netlist(path).resistors)
+    if found != resistors:
+        kind = "an RC" if resistors else "a capacitance-only"
+        raise RuntimeError(f"{path} is not {kind} extraction")
+    return path
+
+
 def with_load(text, load):
     """The netlist with a load capacitor from Y to VSS added to its subcircuit."""
     lines = text.splitlines()
@@ -78,14 +91,14 @@ def with_load(text, load):
     return "\n".join(lines) + "\n"
 
 
-def predictions(cell, corner_params, load):
-    text = with_load((EXTRACTED / f"{cell}.spice").read_text(), load)
+def predictions(path, corner_params, load):
+    text = with_load(Path(path).read_text(), load)
     netlist = elmore.read_netlist(text)
     found = {}
     for arc, (values, changed) in ELMORE_ARCS.items():
         edge, moment = elmore.extracted(netlist, "Y", elmore.Transition(values, changed), corner_params)
         if edge != arc.split("_")[1]:
-            raise RuntimeError(f"{cell} {arc}: the walk found Y going {edge}")
+            raise RuntimeError(f"{netlist.name} {arc}: the walk found Y going {edge}")
         found[arc] = math.log(2) * moment
     return found
 
@@ -108,14 +121,16 @@ def run(corner_names):
         corner = all_corners[name]
         folder = BUILD / name
         params = devices.measure(corner, folder)
-        entry = {"devices": {k: vars(v) for k, v in params.items()}, "cells": {}, "elmore": {}}
+        entry = {"devices": {k: vars(v) for k, v in params.items()}, "cells": {},
+                 "capacitance_only": {}, "elmore": {}}
         for cell in OURS + KIT:
-            entry["cells"][cell] = mux_bench.measure(cell, EXTRACTED / f"{cell}.spice", corner, folder)
+            rc = check_parasitics(EXTRACTED / f"{cell}.spice", True)
+            capacitance_only = check_parasitics(CAPACITANCE_ONLY / f"{cell}.spice", False)
+            entry["cells"][cell] = mux_bench.measure(cell, rc, corner, folder)
+            entry["capacitance_only"][cell] = mux_bench.measure(cell, capacitance_only, corner,
+                                                                folder / "capacitance")
         for cell in OURS:
-            entry["cells"][cell + C_ONLY] = mux_bench.measure(
-                cell, CAPACITANCE_ONLY / f"{cell}.spice", corner, folder / "capacitance")
-        for cell in OURS:
-            entry["elmore"][cell] = {f"{load * 1e15:g}": predictions(cell, params, load)
+            entry["elmore"][cell] = {f"{load * 1e15:g}": predictions(EXTRACTED / f"{cell}.spice", params, load)
                                      for load in mux_bench.LOADS}
         results["corners"][name] = entry
         print(f"study {name}: {len(entry['cells'])} cells run")
@@ -137,6 +152,12 @@ def _table(header, rows):
     return lines + [""]
 
 
+def wire_cost(rc, capacitance_only):
+    """Mean delay added by wire resistance over the arcs, as a fraction of the C-only delay."""
+    shares = [rc[arc]["delay"] / capacitance_only[arc]["delay"] - 1 for arc in rc]
+    return sum(shares) / len(shares)
+
+
 def report(results, command):
     corners = results["corners"]
     names = ", ".join(f"{n} ({spice.corners()[n].vdd:g} V, {spice.corners()[n].temp:g} C)"
@@ -148,10 +169,11 @@ def report(results, command):
         "=========",
         "",
         f"Every figure below comes from one run: commit {results['revision']}, command "
-        f"`{command}`, corners {names}. Our cells are simulated on the netlists that "
-        "`signoff extract` writes with resistance and capacitance. The kit's cells come from "
-        "the same command, which extracts them with capacitance only, so our pair is also run "
-        f"from a capacitance-only extraction (rows marked{C_ONLY}) to set like beside like.",
+        f"`{command}`, corners {names}. Our cells and the kit's are simulated on the "
+        "netlists that `signoff extract` writes with resistance and capacitance (the kit's "
+        "through [[cell]] entries with parasitics = \"rc\" in signoff/study.toml). Every cell "
+        "is run a second time from a capacitance-only extraction, and the Wire R column gives "
+        "the mean delay that the wire resistance adds over the six arcs.",
         "",
         f"Each input is a straight ramp of {mux_bench.RAMP * 1e12:g} ps from 0 to 100 %, "
         "and delays are taken at 50 % of VDD. Energy is the mean over the six transitions of "
@@ -169,18 +191,19 @@ def report(results, command):
     for name, entry in corners.items():
         lines += [f"Delay, energy and leakage at {name}", "-" * (31 + len(name)), ""]
         header = ["Cell", "Load (fF)"] + [f"{a.split('_')[0].upper()} to Y {a.split('_')[1]} (ps)"
-                                         for a in arcs] + ["Energy (fJ)", "Leakage (nW)", "Area (um2)",
-                                                           "Devices"]
+                                         for a in arcs] + ["Wire R (%)", "Energy (fJ)", "Leakage (nW)",
+                                                           "Area (um2)", "Devices"]
         rows = []
         for cell, result in entry["cells"].items():
-            base = cell.removesuffix(C_ONLY)
-            area = our_area(base) if base in OURS else kit_area(base)
-            devices = devices_of((CAPACITANCE_ONLY if cell != base else EXTRACTED) / f"{base}.spice")
+            area = our_area(cell) if cell in OURS else kit_area(cell)
+            devices = devices_of(EXTRACTED / f"{cell}.spice")
             leak = sum(result["leakage"].values()) / len(result["leakage"])
             for load, figures in result["loads"].items():
                 energy = sum(f["energy"] for f in figures.values()) / len(figures)
+                cost = wire_cost(figures, entry["capacitance_only"][cell]["loads"][load])
                 rows.append([cell, load] + [_ps(figures[a]["delay"]) for a in arcs]
-                            + [f"{energy * 1e15:.2f}", f"{leak * 1e9:.3f}", f"{area:.2f}", devices])
+                            + [f"{cost * 100:+.1f}", f"{energy * 1e15:.2f}", f"{leak * 1e9:.3f}",
+                               f"{area:.2f}", devices])
         lines += _table(header, rows)
 
     lines += ["Elmore predictions", "------------------", "",

@@ -1,34 +1,6 @@
 """Functional Verilog from the function each family declares."""
 
-import re
-
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
-
-
-def check_expression(expression, inputs):
-    """The expression uses only the cell's inputs and the operators ! & | ^ and parentheses."""
-    position, depth, names = 0, 0, set()
-    text = expression.rstrip()
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise ValueError(f"cannot read {expression!r} at {text[position:]!r}")
-        name, operator = match.groups()
-        if name:
-            names.add(name)
-        elif operator == "(":
-            depth += 1
-        elif operator == ")":
-            depth -= 1
-            if depth < 0:
-                raise ValueError(f"unbalanced parentheses in {expression!r}")
-        position = match.end()
-    if depth:
-        raise ValueError(f"unbalanced parentheses in {expression!r}")
-    unknown = names - set(inputs)
-    if unknown:
-        raise ValueError(f"{expression!r} reads {', '.join(sorted(unknown))}, which are no inputs")
-    return names
+from .liberty import NS, SIZE, check_cell, check_expression, field
 
 
 def verilog(name, cell, generator, results=None):
@@ -61,9 +33,6 @@ def verilog(name, cell, generator, results=None):
 
 def specify_delays(name, cell, results):
     """Centre delays of the cell's arcs in ns, or none when the results lack the cell."""
-    # Imported here because itsel.liberty imports this module for check_expression.
-    from .liberty import centre_delays
-
     cells = results.get("cells") if isinstance(results, dict) else None
     if not isinstance(cells, dict):
         raise ValueError(f"{name}: the results hold no cells")
@@ -75,3 +44,11 @@ def specify_delays(name, cell, results):
     if ports != list(cell.ports) or found["function"] != dict(cell.function):
         raise ValueError(f"{name}: the results' ports or function differ from the family's")
     return delays
+
+
+def centre_delays(results, name):
+    """(input, output, rise, fall) in ns at table entry [2][2] for each arc of one cell."""
+    cell = check_cell(name, field(field(results, "cells", "results"), name, "results cells"))
+    middle = SIZE // 2
+    return [(arc["related_pin"], arc["pin"], arc["cell_rise"][middle][middle] * NS,
+             arc["cell_fall"][middle][middle] * NS) for arc in cell.get("arcs", [])]

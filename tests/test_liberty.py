@@ -6,7 +6,8 @@ import re
 import pytest
 
 from conftest import CASES
-from itsel.liberty import centre_delays, corner_name, file_name, liberty, library_name
+from itsel.liberty import corner_name, file_name, liberty, library_name
+from itsel.views import centre_delays
 
 MUX = "mux2i_tg_2"
 ENERGIES = ("rise_energy", "fall_energy")

@@ -6,7 +6,8 @@ import pytest
 
 from conftest import CASES
 from itsel.library import Cell
-from itsel.views import check_expression, verilog
+from itsel.liberty import check_expression
+from itsel.views import verilog
 
 PORTS = (("A", "input"), ("B", "input"), ("S", "input"), ("Y", "output"))
 

@@ -63,7 +63,10 @@ verilog/ take their specify delays from the centre of the tt tables.
 `make study` runs our mux pair and the kit's sky130_fd_sc_hd__mux2i_1 and mux2i_2 under
 one driver and two loads, measures the devices' effective resistance and junction
 capacitance, walks the Elmore model (itsel/elmore.py) in its textbook and extracted
-modes, and writes doc/mux_study.rst, which names the run that made its figures.
+modes, and writes doc/mux_study.rst, which names the run that made its figures. Every
+cell, ours and the kit's, is simulated from the RC netlist that `signoff extract` writes
+(the kit's through signoff/study.toml) and again from a capacitance-only one
+(signoff/study_c.toml), which shows what its wire resistance costs.
 
 ## Use
 
