@@ -118,9 +118,10 @@ netlists are copied into build/study before the RC extraction writes build/extra
 again, so characterisation never reads them. The adders' study takes the same path.
 
 An earlier version of these notes said that `signoff extract` gives the kit's cells
-capacitance only whatever the configuration sets. That was wrong. With both sides
-extracted with RC, the kit's mux2i_2 ran about 20% slower than from its
-capacitance-only netlist, so the earlier kit rows of the mux study were fast.
+capacitance only whatever the configuration sets. That was wrong. From its RC netlist
+the kit's mux2i_2 runs 16 to 24% slower on average over the six arcs than from its
+capacitance-only one, and mux2i_1 8 to 11% slower (commit 2d6fe14c2290, `make study`,
+tt and ss), so the earlier kit rows of the mux study were fast.
 
 The kit's cells use pfet_01v8_hvt and, at _1, half our widths, so the study gives every
 row's devices and widths beside it, and the kit's _2 cells are run as well.

@@ -260,8 +260,9 @@ Found in our own runs
      - The pending list held a 'tool:' row saying that `signoff extract` writes the kit's
        cells with capacitance only. A configuration with a `[[cell]]` entry of the kit
        cell's name and `parasitics = "rc"` gives sky130_fd_sc_hd__mux2i_1 50 resistors,
-       and the kit's mux2i_2 then runs 10 to 29% slower than from its capacitance-only
-       netlist, so the study's kit rows were fast.
+       and the kit's mux2i_2 then runs 16 to 24% slower on average over its arcs than
+       from its capacitance-only netlist (commit 2d6fe14c2290, `make study`, tt and ss),
+       so the study's kit rows were fast.
      - medium
      - signoff/study.toml extracts sky130_fd_sc_hd__mux2i_1, mux2i_2, fa_1, fa_2 and ha_1
        with RC. The tool row is gone, and the capacitance-only runs of our cells and the
