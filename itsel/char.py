@@ -232,6 +232,9 @@ def dut(cell, name, netlist):
             nodes.append(port.lower())
         else:
             raise CharError(f"{name}: port {port} is no pin of the cell")
+    missing = [pin for pin in cell.inputs + cell.outputs if pin not in match.group(1).split()]
+    if missing:
+        raise CharError(f"{name}: its netlist has no port {', '.join(missing)}")
     return f"Xdut {' '.join(nodes)} {name}"
 
 

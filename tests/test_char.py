@@ -1,3 +1,4 @@
+import itertools
 import re
 import tomllib
 
@@ -37,34 +38,50 @@ def test_mux_senses_and_states(library):
 
 
 # BUDGET
+# Transients a corner of each planned cell. Every input pin runs the four SCREEN points in
+# each sensitising state, and min(states, output arc edges) of its states run the other
+# 21 points of the 5 x 5 table.
+#   mux2i_tg_2, mux2i_ts_2   3 pins of 2 states and 2 arc edges: 3 x (4 x 2 + 2 x 21) = 150
+#   fa_mirror_2, fa_tg_2     3 pins of 4 states and 4 arc edges: 3 x (4 x 4 + 4 x 21) = 300
+#   ha_2                     2 pins of 2 states and 4 arc edges: 2 x (4 x 2 + 2 x 21) = 100
+#   cmp42_2                  X1 and CIN, 16 states and 4 arc edges: 4 x 16 + 4 x 21 = 148
+#                            X2, X3 and X4, 16 states and 6 arc edges: 4 x 16 + 6 x 21 = 190
+#   inv_4, buf_8             1 pin of 1 state: 4 x 1 + 1 x 21 = 25
+PLANNED = {"mux2i_tg_2": 150, "mux2i_ts_2": 150, "fa_mirror_2": 300, "fa_tg_2": 300, "ha_2": 100,
+           "cmp42_2": 2 * 148 + 3 * 190, "inv_4": 25, "buf_8": 25}
+
+
 def test_planned_library_fits_the_transient_budget():
-    counts = char.check_budget(planned())
-    assert counts["cmp42_2"] == 866 <= char.CELL_BUDGETS["cmp42_2"]
-    assert sum(counts.values()) == 1916 <= char.LIBRARY_BUDGET
+    assert char.check_budget(planned()) == PLANNED
+    assert PLANNED["cmp42_2"] == 866 <= char.CELL_BUDGETS["cmp42_2"]
+    assert sum(PLANNED.values()) == 1916 <= char.LIBRARY_BUDGET
 
 
-def test_a_cell_just_past_its_budget_fails():
-    cells = planned()
-    cell = cells["cmp42_2"]
-    budgets = dict(char.CELL_BUDGETS)
-    try:
-        char.CELL_BUDGETS["cmp42_2"] = char.planned_transients(cell) - 1
-        with pytest.raises(char.CharError, match="over its budget"):
-            char.check_budget({"cmp42_2": cell})
-        char.CELL_BUDGETS["cmp42_2"] = char.planned_transients(cell)
-        char.check_budget({"cmp42_2": cell})
-    finally:
-        char.CELL_BUDGETS.clear()
-        char.CELL_BUDGETS.update(budgets)
+@pytest.mark.parametrize("over", [0, 1])
+def test_a_cell_at_its_budget_passes_and_one_past_fails(monkeypatch, over):
+    monkeypatch.setattr(char, "CELL_BUDGETS", {"cmp42_2": PLANNED["cmp42_2"] - over})
+    cell = {"cmp42_2": planned()["cmp42_2"]}
+    if over:
+        with pytest.raises(char.CharError, match="cmp42_2 plans 866 transients a corner, over its budget"):
+            char.check_budget(cell)
+    else:
+        assert char.check_budget(cell) == {"cmp42_2": 866}
 
 
-def test_library_just_past_its_budget_fails(monkeypatch):
-    cells = planned()
-    total = sum(char.planned_transients(c) for c in cells.values())
-    monkeypatch.setattr(char, "LIBRARY_BUDGET", total - 1)
-    monkeypatch.setattr(char, "CELL_BUDGETS", {"cmp42_2": total})
-    with pytest.raises(char.CharError, match="the library plans"):
-        char.check_budget(cells)
+@pytest.mark.parametrize("over", [0, 1])
+def test_the_library_at_its_budget_passes_and_one_past_fails(monkeypatch, over):
+    monkeypatch.setattr(char, "LIBRARY_BUDGET", sum(PLANNED.values()) - over)
+    if over:
+        with pytest.raises(char.CharError, match="the library plans 1916 transients"):
+            char.check_budget(planned())
+    else:
+        assert char.check_budget(planned()) == PLANNED
+
+
+def test_a_cell_without_a_budget_of_its_own_is_held_to_the_library_budget(monkeypatch):
+    monkeypatch.setattr(char, "LIBRARY_BUDGET", PLANNED["ha_2"] - 1)
+    with pytest.raises(char.CharError, match="ha_2 plans 100 transients a corner, over its budget"):
+        char.check_budget({"ha_2": planned()["ha_2"]})
 
 
 # SIDE STATES
@@ -103,26 +120,50 @@ def test_a_pin_with_no_more_states_than_arc_edges_runs_every_state():
     assert chosen == {("Y", "rise"): [0, 1], ("Y", "fall"): [0, 1]}
 
 
-def test_assembly_keeps_the_larger_value_at_every_point(library):
+# The slower state of each edge has the shorter transition and the lower energy, and the
+# fall figures are ten times the rise figures, so any figure read from the wrong state or
+# edge shows.
+RISE = {"slow": {"delay": 2.0, "transition": 3.0, "energy": 5.0},
+        "fast": {"delay": 1.0, "transition": 4.0, "energy": 6.0}}
+FALL = {"slow": {"delay": 20.0, "transition": 30.0, "energy": 50.0},
+        "fast": {"delay": 10.0, "transition": 40.0, "energy": 60.0}}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_assembly_keeps_the_slowest_state_of_each_edge(library, order):
+    # State `order` is slower on the rise at even points and on the fall at odd points, and
+    # draws the larger input charge.
     mux = library["mux2i_tg_2"]
     states = char.sensitising(mux, "A")
+    assert len(states) == 2
     tables = {}
-    for index in range(2):
-        for i in range(5):
-            for j in range(5):
-                slower = (index == 0) == ((i + j) % 2 == 0)
-                figures = {"delay": 2.0 if slower else 1.0, "transition": 3.0 if slower else 4.0,
-                           "energy": 5.0 if slower else 6.0}
-                tables[(index, (i, j))] = {("Y", "fall"): figures, ("Y", "rise"): figures}
+    for index, i, j in itertools.product(range(2), range(5), range(5)):
+        rise_slow = (index == order) == ((i + j) % 2 == 0)
+        tables[(index, (i, j))] = {("Y", "rise"): RISE["slow" if rise_slow else "fast"],
+                                   ("Y", "fall"): FALL["fast" if rise_slow else "slow"]}
+    screened = {}
+    for index, point in itertools.product(range(2), char.SCREEN):
+        if point != (0, 0):
+            charges = (9e-15, 9e-15)
+        elif index == order:
+            charges = (1.8e-15, 3.6e-15)
+        else:
+            charges = (0.6e-15, 1.2e-15)
+        screened[(index, point)] = {"charge_rise": charges[0], "charge_fall": charges[1]}
     result = {"job": char.Job("mux2i_tg_2", "tt", "A"), "states": states,
               "chosen": {("Y", "rise"): [0, 1], ("Y", "fall"): [0, 1]}, "tables": tables,
-              "screened": {(0, (0, 0)): {"charge_rise": 1.8e-15, "charge_fall": 3.6e-15},
-                           (1, (0, 0)): {"charge_rise": 0.9e-15, "charge_fall": 0.9e-15}}}
+              "screened": screened}
+
     entry = char.assemble("mux2i_tg_2", mux, 1.0, [result])
+
     arc = entry["arcs"][0]
-    assert all(value == 2.0 for row in arc["cell_rise"] for value in row)
-    assert all(value == 3.0 for row in arc["rise_transition"] for value in row)
-    assert entry["pins"]["A"]["capacitance"] == pytest.approx(2.7e-15 / 1.8)
+    expected = {"cell_rise": 2.0, "rise_transition": 3.0, "rise_energy": 5.0,
+                "cell_fall": 20.0, "fall_transition": 30.0, "fall_energy": 50.0}
+    for key, value in expected.items():
+        assert arc[key] == [[value] * 5] * 5, key
+    # Mean of the rise and fall charges of the larger state at the smallest slew and load, over 1.8 V
+    assert spice.corners()["tt"].vdd == 1.8
+    assert entry["pins"]["A"]["capacitance"] == pytest.approx(1.5e-15, rel=1e-12, abs=0)
 
 
 # NGSPICE OUTPUT
@@ -150,6 +191,140 @@ def test_a_command_that_ngspice_refuses_fails(tmp_path):
         session.close()
 
 
+# DECKS AND JOBS
+def test_the_instance_wires_every_port(library, tmp_path):
+    path = tmp_path / "mux2i_tg_2.spice"
+    path.write_text(".subckt mux2i_tg_2 A B S Y VDD VSS\n.ends\n")
+    assert char.dut(library["mux2i_tg_2"], "mux2i_tg_2", path) == "Xdut a b s y vdd 0 mux2i_tg_2"
+
+
+@pytest.mark.parametrize("header, message", [
+    (".subckt mux2i_tg_2 A S Y VDD VSS", "no port B"),
+    (".subckt mux2i_tg_2 A B S Y X VDD VSS", "port X is no pin"),
+    (".subckt mux2i_ts_2 A B S Y VDD VSS", "no .subckt mux2i_tg_2"),
+])
+def test_a_netlist_whose_ports_differ_from_the_cell_fails(library, tmp_path, header, message):
+    path = tmp_path / "mux2i_tg_2.spice"
+    path.write_text(header + "\n.ends\n")
+    with pytest.raises(char.CharError, match=message):
+        char.dut(library["mux2i_tg_2"], "mux2i_tg_2", path)
+
+
+def test_drive_comes_from_the_name():
+    assert char.drive("buf_8") == 8
+    for name in ("mux2i_tg", "buf_8x", "inv"):
+        with pytest.raises(char.CharError, match="no drive suffix"):
+            char.drive(name)
+
+
+def test_a_job_without_its_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(char, "EXTRACTED", tmp_path)
+    for pin in ("A", ""):
+        with pytest.raises(char.CharError, match="is missing"):
+            char.run_job(char.Job("mux2i_tg_2", "tt", pin))
+
+
+ONE = Cell(ports=(("A", "input"), ("Y", "output")), draw=None, function={"Y": "!A"})
+
+
+def test_leakage_of_the_resistor_case(tmp_path):
+    # A held low puts VDD across the 1 Mohm from VDD to A, which draws 1.8 V^2 / 1 Mohm =
+    # 3.24 uW. A held high leaves it no voltage, and nothing drives Y's 1 Mohm to VSS.
+    corner = spice.corners()["tt"]
+    assert corner.vdd == 1.8
+    job = char.Job("leak_inv", "tt", "")
+    result = char.leakage_job(ONE, job, corner, CASES / "leak_inverter.spice", tmp_path, 0.0)
+    (low, at_low), (high, at_high) = result["leakage"]
+    assert (low, high) == ({"A": 0}, {"A": 1})
+    assert at_low == pytest.approx(3.24e-6, rel=1e-6, abs=0)
+    assert abs(at_high) < 1e-12
+
+
+# POINT FIGURES
+class Printed:
+    """Stands in for a session: every command prints the same figures."""
+
+    transients = 0
+
+    def __init__(self, figures):
+        self.figures = figures
+
+    def command(self, lines):
+        return "".join(f"@ {name} = {value!r}\n" for name, value in self.figures.items())
+
+
+TWO = Cell(ports=(("A", "input"), ("Y1", "output"), ("Y2", "output")), draw=None,
+           function={"Y1": "!A", "Y2": "!A"})
+BOTH_FALL = {"Y1": "fall", "Y2": "fall"}
+SLEW, LOAD = char.SLEWS[1], 5e-15
+
+
+def printed_point(**changes):
+    # A span of 730 ps at 16 ps and 5 fF and a leak of 2 uA, which draws 1.46 fC a span.
+    # The rise of A draws 1 fC more, and its fall 4 fC more than the two loads' 2 x 9 fC.
+    figures = {"d1_Y1": 11e-12, "s1_Y1": 12e-12, "d1_Y2": 13e-12, "s1_Y2": 14e-12,
+               "q1": -2.46e-15, "c1": 1e-15, "l1": -2e-6,
+               "d2_Y1": 21e-12, "s2_Y1": 22e-12, "d2_Y2": 23e-12, "s2_Y2": 24e-12,
+               "q2": -23.46e-15, "c2": -2e-15, "l2": -2e-6}
+    figures.update(changes)
+    return char.measure_point(Printed(figures), TWO, "A", {}, BOTH_FALL, SLEW, LOAD, 1.8)
+
+
+def test_point_figures_against_a_hand_calculation():
+    _, _, (t1, t2, stop) = char.point_commands(TWO, "A", {}, BOTH_FALL, SLEW, LOAD, 1.8)
+    assert t2 - t1 == pytest.approx(730e-12, rel=1e-9, abs=0)
+    assert stop - t2 == pytest.approx(730e-12, rel=1e-9, abs=0)
+    point = printed_point()
+    # 1 fC x 1.8 V and 4 fC x 1.8 V, each shared by the two outputs
+    for out in ("Y1", "Y2"):
+        assert point[(out, "fall")]["energy"] == pytest.approx(0.9e-15, rel=1e-9, abs=0)
+        assert point[(out, "rise")]["energy"] == pytest.approx(3.6e-15, rel=1e-9, abs=0)
+    assert point[("Y2", "fall")]["delay"] == 13e-12 and point[("Y2", "rise")]["transition"] == 24e-12
+    assert point["charge_rise"] == 1e-15 and point["charge_fall"] == 2e-15
+
+
+@pytest.mark.parametrize("name", ["d1_Y1", "s1_Y2", "d2_Y2", "s2_Y1"])
+@pytest.mark.parametrize("value", [0.0, -1e-12])
+def test_a_delay_or_transition_that_is_not_positive_fails(name, value):
+    with pytest.raises(char.CharError, match="delay"):
+        printed_point(**{name: value})
+
+
+class Recorded(char.Session):
+    """A session that keeps what ngspice printed for the last command."""
+
+    def command(self, lines):
+        self.printed = super().command(lines)
+        return self.printed
+
+
+def test_two_outputs_share_the_energy_of_their_edge(tmp_path):
+    corner = spice.corners()["tt"]
+    vdd = corner.vdd
+    deck = char.job_deck(TWO, "two_inv", CASES / "two_inverters.spice", corner, "A")
+    session = Recorded(deck, tmp_path, "job")
+    try:
+        point = char.measure_point(session, TWO, "A", {}, BOTH_FALL, SLEW, LOAD, vdd)
+    finally:
+        session.close()
+    run = spice.figures(session.printed, ["q1", "l1", "q2", "l2"])
+    _, _, (t1, t2, stop) = char.point_commands(TWO, "A", {}, BOTH_FALL, SLEW, LOAD, vdd)
+
+    # Supply energy less leakage, and less both loads' C V^2 where both outputs rise
+    supply = {"fall": -run["q1"] * vdd + run["l1"] * vdd * (t2 - t1),
+              "rise": -run["q2"] * vdd + run["l2"] * vdd * (stop - t2) - 2 * LOAD * vdd ** 2}
+    for edge, energy in supply.items():
+        assert point[("Y1", edge)]["energy"] == point[("Y2", edge)]["energy"]
+        assert point[("Y1", edge)]["energy"] * 2 == pytest.approx(energy, rel=1e-9, abs=0)
+
+    # Rising outputs draw their inner 1 fF and 3 fF times VDD^2 and falling ones nothing.
+    # ngspice's meas integ reads the charge of these edges 0.2 % short, which leaves the
+    # energy about 1 % low, hence the 2 %.
+    inner = 4e-15 * vdd ** 2
+    assert supply["rise"] == pytest.approx(inner, rel=0.02, abs=0)
+    assert abs(supply["fall"]) < 0.02 * inner
+
+
 # AGAINST A SECOND SIMULATION
 # These read the netlists that `make extract` writes, so CI runs them after make.
 def netlist(cell):
@@ -170,10 +345,9 @@ def test_one_delay_and_energy_agree_with_the_study_bench(library, tmp_path):
     finally:
         session.close()
     bench = mux_bench.measure("mux2i_tg_2", path, corner, tmp_path / "bench")["loads"]["5"]
-    assert point[("Y", "fall")]["delay"] == pytest.approx(bench["a_fall"]["delay"], rel=0.01)
-    assert point[("Y", "rise")]["delay"] == pytest.approx(bench["a_rise"]["delay"], rel=0.01)
-    assert point[("Y", "fall")]["energy"] == pytest.approx(bench["a_fall"]["energy"], rel=0.1)
-    assert point[("Y", "rise")]["energy"] == pytest.approx(bench["a_rise"]["energy"], rel=0.1)
+    for edge in ("fall", "rise"):
+        assert point[("Y", edge)]["delay"] == pytest.approx(bench[f"a_{edge}"]["delay"], rel=0.01, abs=0)
+        assert point[("Y", edge)]["energy"] == pytest.approx(bench[f"a_{edge}"]["energy"], rel=0.1, abs=0)
 
 
 def rss_kb(pid):
@@ -215,7 +389,7 @@ def test_settings_hold_across_a_reset(library, tmp_path):
         second = spice.figures(session.command(["alterparam cload=2f"] + probe), ["leak"])["leak"]
     finally:
         session.close()
-    assert second == pytest.approx(first, rel=1e-6)
+    assert second == pytest.approx(first, rel=1e-6, abs=0)
     assert f"gmin={spice.GMIN:g}" in deck and f".temp {corner.temp:g}" in deck
 
 

@@ -38,13 +38,51 @@ def test_site():
     assert "SIZE 0.460 BY 5.780 ;" in lef.site()
 
 
-def test_pin_outside_the_cell_fails(tmp_path, library):
+@pytest.mark.parametrize("past", [0.0, 0.005])
+def test_signal_pin_at_the_edge_passes_and_one_grid_step_past_fails(tmp_path, library, past):
     drawing = library["mux2i_tg_2"].draw()
-    drawing.pins[0].box = (drawing.width - 0.1, 2.0, drawing.width + 0.07, 2.5)
+    drawing.pins[0].box = (drawing.width - 0.1, 2.0, drawing.width + past, 2.5)
     drawing.rect("li", *drawing.pins[0].box, drawing.pins[0].net)
     gds = write_gds(drawing, tmp_path / "mux2i_tg_2.gds")
-    with pytest.raises(lef.LefError, match="outside the cell"):
+    if past:
+        with pytest.raises(lef.LefError, match="pin S has li1 .* outside the cell"):
+            lef.macro(gds, "mux2i_tg_2", MUX_PORTS)
+    else:
         lef.macro(gds, "mux2i_tg_2", MUX_PORTS)
+
+
+def stretch_rail(net, units):
+    """Move the outer edge of a met1 rail outwards by a number of database units."""
+    def change(layout, cell):
+        shapes = cell.shapes(layout.find_layer(*LAYERS["met1"]))
+        allowance = round(TEMPLATE.rail_m1_width / 2 / layout.dbu)
+        edge = round(TEMPLATE.height / layout.dbu) + allowance if net == "VDD" else -allowance
+        rails = [s for s in shapes.each() if (s.box.top if net == "VDD" else s.box.bottom) == edge]
+        assert len(rails) == 1, f"{net} rail does not end exactly at its allowance"
+        box = rails[0].box
+        if net == "VDD":
+            shapes.replace(rails[0], kdb.Box(box.left, box.bottom, box.right, box.top + units))
+        else:
+            shapes.replace(rails[0], kdb.Box(box.left, box.bottom - units, box.right, box.top))
+    return change
+
+
+@pytest.mark.parametrize("net", ["VDD", "VSS"])
+@pytest.mark.parametrize("units", [0, 1])
+def test_rail_at_its_allowance_passes_and_one_unit_beyond_fails(tmp_path, mux_gds, net, units):
+    gds = edited(mux_gds["mux2i_tg_2"], tmp_path / "rail.gds", stretch_rail(net, units))
+    if units:
+        with pytest.raises(lef.LefError, match=f"pin {net} has met1 .* outside the cell"):
+            lef.macro(gds, "mux2i_tg_2", MUX_PORTS)
+    else:
+        lef.macro(gds, "mux2i_tg_2", MUX_PORTS)
+
+
+def test_each_rail_has_its_own_use(mux_gds):
+    text = lef.macro(mux_gds["mux2i_tg_2"], "mux2i_tg_2", MUX_PORTS)
+    for net, use in (("VDD", "POWER"), ("VSS", "GROUND")):
+        block = text.split(f"  PIN {net}\n")[1].split(f"  END {net}\n")[0]
+        assert f"    USE {use} ;" in block, net
 
 
 @pytest.mark.parametrize("layer", ["li1", "met1", "boundary"])

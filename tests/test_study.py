@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from itsel import char, devices, elmore, mux_bench, spice, study
 
 
@@ -18,7 +18,8 @@ def test_junction_by_hand():
     vdd = 1.8
     base = 1e-15 * 1 * vdd + 1e-16 * 3 * vdd + 5e-17
     charges = {"base": base, "area": base + 1e-15 * 1 * vdd, "perimeter": base + 1e-16 * 2 * vdd}
-    assert devices.junction(charges, vdd) == (pytest.approx(1e-15), pytest.approx(1e-16))
+    assert devices.junction(charges, vdd) == (pytest.approx(1e-15, rel=1e-9, abs=0),
+                                              pytest.approx(1e-16, rel=1e-9, abs=0))
     with pytest.raises(ValueError):
         devices.junction({**charges, "area": base}, vdd)
     with pytest.raises(ValueError):
@@ -61,22 +62,28 @@ def test_resistance_scales_to_a_device_twice_as_wide(typical, tmp_path, kind):
     values = second_run(corner, tmp_path, lines, [measure])
     device = params[kind]
     predicted = math.log(2) * device.r_per_um / 2 * (load + device.cj * area + device.cjsw * perimeter)
-    assert values["t50"] == pytest.approx(predicted, rel=0.05)
+    assert values["t50"] == pytest.approx(predicted, rel=0.05, abs=0)
 
 
-def test_junction_predicts_another_drain(typical, tmp_path):
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_junction_predicts_another_drain(typical, tmp_path, kind):
+    # The drain of an off device sweeps from 0 to VDD of reverse bias, as in the devices deck.
     corner, params = typical
     vdd = corner.vdd
-    lines = [f"Vr r 0 pwl(0 0 1n {vdd})"]
+    if kind == "nfet":
+        lines, ramp, terminals = [], f"pwl(0 0 1n {vdd})", "0 0 0"
+    else:
+        lines, ramp, terminals = [f"Vdd vdd 0 {vdd}"], f"pwl(0 {vdd} 1n 0)", "vdd vdd vdd"
+    lines.append(f"Vr r 0 {ramp}")
     for name, (area, perimeter) in (("base", devices.GEOMETRIES["base"]), ("other", (3.0, 6.0))):
         lines += [f"V{name} r d{name} 0",
-                  f"X{name} d{name} 0 0 0 {devices.MODELS['nfet']} w=1 l=0.15 ad={area} as={area} "
+                  f"X{name} d{name} {terminals} {devices.MODELS[kind]} w=1 l=0.15 ad={area} as={area} "
                   f"pd={perimeter} ps={perimeter}"]
     values = second_run(corner, tmp_path, lines, ["meas tran qbase integ i(Vbase) from=0 to=1n",
                                                   "meas tran qother integ i(Vother) from=0 to=1n"])
-    nfet = params["nfet"]
-    predicted = abs(values["qbase"]) + (nfet.cj * 2.0 + nfet.cjsw * 3.0) * vdd
-    assert abs(values["qother"]) == pytest.approx(predicted, rel=0.02)
+    device = params[kind]
+    predicted = abs(values["qbase"]) + (device.cj * 2.0 + device.cjsw * 3.0) * vdd
+    assert abs(values["qother"]) == pytest.approx(predicted, rel=0.02, abs=0)
 
 
 # MUX BENCH
@@ -113,8 +120,29 @@ def test_energy_by_hand():
     leak = -1e-9
     charge = -(10e-15 * vdd / vdd + 1e-9 * window)
     rising = mux_bench.energy(charge, leak, vdd, load, True)
-    assert rising == pytest.approx(10e-15 * vdd - load * vdd * vdd)
-    assert mux_bench.energy(charge, leak, vdd, load, False) == pytest.approx(10e-15 * vdd)
+    assert rising == pytest.approx(10e-15 * vdd - load * vdd * vdd, rel=1e-9, abs=0)
+    assert mux_bench.energy(charge, leak, vdd, load, False) == pytest.approx(10e-15 * vdd, rel=1e-9, abs=0)
+
+
+def test_bench_leakage_of_the_resistor_case(monkeypatch, tmp_path):
+    # The transients need a mux that switches, so the loads are dropped and only the
+    # leakage deck runs. A held low puts VDD across the 1 Mohm from VDD to A, which draws
+    # 1.8 V^2 / 1 Mohm = 3.24 uW in the four states of B and S, and A held high draws nothing.
+    monkeypatch.setattr(mux_bench, "LOADS", ())
+    corner = spice.corners()["tt"]
+    assert corner.vdd == 1.8
+    leakage = mux_bench.measure("leak_mux", CASES / "leak_mux.spice", corner, tmp_path)["leakage"]
+    assert len(leakage) == 8
+    for state, power in leakage.items():
+        if state.startswith("a0"):
+            assert power == pytest.approx(3.24e-6, rel=1e-6, abs=0), state
+        else:
+            assert abs(power) < 1e-12, state
+
+
+def test_a_mux_whose_output_never_switches_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="d_a_fall"):
+        mux_bench.measure("stuck_mux", CASES / "stuck_mux.spice", spice.corners()["tt"], tmp_path)
 
 
 # STUDY
