@@ -7,14 +7,14 @@ from itsel import char, devices, elmore, mux_bench, spice, study
 
 
 # DEVICE PARAMETERS
-def test_effective_resistance_by_hand():
+def test_effective_resistance_from_a_worked_delay():
     assert devices.effective_resistance(math.log(2) * 10e3 * 20e-15, 20e-15) == pytest.approx(10e3)
     for t50, load in ((0.0, 1e-15), (1e-12, 0.0), (-1e-12, 1e-15)):
         with pytest.raises(ValueError):
             devices.effective_resistance(t50, load)
 
 
-def test_junction_by_hand():
+def test_junction_from_worked_charges():
     vdd = 1.8
     base = 1e-15 * 1 * vdd + 1e-16 * 3 * vdd + 5e-17
     charges = {"base": base, "area": base + 1e-15 * 1 * vdd, "perimeter": base + 1e-16 * 2 * vdd}
@@ -115,7 +115,7 @@ def test_sequence_toggles_y_on_every_measured_edge(library):
     assert [e for _, _, e in mux_bench.SEQUENCE if e] == ["fall", "rise", "fall", "rise", "rise", "fall"]
 
 
-def test_energy_by_hand():
+def test_energy_from_a_worked_charge():
     vdd, load, window = 1.8, 5e-15, mux_bench.STEP
     leak = -1e-9
     charge = -(10e-15 * vdd / vdd + 1e-9 * window)

@@ -11,7 +11,7 @@ MUX_TG_EXTRACTED = CASES / "elmore_mux_tg_extracted.spice"
 
 # KIT AREA
 def test_kit_area_reads_the_size_of_its_own_macro():
-    assert study.kit_area("cell_with_size", CASES / "kit_two_macros.lef") == pytest.approx(1.38 * 2.72, rel=1e-12)
+    assert study.kit_area("cell_with_size", CASES / "kit_two_macros.lef") == pytest.approx(1.38 * 2.72, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("cell", ["cell_without_size", "nocell_1"])
@@ -75,8 +75,8 @@ def test_prediction_where_y_goes_the_wrong_way_fails(monkeypatch):
 def test_wire_cost_is_the_mean_added_share_in_either_order():
     rc = {"a_fall": {"delay": 110e-12}, "a_rise": {"delay": 120e-12}}
     capacitance_only = {"a_fall": {"delay": 100e-12}, "a_rise": {"delay": 100e-12}}
-    assert study.wire_cost(rc, capacitance_only) == pytest.approx(0.15, rel=1e-9)
-    assert study.wire_cost(capacitance_only, rc) == pytest.approx((100 / 110 + 100 / 120) / 2 - 1, rel=1e-9)
+    assert study.wire_cost(rc, capacitance_only) == pytest.approx(0.15, rel=1e-9, abs=0)
+    assert study.wire_cost(capacitance_only, rc) == pytest.approx((100 / 110 + 100 / 120) / 2 - 1, rel=1e-9, abs=0)
 
 
 # REPORT
