@@ -90,6 +90,54 @@ usual cost is far lower. The
 characteriser prints the count and seconds of each job, and a library whose planned
 count passes a budget fails before any job starts.
 
+Input history, transitions and settling
+---------------------------------------
+
+Each table point is one transient in which the related pin rises and then falls, so the
+second edge started from whatever the first left on the cell's inner nets. In the
+tristate mux those nets float in some states and kept that charge, which made some
+tables up to 10% fast. The characteriser now sets every inner net of the extracted
+cell before each edge to its voltage at the operating point of that edge's start
+vector, through a switch of 100 ohm that opens 20 ps before the edge and is 1e15 ohm
+open. Each edge therefore starts as if its start vector had been held for a long time,
+which is also where signoff's arcs check starts its own runs.
+
+A history can leave a floating net further from its final value than the operating
+point does. In the mirror adder, the node between the carry stage's A and B nfets can
+be left near 1.5 V by an earlier vector where the operating point gives 0.07 V, and a
+start from there is up to 6% slower at small slews (a schematic-level run of the
+review below). We do not put that into the tables, because signoff's arcs check
+starts from the operating point and fails a table that is more than 5% or 2 ps slower
+than its own run.
+
+Delay and energy at each point come from the state with the slowest delay, and the
+transition from whichever state run there has the slowest transition. A non-unate arc
+(S to Y of the mux) can take its slowest delay and its slowest transition from
+different states. Where side states are pruned, each output arc and edge runs the state
+that is slowest at the top corner, and a state whose screened delay or transition
+leads every chosen one by more than 2% at a screened corner is added, largest lead
+first, while the pin holds no more full tables than it has output arcs and edges. That
+is the count that the budget plans, so the plan is a ceiling for the tables. A lead
+that finds no room is printed and kept in the results. No `when` is written.
+
+The window after each edge must have settled before the point is taken. Every output
+must lie within 1% of VDD of its rail, and the last tenth of the window may carry, above
+the start vector's leakage, no more than 1% of the window's switching charge or 0.05 fC.
+A bare current bound was not usable: a pfet passing a low (N1P behind the A pass pfet
+of the tristate mux) leaves a logarithmic tail whose excess supply current only halves
+as the window doubles (179, 82, 39 and 19 nA at windows of 0.6, 1.1, 2.2 and 4.3 ns on
+mux2i_ts_2 at tt), while it carries about 0.1 fC. A point that has not settled runs
+again with a window twice as long, at most twice, and fails after that. Leakage for the
+energy comes from the operating point of each vector in the same session, no longer
+from the current at the window's end, and the supply current is averaged over the last
+tenth of the window because a single sample shows the trapezoidal method's ringing
+(tens of nA either side).
+
+The budget counts every transient that was run, a retry by its window's multiple, and
+the characteriser fails after the run when a cell or the library is past its budget.
+It refuses a netlist with no resistor, so a capacitance-only extraction left in
+build/extracted by an interrupted `make study` is never characterised.
+
 Simulation settings
 -------------------
 

@@ -247,9 +247,10 @@ Found in our own runs
        form's floating inner nodes carry that history, where a start from the operating
        point leaves them elsewhere. signoff's arcs check passes the table.
      - medium
-     - None yet. Measuring each edge from the operating point doubles the transients,
-       which the budget does not hold for cmp42_2.
-     - open: named in the landing's notes
+     - Switches set every inner net before each edge to its voltage at the operating
+       point of the edge's start vector (Input history, transitions and settling).
+     - tests/test_history.py (the tt table at that point against an independent run that
+       lets B fall first, within 2%; the voltages that the switches set)
    * - O2
      - S, A and B of the mux pair miss the kit's li1 grid by 0.21 to 0.23 um, because
        the 0.69 um step beside the A gate flips the parity of every column after it.
@@ -268,3 +269,88 @@ Found in our own runs
        with RC. The tool row is gone, and the capacitance-only runs of our cells and the
        kit's stay as the Wire R column.
      - `make study` (doc/mux_study.rst); tests/test_study_report.py
+   * - O4
+     - mux2i_tg_2 S to Y fall at 500 ps and 0.5 fF, tt: with A high and B low (S rising)
+       the fall transition is 72.5 ps, with A low and B high (S falling) the delay is
+       171 ps and the transition 41.7 ps. The table kept the transition of the slower
+       delay, 42.9 ps, so the slew that the next stage sees was 41% fast.
+     - high
+     - The transition at each point is the slowest of the states run there, and a
+       screened state whose transition leads by more than 2% runs the full table. The
+       table now gives 72.8 ps, inside signoff's range of 41.7 to 72.7 ps.
+     - tests/test_history.py (the table against independent runs of both states);
+       tests/test_char.py (the transition from the other state, a leader just past and
+       just inside the margin)
+   * - O5
+     - The window after each edge was fixed, and leakage was read as the supply current
+       at its end. For a slow output the current still flows there, so leakage was
+       overstated and taken off over the whole window: the kit's mux2i_1 from RC gave
+       -4.0 fJ for the Y rise at 5 ps and 20 fF.
+     - medium
+     - Leakage now comes from an operating point of each vector. A window must end with
+       every output within 1% of its rail and a tail that carries at most 1% of the
+       switching charge or 0.05 fC, or it runs again twice as long, at most twice, and
+       fails after that.
+     - tests/test_history.py (a slow stage that settles in the second window and one that
+       never does, the bounds just inside and just past); tests/test_char.py (leakage
+       from the operating point, a tail just past the bound)
+
+Review of the characteriser's input history and settling
+--------------------------------------------------------
+
+The changes to input history, transitions and settling (Architecture changes) and to
+the study's netlists went through the same review, with only the requirements, the
+plan and the changes to work from. The reviewer ran schematic-level decks of the
+mirror adder and the tristate mux at tt and ss. It found the switch, the energy and the
+settle bound sound, and that the preset matches a start from the operating point for
+the tristate mux.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Floating nets were preset to the rail away from their final value. In the mirror
+       adder with A rising, B low and CIN high, the node between the carry stage's A and
+       B nfets floats at 0.07 V at the operating point and was preset to VDD, which made
+       COUT 6.1% (4.5 ps) slower at tt, 5 ps and 0.5 fF than a start from the operating
+       point, past what signoff's arcs check allows.
+     - high
+     - Every inner net starts at its operating-point voltage. Slower histories than the
+       operating point are left out of the tables and named in the architecture notes.
+     - tests/test_history.py (the voltages set on mux2i_ts_2); signoff's arcs check on
+       fa_mirror_2 once it is characterised
+   * - V2
+     - The budget planned one full table per output arc and edge, while added states had
+       no bound: cmp42_2 plans 866 of its 900, so two added tables or a few dozen retries
+       would fail CI after a full ss run.
+     - high
+     - Added states fill the room that the plan counts, largest lead first, and a lead
+       without room is printed and kept in the results. A retry counts by its window's
+       multiple, and a run past a budget fails.
+     - tests/test_char.py (leads in both orders, the smallest left out; a cell and a
+       library one transient past their budgets)
+   * - V3
+     - Three-state outputs (demux4_tg_2): the second edge of a transient would enable an
+       output that has floated at the wrong level since the first, and a disabled output
+       passes the 1% settle bound at once.
+     - medium
+     - None yet. Three-state outputs must be set like inner nets and their disable arcs
+       measured through a pull resistor.
+     - open: next release, with R11
+   * - V4
+     - An interrupted `make study` leaves capacitance-only netlists in build/extracted,
+       which the next `make liberty` would characterise 9 to 14% fast.
+     - low
+     - The characteriser refuses a netlist with no resistor.
+     - tests/test_history.py (a capacitance-only netlist is refused)
+   * - V5
+     - The study sets our ha_2 only beside the kit's ha_1, of half its drive.
+     - low
+     - The adder study runs the kit's ha_2 as well.
+     - open: the adder study (doc/adder_study.rst)

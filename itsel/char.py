@@ -15,10 +15,10 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import spice
+from . import elmore, spice
 from .library import ROOT, cells as library_cells
 from .liberty import check_expression
 
@@ -32,6 +32,16 @@ SCREEN = ((0, 0), (0, 4), (4, 0), (4, 4))
 TOP = (4, 4)
 DISAGREE = 0.02                                      # another screened corner's slowest state must lead by this
 RAMP_SHARE = 0.6                                     # 20 to 80 % of a straight 0 to 100 % ramp
+
+# HISTORY AND SETTLING
+SET_TIME = 50e-12                                    # switches set the inner nets this long
+SET_GAP = 20e-12                                     # from the switches opening to the edge
+SET_OHMS = 100
+SETTLED_RAIL = 0.01                                  # of VDD, every output at the window's end
+SETTLED_TAIL = 0.1                                   # of the window, where the supply current is averaged
+SETTLED_SHARE = 0.01                                 # of the window's switching charge, in that tail
+SETTLED_CHARGE = 0.05e-15                            # or this charge, whichever is larger
+WINDOW_RETRIES = 2                                   # each retry doubles the window
 
 # BUDGETS
 # Transients a corner, by count: the whole library and the cells with a budget of their own.
@@ -217,6 +227,25 @@ class Session:
                 self.process.kill()
 
 
+# INNER NETS
+def inner_nets(netlist):
+    """Nets of the netlist that are neither a port nor a rail, each named once."""
+    ports = set(netlist.ports)
+    return sorted({elmore.net_of(node) for node in netlist.nodes()} - ports - set(elmore.LOGIC)
+                  - set(elmore.BULK))
+
+
+def node_of(netlist, net):
+    """A node of the netlist on the net, the net's own name where it has one."""
+    nodes = netlist.nodes()
+    if net in nodes:
+        return net
+    pieces = sorted(node for node in nodes if elmore.net_of(node) == net)
+    if not pieces:
+        raise CharError(f"{netlist.name}: net {net} has no node")
+    return pieces[0]
+
+
 # DECKS
 def dut(cell, name, netlist):
     """The instance line of the cell, its ports wired to the deck's nodes."""
@@ -238,19 +267,32 @@ def dut(cell, name, netlist):
     return f"Xdut {' '.join(nodes)} {name}"
 
 
-def job_deck(cell, name, netlist, corner, pin):
-    """The circuit of one job: the related pin and side inputs as parameters, a load on each output."""
+def job_deck(cell, name, netlist, corner, pin, set_nodes=()):
+    """The circuit of one job: the related pin and side inputs as parameters, a load on each output.
+
+    Each node in set_nodes gets a switch to a source of its own, closed before each edge.
+    """
     vdd = corner.vdd
     lines = [f"* {name} {pin} at {corner.name}", spice.header(corner),
              f".include {Path(netlist).resolve()}",
-             ".param full=100p t1=100p t2=1n cload=1f",
+             ".param full=100p t1=100p t2=1n cload=1f f1=50p g2=0.9n f2=0.95n vlow=0 closed=0",
              *(f".param v_{p.lower()}=0" for p in cell.inputs if p != pin),
              f"Vdd vdd 0 {vdd}",
-             f"Vpin {pin.lower()} 0 pwl(0 0 {{t1}} 0 {{t1+full}} {vdd} {{t2}} {vdd} {{t2+full}} 0)",
+             f"Vpin {pin.lower()} 0 pwl(0 {{vlow}} {{t1}} {{vlow}} {{t1+full}} {vdd} {{t2}} {vdd} "
+             "{t2+full} 0)",
              *(f"V{p.lower()} {p.lower()} 0 dc {{v_{p.lower()}*{vdd}}}" for p in cell.inputs if p != pin),
              dut(cell, name, netlist),
-             *(f"Cload_{o.lower()} {o.lower()} 0 {{cload}}" for o in cell.outputs),
-             ".end", ""]
+             *(f"Cload_{o.lower()} {o.lower()} 0 {{cload}}" for o in cell.outputs)]
+    if set_nodes:
+        lines += ["Vclose close 0 pwl(0 {closed} {f1} {closed} {f1+1p} 0 {g2} 0 {g2+1p} {closed} "
+                  "{f2} {closed} {f2+1p} 0)",
+                  f".model set_switch sw vt=0.5 vh=0 ron={SET_OHMS:g} roff={1 / spice.GMIN:g}"]
+    for index, node in enumerate(set_nodes):
+        lines += [f".param first_{index}=0 second_{index}=0",
+                  f"Vset{index} set{index} 0 pwl(0 {{first_{index}}} {{g2}} {{first_{index}}} "
+                  f"{{g2+1p}} {{second_{index}}})",
+                  f"Sset{index} xdut.{node} set{index} close 0 set_switch"]
+    lines += [".end", ""]
     return "\n".join(lines)
 
 
@@ -260,61 +302,181 @@ def window(slew, load):
     return 2 * full + 0.5e-9 + 30e-12 * load * 1e15
 
 
-def point_commands(cell, pin, state, edges, slew, load, vdd):
-    """Commands of one transient and the names of the figures it prints."""
+@dataclass
+class Bench:
+    """What the measurements of one related pin share: its session, inner nets and operating points."""
+
+    session: Session
+    cell: object
+    pin: str
+    vdd: float
+    set_nodes: tuple = ()                            # nodes with switches, in the deck's order
+    points: dict = field(default_factory=dict)       # input vector as a tuple -> (supply, voltages)
+
+    def vector(self, state, level):
+        return {**state, self.pin: level}
+
+    def operating_point(self, state, level):
+        """Supply current, negative as SPICE gives it, and inner node voltages of one vector."""
+        key = tuple(sorted(self.vector(state, level).items()))
+        if key not in self.points:
+            names = ["supply"] + [f"node_{index}" for index in range(len(self.set_nodes))]
+            lines = [f"alterparam v_{p.lower()}={v}" for p, v in state.items()]
+            lines += [f"alterparam vlow={level * self.vdd:g}", "alterparam closed=0", "reset", "op",
+                      "let supply = i(vdd)", spice.echo("supply")]
+            for index, node in enumerate(self.set_nodes):
+                lines += [f"let node_{index} = v(xdut.{node})", spice.echo(f"node_{index}")]
+            lines += ["destroy all", "alterparam vlow=0"]
+            values = spice.figures(self.session.command(lines), names)
+            self.points[key] = (values["supply"], [values[n] for n in names[1:]])
+        return self.points[key]
+
+    def leak(self, state, level):
+        return self.operating_point(state, level)[0]
+
+    def set_lines(self, state):
+        """alterparam lines that set every inner node to its operating point before each edge."""
+        if not self.set_nodes:
+            return []
+        first, second = self.operating_point(state, 0)[1], self.operating_point(state, 1)[1]
+        lines = ["alterparam closed=1"]
+        for index in range(len(self.set_nodes)):
+            lines += [f"alterparam first_{index}={first[index]:.6g}",
+                      f"alterparam second_{index}={second[index]:.6g}"]
+        return lines
+
+
+def timing(slew, load, scale=1):
+    """Times of one transient: switches open, first edge, hold again, second edge, stop."""
     full = slew / RAMP_SHARE
-    wide = window(slew, load)
-    t1 = 100e-12
-    t2 = t1 + full + wide
-    stop = t2 + full + wide
-    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    node = pin.lower()
-    lines = [f"alterparam full={full:.6g}", f"alterparam t1={t1:.6g}", f"alterparam t2={t2:.6g}",
-             f"alterparam cload={load:.6g}"]
+    wide = window(slew, load) * scale
+    f1 = SET_TIME
+    t1 = f1 + SET_GAP
+    g2 = t1 + full + wide
+    f2 = g2 + SET_TIME
+    t2 = f2 + SET_GAP
+    return {"full": full, "f1": f1, "t1": t1, "g2": g2, "f2": f2, "t2": t2, "stop": t2 + full + wide}
+
+
+def point_commands(bench, index, state, slew, load, scale=1):
+    """Commands of one transient and its settling figures, with the names that they print."""
+    cell, pin = bench.cell, bench.pin
+    times = timing(slew, load, scale)
+    lines = [f"alterparam {name}={times[name]:.6g}" for name in ("full", "t1", "t2", "f1", "g2", "f2")]
+    lines += [f"alterparam cload={load:.6g}", "alterparam vlow=0"]
     lines += [f"alterparam v_{p.lower()}={v}" for p, v in state.items()]
-    lines += ["reset", "save " + " ".join([f"v({node})"] + [f"v({o.lower()})" for o in cell.outputs]
+    lines += bench.set_lines(state)
+    lines += ["reset", "save " + " ".join([f"v({pin.lower()})"] + [f"v({o.lower()})" for o in cell.outputs]
                                             + ["i(vdd)", "i(vpin)"]),
-              f"tran {max(1e-12, min(full / 10, 10e-12)):.4g} {stop:.6g}"]
+              f"tran {max(1e-12, min(times['full'] / 10, 10e-12)):.4g} {times['stop']:.6g}"]
     names = []
-    for number, (start, end, in_edge) in enumerate(((t1, t2, "rise"), (t2, stop, "fall")), 1):
-        begin = start - 1e-12
+    for number, begin, last in windows(times):
+        lines += [f"meas tran v{number}_{out} find v({out.lower()}) at={last:.6g}" for out in cell.outputs]
+        lines += [f"meas tran q{number} integ i(vdd) from={begin:.6g} to={last:.6g}",
+                  f"meas tran c{number} integ i(vpin) from={begin:.6g} to={last:.6g}",
+                  f"meas tran l{number} avg i(vdd) from={last - SETTLED_TAIL * (last - begin):.6g} "
+                  f"to={last:.6g}"]
+        names += [f"v{number}_{out}" for out in cell.outputs] + [f"q{number}", f"c{number}", f"l{number}"]
+    return lines + [spice.echo(n) for n in names], names, times
+
+
+def windows(times):
+    """(edge number, start, end) of the window after each input edge."""
+    return ((1, times["t1"] - 1e-12, times["g2"] - 1e-12), (2, times["t2"] - 1e-12, times["stop"] - 1e-12))
+
+
+def edge_commands(bench, edges, times):
+    """Delay and transition measures of every output that the pin moves, on the last transient."""
+    pin, vdd = bench.pin, bench.vdd
+    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    lines, names = [], []
+    for (number, begin, _), in_edge in zip(windows(times), ("rise", "fall")):
         for out, rising_edge in edges.items():
             edge = rising_edge if in_edge == "rise" else opposite(rising_edge)
-            first, last = (low, high) if edge == "rise" else (high, low)
-            out_node = out.lower()
+            first, final = (low, high) if edge == "rise" else (high, low)
+            node = out.lower()
             lines += [
-                f"meas tran d{number}_{out} trig v({node}) val={half:.6g} {in_edge}=1 td={begin:.6g} "
-                f"targ v({out_node}) val={half:.6g} {edge}=1 td={begin:.6g}",
-                f"meas tran s{number}_{out} trig v({out_node}) val={first:.6g} {edge}=1 td={begin:.6g} "
-                f"targ v({out_node}) val={last:.6g} {edge}=1 td={begin:.6g}"]
+                f"meas tran d{number}_{out} trig v({pin.lower()}) val={half:.6g} {in_edge}=1 td={begin:.6g} "
+                f"targ v({node}) val={half:.6g} {edge}=1 td={begin:.6g}",
+                f"meas tran s{number}_{out} trig v({node}) val={first:.6g} {edge}=1 td={begin:.6g} "
+                f"targ v({node}) val={final:.6g} {edge}=1 td={begin:.6g}"]
             names += [f"d{number}_{out}", f"s{number}_{out}"]
-        lines += [f"meas tran q{number} integ i(vdd) from={begin:.6g} to={end - 1e-12:.6g}",
-                  f"meas tran c{number} integ i(vpin) from={begin:.6g} to={end - 1e-12:.6g}",
-                  f"meas tran l{number} find i(vdd) at={end - 2e-12:.6g}"]
-        names += [f"q{number}", f"c{number}", f"l{number}"]
-    lines += [spice.echo(n) for n in names] + ["destroy all"]
-    return lines, names, (t1, t2, stop)
+    return lines + [spice.echo(n) for n in names], names
 
 
-def measure_point(session, cell, pin, state, edges, slew, load, vdd):
-    lines, names, (t1, t2, stop) = point_commands(cell, pin, state, edges, slew, load, vdd)
-    values = spice.figures(session.command(lines), names)
-    session.transients += 1
+def unsettled(bench, values, number, vector, supply, span):
+    """What has not settled at the end of one edge's window, or an empty list.
+
+    The supply has settled when the last tenth of the window carries, above leakage, no
+    more than a small share of the window's switching charge. A bare current bound would
+    never be met by the logarithmic tail of a node that a pfet pulls low, whose excess
+    current only halves as the window doubles, though the charge it carries is tiny.
+    """
+    found = []
+    for out, level in outputs_of(bench.cell, vector).items():
+        voltage = values[f"v{number}_{out}"]
+        if abs(voltage - level * bench.vdd) > SETTLED_RAIL * bench.vdd:
+            found.append(f"{out} at {voltage:.4g} V")
+    switching = abs(values[f"q{number}"] - supply * span)
+    tail = abs(values[f"l{number}"] - supply) * SETTLED_TAIL * span
+    if tail > max(SETTLED_SHARE * switching, SETTLED_CHARGE):
+        found.append(f"the supply's tail carries {tail * 1e15:.3g} fC of {switching * 1e15:.3g} fC")
+    return found
+
+
+def measure_point(bench, index, state, edges, slew, load):
+    """Both edges of one table point, the window lengthened until every output has settled.
+
+    The delays are measured only once the window has settled, because an output that has
+    not yet crossed 50 % fails its measure.
+    """
+    vdd = bench.vdd
+    supplies = {level: bench.leak(state, level) for level in (0, 1)}
+    for attempt in range(WINDOW_RETRIES + 1):
+        scale = 2 ** attempt
+        lines, names, times = point_commands(bench, index, state, slew, load, scale)
+        values = spice.figures(bench.session.command(lines), names)
+        bench.session.transients += scale
+        spans = ((1, "rise", times["g2"] - times["t1"], 1), (2, "fall", times["stop"] - times["t2"], 0))
+        problems = []
+        for number, _, span, level in spans:
+            vector = bench.vector(state, level)
+            problems += unsettled(bench, values, number, vector, supplies[level], span)
+        if not problems:
+            break
+        bench.session.command(["destroy all"])
+    else:
+        raise CharError(f"{bench.pin} at {slew * 1e12:g} ps, {load * 1e15:g} fF, {state}: "
+                        f"not settled in {WINDOW_RETRIES + 1} windows ({'; '.join(problems)})")
+    lines, names = edge_commands(bench, edges, times)
+    values.update(spice.figures(bench.session.command(lines + ["destroy all"]), names))
+
     result = {}
-    for number, in_edge, span in ((1, "rise", t2 - t1), (2, "fall", stop - t2)):
+    for number, in_edge, span, level in spans:
+        supply = supplies[level]
         rising = [o for o, e in edges.items() if (e == "rise") == (in_edge == "rise")]
-        energy = -values[f"q{number}"] * vdd + values[f"l{number}"] * vdd * span
+        energy = -values[f"q{number}"] * vdd + supply * vdd * span
         energy -= len(rising) * load * vdd * vdd
         toggled = len(edges)
         for out, rising_edge in edges.items():
             edge = rising_edge if in_edge == "rise" else opposite(rising_edge)
             delay, transition = values[f"d{number}_{out}"], values[f"s{number}_{out}"]
             if delay <= 0 or transition <= 0:
-                raise CharError(f"{pin} to {out} {edge}: delay {delay}, transition {transition}")
+                raise CharError(f"{bench.pin} to {out} {edge}: delay {delay}, transition {transition}")
             # An input edge that moves several outputs shares its energy among them.
             result[(out, edge)] = {"delay": delay, "transition": transition, "energy": energy / toggled}
         result[f"charge_{in_edge}"] = abs(values[f"c{number}"])
     return result
+
+
+def open_bench(cell, name, netlist, corner, pin, folder):
+    """The session of one related pin, with a switch on every inner net of the extracted cell."""
+    circuit = elmore.load_netlist(netlist)
+    if not circuit.resistors:
+        raise CharError(f"{netlist} holds no resistor, so it is not the RC extraction")
+    set_nodes = tuple(node_of(circuit, net) for net in inner_nets(circuit))
+    session = Session(job_deck(cell, name, netlist, corner, pin, set_nodes), folder, "job")
+    return Bench(session, cell, pin, corner.vdd, set_nodes), sensitising(cell, pin)
 
 
 # JOBS
@@ -336,17 +498,19 @@ def run_job(job):
     started = time.monotonic()
     if not job.pin:
         return leakage_job(cell, job, corner, netlist, folder, started)
-    session = Session(job_deck(cell, job.cell, netlist, corner, job.pin), folder, "job")
+    bench, states = open_bench(cell, job.cell, netlist, corner, job.pin, folder)
     slews, table_loads = SLEWS, loads(job.cell)
     try:
-        states = sensitising(cell, job.pin)
         screened = {}
         for index, (state, edges) in enumerate(states):
             for point in SCREEN:
-                screened[(index, point)] = measure_point(session, cell, job.pin, state, edges,
-                                                         slews[point[0]], table_loads[point[1]],
-                                                         corner.vdd)
-        chosen = choose(states, screened)
+                screened[(index, point)] = measure_point(bench, index, state, edges,
+                                                         slews[point[0]], table_loads[point[1]])
+        chosen, left_out = choose(states, screened)
+        for miss in left_out:
+            print(f"char {job.corner} {job.cell} {job.pin}: state {miss['state']} leads "
+                  f"{'/'.join(miss['arc'])} {miss['figure']} by {miss['lead']:.1%} at {miss['point']} "
+                  "and found no room in the budget", flush=True)
         tables = {}
         for index in sorted({i for indexes in chosen.values() for i in indexes}):
             state, edges = states[index]
@@ -354,23 +518,27 @@ def run_job(job):
                 if (i, j) in SCREEN:
                     tables[(index, (i, j))] = screened[(index, (i, j))]
                 else:
-                    tables[(index, (i, j))] = measure_point(session, cell, job.pin, state, edges,
-                                                            slews[i], table_loads[j], corner.vdd)
+                    tables[(index, (i, j))] = measure_point(bench, index, state, edges,
+                                                            slews[i], table_loads[j])
     finally:
-        session.close()
+        bench.session.close()
     seconds = time.monotonic() - started
-    print(f"char {job.corner} {job.cell} {job.pin}: {session.transients} transients, "
-          f"{seconds:.1f} s, {seconds / max(session.transients, 1):.2f} s each", flush=True)
+    count = bench.session.transients
+    print(f"char {job.corner} {job.cell} {job.pin}: {count} transients, "
+          f"{seconds:.1f} s, {seconds / max(count, 1):.2f} s each", flush=True)
     return {"job": job, "states": states, "chosen": chosen, "tables": tables, "screened": screened,
-            "transients": session.transients, "seconds": seconds}
+            "transients": count, "seconds": seconds, "left_out": left_out}
 
 
 def choose(states, screened):
-    """The states whose full tables an output arc and edge needs (see Architecture changes).
+    """The states whose full tables each output arc and edge needs, and the leads left out.
 
     A pin with no more sensitising states than output arcs and edges runs every state in
-    full, which the budget already allows, so its tables hold the slowest state at every
-    point and not only at the screened corners.
+    full. Otherwise each arc and edge keeps the state with the slowest delay at the top
+    corner, and a state whose delay or transition leads every kept one by more than the
+    margin at a screened corner is added, largest lead first, while the pin holds no more
+    states than it has arcs and edges, which is what the budget plans. A lead that finds
+    no room is returned, so that the run can say so.
     """
     arcs = {}
     for index, (_, edges) in enumerate(states):
@@ -378,19 +546,34 @@ def choose(states, screened):
             for edge in ("rise", "fall"):
                 arcs.setdefault((out, edge), []).append(index)
     if len(states) <= len(arcs):
-        return {arc: list(candidates) for arc, candidates in arcs.items()}
-    chosen = {}
+        return {arc: list(candidates) for arc, candidates in arcs.items()}, []
+
+    def figure(arc, index, point, key):
+        return screened[(index, point)][arc][key]
+
+    chosen = {arc: [max(candidates, key=lambda index: (figure(arc, index, TOP, "delay"), -index))]
+              for arc, candidates in arcs.items()}
+    leads = []
     for arc, candidates in arcs.items():
-        def delay(index, point):
-            return screened[(index, point)][arc]["delay"]
-        best = max(candidates, key=lambda index: (delay(index, TOP), -index))
-        picked = [best]
-        for point in SCREEN:
-            leader = max(candidates, key=lambda index: (delay(index, point), -index))
-            if leader not in picked and delay(leader, point) > delay(best, point) * (1 + DISAGREE):
-                picked.append(leader)
-        chosen[arc] = picked
-    return chosen
+        for key in ("delay", "transition"):
+            for point in SCREEN:
+                leader = max(candidates, key=lambda index: (figure(arc, index, point, key), -index))
+                kept = max(figure(arc, index, point, key) for index in chosen[arc])
+                lead = figure(arc, leader, point, key) / kept - 1
+                if leader not in chosen[arc] and lead > DISAGREE:
+                    leads.append((lead, arc, leader, key, point))
+    room = min(len(states), len(arcs))
+    left_out = []
+    for lead, arc, leader, key, point in sorted(leads, key=lambda item: -item[0]):
+        running = {index for indexes in chosen.values() for index in indexes}
+        if leader in chosen[arc]:
+            continue
+        if leader in running or len(running) < room:
+            chosen[arc].append(leader)
+        else:
+            left_out.append({"arc": list(arc), "state": leader, "figure": key, "point": list(point),
+                             "lead": lead})
+    return chosen, left_out
 
 
 def leakage_job(cell, job, corner, netlist, folder, started):
@@ -414,7 +597,11 @@ def leakage_job(cell, job, corner, netlist, folder, started):
 
 # ASSEMBLY
 def assemble(name, cell, area, results):
-    """The cell's entry of the results that the Liberty writer takes."""
+    """The cell's entry of the results that the Liberty writer takes.
+
+    Delay and energy come from the state with the slowest delay at each point, and the
+    transition is the slowest of every state run there, which may be another state.
+    """
     entry = {"area": area, "kind": cell.kind, "ports": [list(p) for p in cell.ports],
              "function": dict(cell.function), "pins": {}, "arcs": [], "leakage": {"states": []}}
     if cell.function:
@@ -441,10 +628,10 @@ def assemble(name, cell, area, results):
                 for i in range(len(SLEWS)):
                     row_d, row_s, row_e = [], [], []
                     for j in range(len(LOAD_STEPS)):
-                        worst = max((result["tables"][(index, (i, j))][(out, edge)] for index in picked),
-                                    key=lambda figures: figures["delay"])
+                        figures = [result["tables"][(index, (i, j))][(out, edge)] for index in picked]
+                        worst = max(figures, key=lambda figure: figure["delay"])
                         row_d.append(worst["delay"])
-                        row_s.append(worst["transition"])
+                        row_s.append(max(figure["transition"] for figure in figures))
                         row_e.append(worst["energy"])
                     delays.append(row_d)
                     slews.append(row_s)
@@ -481,10 +668,23 @@ def characterise(corner_name, names=None, workers=None):
     for name in names:
         width, height, *_ = abstract(ROOT / "build" / "gds" / f"{name}.gds", name, dict(library[name].ports))
         results["cells"][name] = assemble(name, library[name], round(width * height, 6), by_cell[name])
-    count = sum(r["transients"] for r in done)
-    print(f"char {corner_name}: {count} transients in {time.monotonic() - started:.1f} s "
+    counts = {name: sum(r["transients"] for r in by_cell[name]) for name in names}
+    print(f"char {corner_name}: {sum(counts.values())} transients in {time.monotonic() - started:.1f} s "
           f"on {workers} workers", flush=True)
+    check_counts(counts)
+    results["transients"] = counts
+    results["left_out"] = {f"{r['job'].cell}/{r['job'].pin}": r["left_out"] for r in done if r.get("left_out")}
     return results
+
+
+def check_counts(counts):
+    """The transients that were run, retries and added states included, against the budgets."""
+    for name, count in counts.items():
+        if count > CELL_BUDGETS.get(name, LIBRARY_BUDGET):
+            raise CharError(f"{name} ran {count} transients, over its budget")
+    if sum(counts.values()) > LIBRARY_BUDGET:
+        raise CharError(f"the library ran {sum(counts.values())} transients, "
+                        f"over the budget of {LIBRARY_BUDGET}")
 
 
 def main(argv=None):

@@ -94,7 +94,7 @@ library ("itsel__ss_100C_1v60") {
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.00477376;
+      capacitance : 0.00477375;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
@@ -118,38 +118,38 @@ library ("itsel__ss_100C_1v60") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0731227, 0.079216, 0.0968521, 0.148054, 0.298116", \
-                  "0.0766311, 0.0827534, 0.100458, 0.151735, 0.301852", \
-                  "0.0893171, 0.0955422, 0.1133, 0.164699, 0.314953", \
-                  "0.132121, 0.138783, 0.15706, 0.208309, 0.358779", \
-                  "0.209123, 0.220234, 0.250039, 0.322369, 0.48829");
+          values ("0.0731225, 0.0792155, 0.0968472, 0.148006, 0.297804", \
+                  "0.0766309, 0.0827531, 0.100454, 0.151681, 0.301631", \
+                  "0.0893171, 0.0955421, 0.113298, 0.164667, 0.314714", \
+                  "0.132121, 0.138782, 0.15706, 0.208302, 0.358652", \
+                  "0.209123, 0.220227, 0.250039, 0.322368, 0.488271");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
           values ("0.0824982, 0.0921184, 0.12137, 0.211402, 0.481742", \
-                  "0.0825061, 0.092126, 0.121403, 0.211396, 0.481737", \
-                  "0.0828967, 0.0924181, 0.121381, 0.211324, 0.4817", \
-                  "0.102189, 0.109914, 0.134697, 0.216483, 0.481937", \
-                  "0.174223, 0.18315, 0.209085, 0.281612, 0.512793");
+                  "0.0825061, 0.092126, 0.121403, 0.211396, 0.481736", \
+                  "0.0828967, 0.0924181, 0.121381, 0.211325, 0.481707", \
+                  "0.102189, 0.109913, 0.134697, 0.216486, 0.48194", \
+                  "0.174223, 0.18315, 0.209085, 0.281613, 0.512804");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0494032, 0.0532855, 0.0646121, 0.097817, 0.194903", \
-                  "0.0535336, 0.0574296, 0.0687775, 0.102025, 0.199151", \
-                  "0.06704, 0.0709511, 0.0822526, 0.115465, 0.212578", \
-                  "0.106572, 0.11154, 0.124438, 0.158774, 0.256045", \
-                  "0.175923, 0.183915, 0.205572, 0.258605, 0.377879");
+          values ("0.0494031, 0.0532854, 0.064612, 0.0978167, 0.194903", \
+                  "0.0535335, 0.0574295, 0.0687774, 0.102025, 0.19915", \
+                  "0.06704, 0.070951, 0.0822525, 0.115465, 0.212577", \
+                  "0.106569, 0.111552, 0.124436, 0.158774, 0.256044", \
+                  "0.17593, 0.183916, 0.205575, 0.258603, 0.377879");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0370301, 0.0416018, 0.0563884, 0.104262, 0.249551", \
-                  "0.0371372, 0.0416788, 0.0564407, 0.104269, 0.249551", \
-                  "0.0384132, 0.043076, 0.0570449, 0.104411, 0.249567", \
-                  "0.0559276, 0.0589788, 0.0699196, 0.109343, 0.249625", \
-                  "0.107005, 0.111644, 0.125099, 0.163609, 0.27778");
+          values ("0.0370379, 0.0416035, 0.0563884, 0.104262, 0.249551", \
+                  "0.0371478, 0.0416788, 0.0564407, 0.104269, 0.249551", \
+                  "0.0384357, 0.0430823, 0.0570449, 0.104411, 0.249567", \
+                  "0.0559664, 0.0590167, 0.0699496, 0.109341, 0.249625", \
+                  "0.107083, 0.111716, 0.12516, 0.16365, 0.277785");
         }
       }
       timing () {
@@ -159,38 +159,38 @@ library ("itsel__ss_100C_1v60") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0718363, 0.0780971, 0.0961526, 0.148209, 0.300234", \
-                  "0.0752187, 0.0815219, 0.0996376, 0.151771, 0.303852", \
-                  "0.0879564, 0.0942075, 0.112434, 0.164663, 0.316875", \
-                  "0.131505, 0.138251, 0.15667, 0.208457, 0.360699", \
-                  "0.20963, 0.220895, 0.251049, 0.323988, 0.49103");
+          values ("0.0718355, 0.0780954, 0.0961436, 0.148159, 0.299988", \
+                  "0.0752183, 0.0815208, 0.0996309, 0.151715, 0.30368", \
+                  "0.0879563, 0.0942072, 0.112432, 0.164628, 0.316688", \
+                  "0.131505, 0.138251, 0.156669, 0.208449, 0.360601", \
+                  "0.20963, 0.220889, 0.251049, 0.323988, 0.491016");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0836773, 0.0932263, 0.122466, 0.213003, 0.486276", \
-                  "0.08369, 0.0932323, 0.122466, 0.213025, 0.486281", \
-                  "0.0840206, 0.0934185, 0.122422, 0.212939, 0.486257", \
-                  "0.103321, 0.110931, 0.135667, 0.217855, 0.486433", \
-                  "0.176088, 0.185077, 0.210751, 0.283463, 0.516653");
+          values ("0.0836772, 0.0932261, 0.122466, 0.213003, 0.486276", \
+                  "0.0836899, 0.0932322, 0.122466, 0.213025, 0.486281", \
+                  "0.0840206, 0.0934185, 0.122422, 0.212938, 0.48626", \
+                  "0.103321, 0.110931, 0.135667, 0.217857, 0.486433", \
+                  "0.176088, 0.185079, 0.210751, 0.283463, 0.516661");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0507792, 0.0546958, 0.0660409, 0.0988045, 0.193492", \
-                  "0.0548415, 0.0587636, 0.0701321, 0.10292, 0.197648", \
-                  "0.0682207, 0.0721758, 0.0835419, 0.116342, 0.211064", \
-                  "0.107376, 0.112322, 0.125195, 0.159296, 0.254455", \
-                  "0.176654, 0.18448, 0.205808, 0.258032, 0.375625");
+          values ("0.0507791, 0.0546957, 0.0660407, 0.0988041, 0.193492", \
+                  "0.0548414, 0.0587635, 0.070132, 0.10292, 0.197647", \
+                  "0.0682206, 0.0721758, 0.0835418, 0.116342, 0.211063", \
+                  "0.107376, 0.112316, 0.125194, 0.159295, 0.254454", \
+                  "0.176665, 0.184483, 0.205812, 0.258034, 0.375625");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
           values ("0.0385561, 0.0432229, 0.0580019, 0.105052, 0.247225", \
                   "0.0386182, 0.043311, 0.0580553, 0.105042, 0.247222", \
-                  "0.0397536, 0.0446003, 0.0589087, 0.105263, 0.247271", \
-                  "0.0566049, 0.0598805, 0.0710993, 0.110279, 0.247454", \
-                  "0.10663, 0.111345, 0.124923, 0.163442, 0.275958");
+                  "0.0397549, 0.0446003, 0.0589087, 0.105263, 0.247271", \
+                  "0.0566256, 0.0599063, 0.071126, 0.110292, 0.247454", \
+                  "0.106691, 0.111404, 0.124978, 0.163488, 0.275981");
         }
       }
       timing () {
@@ -200,38 +200,38 @@ library ("itsel__ss_100C_1v60") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0636978, 0.0681407, 0.0820658, 0.13397, 0.289903", \
-                  "0.0676309, 0.072117, 0.0861719, 0.136758, 0.293014", \
-                  "0.0805577, 0.085154, 0.0995984, 0.147653, 0.304819", \
-                  "0.122076, 0.12694, 0.14149, 0.188238, 0.344154", \
-                  "0.192262, 0.198958, 0.218161, 0.290025, 0.444163");
+          values ("0.0636978, 0.0681407, 0.0820658, 0.133971, 0.289904", \
+                  "0.0676309, 0.072117, 0.0861719, 0.136759, 0.293016", \
+                  "0.0805577, 0.085154, 0.0995984, 0.147654, 0.30482", \
+                  "0.122078, 0.126939, 0.14149, 0.188238, 0.344155", \
+                  "0.19226, 0.198961, 0.218159, 0.290025, 0.444163");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0793512, 0.0889075, 0.118063, 0.19774, 0.48092", \
-                  "0.079162, 0.0887366, 0.117904, 0.197743, 0.480946", \
-                  "0.0769488, 0.0866849, 0.116009, 0.197448, 0.480806", \
-                  "0.0704456, 0.0802078, 0.109727, 0.200281, 0.480001", \
-                  "0.0701274, 0.0801228, 0.109713, 0.265132, 0.504045");
+          values ("0.0793512, 0.0889075, 0.118063, 0.207995, 0.480945", \
+                  "0.079162, 0.0887366, 0.117904, 0.207904, 0.48095", \
+                  "0.0769488, 0.0866849, 0.116009, 0.206731, 0.480806", \
+                  "0.0704433, 0.0802033, 0.109728, 0.200277, 0.480001", \
+                  "0.117772, 0.133345, 0.176951, 0.265132, 0.504045");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0731507, 0.0764399, 0.0859165, 0.113926, 0.201042", \
-                  "0.0761579, 0.0794743, 0.0890586, 0.117239, 0.204541", \
-                  "0.0887931, 0.092155, 0.102025, 0.130573, 0.218096", \
-                  "0.132902, 0.13663, 0.147144, 0.176353, 0.263569", \
-                  "0.212327, 0.217752, 0.231528, 0.266895, 0.362296");
+          values ("0.0731492, 0.0764381, 0.0859146, 0.113935, 0.201143", \
+                  "0.0761569, 0.0794728, 0.0890565, 0.117241, 0.20462", \
+                  "0.0887926, 0.0921542, 0.102023, 0.130571, 0.218129", \
+                  "0.132902, 0.13663, 0.147143, 0.176352, 0.263569", \
+                  "0.212327, 0.217763, 0.231528, 0.266896, 0.362295");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0615971, 0.0655394, 0.0773246, 0.11472, 0.248833", \
-                  "0.0606397, 0.0646621, 0.0766082, 0.114429, 0.248785", \
-                  "0.0593932, 0.0633235, 0.075199, 0.114038, 0.248734", \
-                  "0.0534321, 0.0580047, 0.0708965, 0.112396, 0.248781", \
-                  "0.0571523, 0.0623413, 0.0765629, 0.11962, 0.25636");
+          values ("0.0616013, 0.0655434, 0.0773281, 0.114713, 0.249324", \
+                  "0.0606414, 0.064665, 0.0766114, 0.114427, 0.249326", \
+                  "0.0593936, 0.0633243, 0.0752003, 0.114039, 0.249338", \
+                  "0.0534322, 0.0580178, 0.0708966, 0.112396, 0.24925", \
+                  "0.0853051, 0.0946698, 0.120497, 0.173236, 0.296677");
         }
       }
       internal_power () {
@@ -239,20 +239,20 @@ library ("itsel__ss_100C_1v60") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0249863, 0.0249909, 0.0249842, 0.0248114, 0.0232181", \
-                  "0.0247114, 0.0247284, 0.0247539, 0.0246603, 0.0232797", \
-                  "0.0242866, 0.0243213, 0.0244085, 0.0244683, 0.0236534", \
-                  "0.024161, 0.0241782, 0.0242389, 0.0243624, 0.0243364", \
-                  "0.0252302, 0.0251982, 0.0251262, 0.0250174, 0.0249835");
+          values ("0.0249891, 0.0249959, 0.0250031, 0.0249807, 0.0247018", \
+                  "0.0247006, 0.0247194, 0.0247533, 0.0247627, 0.024564", \
+                  "0.0242819, 0.0243159, 0.024399, 0.0245005, 0.024431", \
+                  "0.0241602, 0.0241806, 0.0242385, 0.0243549, 0.0244857", \
+                  "0.0252315, 0.0251977, 0.025127, 0.0250186, 0.0249826");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.00494109, 0.00494247, 0.00494572, 0.00494989, 0.00495243", \
-                  "0.00469524, 0.00469908, 0.00471122, 0.00472735, 0.00473679", \
-                  "0.00433486, 0.00434968, 0.00438194, 0.00443846, 0.00448876", \
-                  "0.00398765, 0.00400826, 0.00408224, 0.00424431, 0.00441599", \
-                  "0.00428611, 0.00428328, 0.00429192, 0.00437312, 0.00457362");
+          values ("0.00494058, 0.00494193, 0.00494551, 0.00494991, 0.00495245", \
+                  "0.00469406, 0.00470021, 0.00471211, 0.0047267, 0.00473651", \
+                  "0.00434014, 0.00435027, 0.00439533, 0.00445251, 0.00449921", \
+                  "0.00398739, 0.00400655, 0.00408248, 0.00424343, 0.0044151", \
+                  "0.00428593, 0.00428295, 0.00429171, 0.00437285, 0.00457365");
         }
       }
       internal_power () {
@@ -260,20 +260,20 @@ library ("itsel__ss_100C_1v60") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0209642, 0.0209691, 0.0209638, 0.0207826, 0.0191088", \
-                  "0.0206931, 0.0207096, 0.0207354, 0.0206379, 0.0191852", \
-                  "0.020291, 0.0203246, 0.0204038, 0.0204607, 0.019588", \
-                  "0.0201838, 0.0201953, 0.0202471, 0.0203645, 0.0203193", \
-                  "0.0212641, 0.0212308, 0.0211565, 0.0210418, 0.020997");
+          values ("0.0209667, 0.0209735, 0.0209818, 0.020958, 0.0206936", \
+                  "0.020683, 0.0207021, 0.0207358, 0.0207474, 0.0205565", \
+                  "0.0202873, 0.0203201, 0.0203959, 0.0204953, 0.0204354", \
+                  "0.0201835, 0.0201978, 0.0202473, 0.020362, 0.0204961", \
+                  "0.0212643, 0.0212304, 0.0211572, 0.0210446, 0.0209996");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0089759, 0.00897784, 0.00898138, 0.00898892, 0.00899049", \
-                  "0.00875403, 0.00873158, 0.00874708, 0.00877637, 0.00878085", \
-                  "0.00836353, 0.00838306, 0.00841396, 0.0084744, 0.00852722", \
-                  "0.00801072, 0.0080416, 0.00813806, 0.00830523, 0.00846623", \
-                  "0.00833184, 0.00833252, 0.00833795, 0.00842027, 0.00861952");
+          values ("0.00897503, 0.0089771, 0.00898095, 0.00898879, 0.00899051", \
+                  "0.0087393, 0.00874517, 0.00875621, 0.00876947, 0.00877899", \
+                  "0.0083666, 0.00838748, 0.00842723, 0.00848936, 0.00853644", \
+                  "0.0080104, 0.00804087, 0.00813796, 0.0083042, 0.00846504", \
+                  "0.00833177, 0.00833201, 0.00833794, 0.00841988, 0.00861961");
         }
       }
       internal_power () {
@@ -281,20 +281,20 @@ library ("itsel__ss_100C_1v60") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0129256, 0.0127403, 0.0122797, 0.0268584, 0.0253099", \
-                  "0.0127335, 0.0125165, 0.0120621, 0.0264374, 0.0251962", \
-                  "0.0122982, 0.0121357, 0.0117222, 0.0257033, 0.0251825", \
-                  "0.0123929, 0.0122787, 0.0119794, 0.0112967, 0.0256085", \
-                  "0.0139553, 0.0138686, 0.0136171, 0.0270332, 0.0269929");
+          values ("0.0129272, 0.0127437, 0.0122951, 0.0270231, 0.026901", \
+                  "0.0127192, 0.0125347, 0.012084, 0.0265429, 0.0265568", \
+                  "0.0123037, 0.0121416, 0.0117374, 0.025743, 0.0260402", \
+                  "0.0123917, 0.0122772, 0.0119783, 0.0112957, 0.0257985", \
+                  "0.0139549, 0.0138681, 0.0136166, 0.0270323, 0.0269937");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0316961, 0.0315356, 0.0311399, 0.030422, 0.0296542", \
-                  "0.0313241, 0.0311659, 0.0307781, 0.0300713, 0.0293123", \
-                  "0.0310077, 0.0308643, 0.0304844, 0.0297794, 0.0289643", \
-                  "0.0317318, 0.031605, 0.0312503, 0.0305219, 0.0295373", \
-                  "0.0345178, 0.034402, 0.0340923, 0.0333589, 0.0320972");
+          values ("0.0316958, 0.0315354, 0.0311397, 0.0304217, 0.0296506", \
+                  "0.0313129, 0.0311556, 0.0307683, 0.0300608, 0.029296", \
+                  "0.031003, 0.0308545, 0.0304746, 0.0297628, 0.0289469", \
+                  "0.0317317, 0.0316083, 0.031253, 0.0305318, 0.0295366", \
+                  "0.0345211, 0.0344008, 0.0340905, 0.0333601, 0.0321005");
         }
       }
     }
@@ -345,19 +345,19 @@ library ("itsel__ss_100C_1v60") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.0046151;
+      capacitance : 0.00462772;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.00451082;
+      capacitance : 0.00452342;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     pin ("S") {
       direction : "input";
-      capacitance : 0.00985097;
+      capacitance : 0.00985062;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
@@ -375,29 +375,29 @@ library ("itsel__ss_100C_1v60") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0919762, 0.100413, 0.125198, 0.197878, 0.408961", \
-                  "0.095492, 0.103986, 0.128889, 0.2017, 0.412833", \
-                  "0.107215, 0.115792, 0.140914, 0.214106, 0.425596", \
-                  "0.142284, 0.150992, 0.176133, 0.249498, 0.46147", \
-                  "0.211151, 0.224411, 0.260502, 0.350942, 0.568883");
+          values ("0.0951403, 0.103539, 0.128207, 0.200542, 0.410664", \
+                  "0.0984816, 0.106945, 0.131753, 0.204242, 0.414614", \
+                  "0.110319, 0.118882, 0.143931, 0.216874, 0.42758", \
+                  "0.145342, 0.15395, 0.179071, 0.252261, 0.463728", \
+                  "0.214186, 0.227438, 0.263162, 0.353179, 0.570749");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0755807, 0.086903, 0.120761, 0.222219, 0.520116", \
-                  "0.0756009, 0.0869179, 0.120839, 0.222261, 0.520121", \
-                  "0.0757566, 0.0869807, 0.120953, 0.22229, 0.52015", \
-                  "0.0822132, 0.0923625, 0.123989, 0.222465, 0.520162", \
-                  "0.129009, 0.139878, 0.171125, 0.256715, 0.527814");
+          values ("0.07559, 0.0869179, 0.120772, 0.22223, 0.520129", \
+                  "0.0756128, 0.0869211, 0.120851, 0.222273, 0.520132", \
+                  "0.075847, 0.0871179, 0.120977, 0.222332, 0.520157", \
+                  "0.081242, 0.0916197, 0.12339, 0.222444, 0.520174", \
+                  "0.126983, 0.138072, 0.169475, 0.255568, 0.527496");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
           values ("0.0536187, 0.0584289, 0.0723127, 0.112121, 0.22581", \
                   "0.0576028, 0.0624342, 0.0763533, 0.116156, 0.229882", \
-                  "0.0696159, 0.0744823, 0.0886123, 0.128605, 0.242464", \
-                  "0.102995, 0.1085, 0.124124, 0.165077, 0.279452", \
-                  "0.168399, 0.177405, 0.201588, 0.260084, 0.39161");
+                  "0.0696159, 0.0744823, 0.0886123, 0.128605, 0.242465", \
+                  "0.102988, 0.108503, 0.124121, 0.165077, 0.279451", \
+                  "0.168392, 0.177414, 0.201585, 0.260082, 0.39161");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
@@ -405,8 +405,8 @@ library ("itsel__ss_100C_1v60") {
           values ("0.0405605, 0.0461906, 0.0631099, 0.114131, 0.265076", \
                   "0.0406019, 0.0462271, 0.0631225, 0.114115, 0.265062", \
                   "0.040862, 0.046431, 0.0631426, 0.114188, 0.265127", \
-                  "0.0491518, 0.0537042, 0.0687285, 0.116357, 0.265141", \
-                  "0.0839986, 0.0904293, 0.108021, 0.155374, 0.284835");
+                  "0.0491583, 0.0536982, 0.0687258, 0.116355, 0.265141", \
+                  "0.0840024, 0.0904214, 0.108016, 0.155375, 0.284836");
         }
       }
       timing () {
@@ -416,20 +416,20 @@ library ("itsel__ss_100C_1v60") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0923496, 0.100899, 0.126014, 0.199607, 0.413214", \
-                  "0.0956934, 0.1043, 0.129531, 0.203253, 0.416915", \
-                  "0.107503, 0.116187, 0.141627, 0.215717, 0.429725", \
-                  "0.143062, 0.151844, 0.177267, 0.251471, 0.465926", \
-                  "0.21257, 0.225973, 0.262263, 0.353409, 0.573526");
+          values ("0.0955007, 0.104009, 0.129006, 0.202244, 0.41489", \
+                  "0.0986745, 0.107252, 0.132386, 0.205778, 0.418682", \
+                  "0.110603, 0.119266, 0.144626, 0.218455, 0.431681", \
+                  "0.146176, 0.154844, 0.180197, 0.25425, 0.46819", \
+                  "0.215685, 0.228994, 0.264972, 0.355678, 0.575419");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0776909, 0.0889832, 0.122904, 0.22503, 0.525899", \
-                  "0.0776972, 0.0890003, 0.122948, 0.225057, 0.525909", \
-                  "0.0778941, 0.0891052, 0.123081, 0.225116, 0.525938", \
-                  "0.0842069, 0.0943693, 0.125994, 0.225166, 0.525937", \
-                  "0.13133, 0.142136, 0.173165, 0.259096, 0.533344");
+          values ("0.0777108, 0.088999, 0.122925, 0.225038, 0.525912", \
+                  "0.0777092, 0.0890148, 0.122963, 0.225067, 0.52592", \
+                  "0.0778834, 0.0891888, 0.123035, 0.225133, 0.52595", \
+                  "0.0831195, 0.0936682, 0.125306, 0.225097, 0.525965", \
+                  "0.129183, 0.140209, 0.171418, 0.258015, 0.533028");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
@@ -437,8 +437,8 @@ library ("itsel__ss_100C_1v60") {
           values ("0.056304, 0.0611245, 0.0749734, 0.1144, 0.22646", \
                   "0.0602384, 0.0650725, 0.0789472, 0.118357, 0.230444", \
                   "0.0720032, 0.0768522, 0.0908945, 0.130516, 0.242727", \
-                  "0.104022, 0.109627, 0.125104, 0.16579, 0.278623", \
-                  "0.168892, 0.177835, 0.201671, 0.259569, 0.389832");
+                  "0.104015, 0.109633, 0.125102, 0.16579, 0.278623", \
+                  "0.168884, 0.177845, 0.201669, 0.259567, 0.389832");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
@@ -446,8 +446,8 @@ library ("itsel__ss_100C_1v60") {
           values ("0.0415369, 0.0471888, 0.0640305, 0.114412, 0.263076", \
                   "0.0415972, 0.0472441, 0.064058, 0.114396, 0.263063", \
                   "0.0419821, 0.0475848, 0.0642958, 0.11454, 0.263129", \
-                  "0.0494247, 0.0539992, 0.0691223, 0.116583, 0.263131", \
-                  "0.0831504, 0.0896473, 0.107439, 0.154815, 0.282978");
+                  "0.0494242, 0.0539914, 0.0691192, 0.116581, 0.263131", \
+                  "0.0831541, 0.0896391, 0.107434, 0.154818, 0.282977");
         }
       }
       timing () {
@@ -460,35 +460,35 @@ library ("itsel__ss_100C_1v60") {
           values ("0.105579, 0.113495, 0.13685, 0.206581, 0.414201", \
                   "0.109719, 0.117677, 0.141096, 0.210812, 0.418261", \
                   "0.12217, 0.130312, 0.154194, 0.224551, 0.432137", \
-                  "0.154914, 0.163382, 0.188177, 0.260234, 0.469228", \
-                  "0.212362, 0.221061, 0.24643, 0.320544, 0.532228");
+                  "0.154914, 0.163383, 0.188178, 0.260235, 0.469228", \
+                  "0.212361, 0.221062, 0.246428, 0.322644, 0.545198");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0754839, 0.0868371, 0.120741, 0.222245, 0.520155", \
-                  "0.0755093, 0.0868441, 0.120813, 0.222298, 0.520156", \
-                  "0.0755398, 0.0870125, 0.120892, 0.222343, 0.520186", \
-                  "0.0744955, 0.0859558, 0.120728, 0.222393, 0.520191", \
-                  "0.0674233, 0.0782744, 0.11214, 0.215931, 0.516321");
+          values ("0.0754839, 0.0868371, 0.120741, 0.222245, 0.525767", \
+                  "0.0755093, 0.0868441, 0.120813, 0.222298, 0.525774", \
+                  "0.0755398, 0.0870125, 0.120892, 0.222343, 0.525793", \
+                  "0.08433, 0.0938436, 0.123124, 0.222393, 0.525683", \
+                  "0.138498, 0.157564, 0.19947, 0.286917, 0.542989");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0899289, 0.0945931, 0.107877, 0.14562, 0.25458", \
-                  "0.0930226, 0.0977076, 0.111018, 0.148808, 0.257921", \
-                  "0.105966, 0.110677, 0.124074, 0.161981, 0.271323", \
-                  "0.149504, 0.154261, 0.168199, 0.206291, 0.315719", \
-                  "0.22474, 0.230701, 0.246501, 0.28749, 0.398686");
+          values ("0.0985633, 0.103255, 0.116657, 0.154826, 0.264738", \
+                  "0.101642, 0.106353, 0.119786, 0.157984, 0.267991", \
+                  "0.114182, 0.118936, 0.132498, 0.170864, 0.281072", \
+                  "0.155618, 0.160718, 0.174793, 0.213819, 0.324515", \
+                  "0.228729, 0.234599, 0.25079, 0.292737, 0.405725");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0478413, 0.0532317, 0.0690515, 0.116876, 0.263376", \
-                  "0.0478073, 0.0531788, 0.0690472, 0.116867, 0.263358", \
-                  "0.0481834, 0.0536788, 0.0691932, 0.116865, 0.263372", \
-                  "0.0482672, 0.0533779, 0.0694716, 0.117232, 0.263447", \
-                  "0.0470685, 0.0529511, 0.068624, 0.116298, 0.262498");
+          values ("0.0448001, 0.0503624, 0.0667524, 0.115788, 0.264716", \
+                  "0.0448314, 0.0503754, 0.0667707, 0.115779, 0.264712", \
+                  "0.0454589, 0.0509733, 0.0670995, 0.11588, 0.264748", \
+                  "0.0463259, 0.0543719, 0.0718002, 0.116316, 0.264673", \
+                  "0.0908322, 0.104548, 0.132355, 0.185232, 0.307189");
         }
       }
       internal_power () {
@@ -496,20 +496,20 @@ library ("itsel__ss_100C_1v60") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0211275, 0.021137, 0.0211419, 0.0209342, 0.0185651", \
-                  "0.0209921, 0.0210143, 0.0210499, 0.0209371, 0.0188741", \
-                  "0.0207519, 0.0207892, 0.0208665, 0.0209185, 0.0196584", \
-                  "0.0206209, 0.0206508, 0.0207276, 0.0208723, 0.0207883", \
-                  "0.0207923, 0.0207956, 0.020814, 0.0208705, 0.0210165");
+          values ("0.0216825, 0.0216948, 0.0217162, 0.0217239, 0.0214193", \
+                  "0.0215109, 0.021535, 0.0215817, 0.0216206, 0.0213961", \
+                  "0.0212192, 0.021254, 0.0213321, 0.0214488, 0.0213727", \
+                  "0.0210238, 0.021061, 0.0211345, 0.0212896, 0.0214521", \
+                  "0.0210613, 0.021072, 0.0211011, 0.0211764, 0.0213448");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.00342866, 0.00343905, 0.00346669, 0.00353458, 0.00362871", \
-                  "0.0032507, 0.00326235, 0.00329078, 0.0033556, 0.00345126", \
-                  "0.00292336, 0.00296037, 0.00302686, 0.00314278, 0.00328956", \
-                  "0.00262083, 0.0026488, 0.00272831, 0.00291286, 0.00313533", \
-                  "0.002559, 0.00257607, 0.00262011, 0.00275036, 0.00299647");
+          values ("0.00362671, 0.00363727, 0.00366413, 0.0037317, 0.00382543", \
+                  "0.00345085, 0.00346353, 0.0034929, 0.00355185, 0.00364926", \
+                  "0.00310883, 0.0031458, 0.00322134, 0.00335218, 0.00349829", \
+                  "0.00282074, 0.00284741, 0.00292768, 0.00311024, 0.00333136", \
+                  "0.00275899, 0.00277545, 0.002819, 0.00294787, 0.00319213");
         }
       }
       internal_power () {
@@ -517,20 +517,20 @@ library ("itsel__ss_100C_1v60") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0178725, 0.0178791, 0.0178752, 0.0176365, 0.015091", \
-                  "0.0177243, 0.0177431, 0.01777, 0.0176318, 0.0154138", \
-                  "0.0174737, 0.0175045, 0.0175753, 0.0176117, 0.0162323", \
-                  "0.0173237, 0.0173522, 0.0174199, 0.0175514, 0.0174177", \
-                  "0.0174565, 0.0174599, 0.0174769, 0.0175291, 0.0176644");
+          values ("0.018336, 0.0183462, 0.0183611, 0.0183526, 0.0180027", \
+                  "0.0181568, 0.0181787, 0.0182195, 0.0182432, 0.0179798", \
+                  "0.0178597, 0.0178894, 0.0179617, 0.0180672, 0.0179611", \
+                  "0.0176585, 0.0176921, 0.0177588, 0.0179028, 0.0180444", \
+                  "0.0176676, 0.0176762, 0.0177055, 0.0177783, 0.0179381");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.00702822, 0.00704109, 0.00707071, 0.00714403, 0.0072429", \
-                  "0.00684741, 0.00686101, 0.00687178, 0.00697492, 0.00706139", \
-                  "0.00661341, 0.00660946, 0.00669304, 0.00678724, 0.00693731", \
-                  "0.00621938, 0.00624763, 0.00633982, 0.00652841, 0.0067562", \
-                  "0.00616865, 0.00618383, 0.00622818, 0.00636073, 0.00660959");
+          values ("0.007234, 0.00724558, 0.00727314, 0.00734367, 0.00743963", \
+                  "0.00705865, 0.00707133, 0.00710093, 0.007162, 0.00726181", \
+                  "0.0067579, 0.00679616, 0.00687037, 0.00700016, 0.00714788", \
+                  "0.00642269, 0.00644993, 0.0065419, 0.00672823, 0.0069526", \
+                  "0.00637145, 0.00638601, 0.00643006, 0.00656048, 0.00680684");
         }
       }
       internal_power () {
@@ -538,20 +538,20 @@ library ("itsel__ss_100C_1v60") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0135559, 0.0134811, 0.013247, 0.0125366, 0.00956997", \
-                  "0.0133472, 0.0132533, 0.0130475, 0.012432, 0.0097276", \
-                  "0.012703, 0.0126665, 0.0125374, 0.012142, 0.0102304", \
-                  "0.0117069, 0.0117296, 0.0117486, 0.0116954, 0.0111223", \
-                  "0.0118528, 0.0118718, 0.0119506, 0.0120805, 0.012114");
+          values ("0.0138068, 0.0137385, 0.013535, 0.0130967, 0.0123649", \
+                  "0.0135772, 0.0135159, 0.013328, 0.012894, 0.0121741", \
+                  "0.0129386, 0.0129042, 0.0127929, 0.0124818, 0.0118833", \
+                  "0.0119131, 0.0119364, 0.0119606, 0.0119207, 0.0116569", \
+                  "0.0120464, 0.0120649, 0.0121432, 0.0293908, 0.0293634");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0299404, 0.0298026, 0.0294627, 0.0288668, 0.0283009", \
-                  "0.0295916, 0.0294575, 0.0291259, 0.0285395, 0.0279823", \
-                  "0.029233, 0.0290958, 0.0287883, 0.0281919, 0.0276147", \
-                  "0.0294566, 0.0293545, 0.0291142, 0.028564, 0.0278834", \
-                  "0.0311557, 0.0310874, 0.0309215, 0.0305143, 0.029764");
+          values ("0.0322178, 0.0321267, 0.0318954, 0.0314816, 0.0310978", \
+                  "0.0318543, 0.0317689, 0.0315471, 0.0311421, 0.0307593", \
+                  "0.0313952, 0.0313171, 0.0311167, 0.0307358, 0.0303506", \
+                  "0.0310931, 0.0310555, 0.0309776, 0.0307499, 0.0304057", \
+                  "0.0319657, 0.0319827, 0.0319946, 0.031973, 0.0317873");
         }
       }
     }

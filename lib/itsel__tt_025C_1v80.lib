@@ -118,20 +118,20 @@ library ("itsel__tt_025C_1v80") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0525109, 0.0571566, 0.0705219, 0.108807, 0.219635", \
-                  "0.0557619, 0.0604568, 0.0739079, 0.112312, 0.223226", \
-                  "0.0679422, 0.0727256, 0.0862554, 0.124738, 0.235795", \
-                  "0.104969, 0.111311, 0.127078, 0.166957, 0.27799", \
-                  "0.16767, 0.177424, 0.203358, 0.265828, 0.402192");
+          values ("0.0525109, 0.0571566, 0.0705215, 0.108794, 0.219431", \
+                  "0.0557618, 0.0604568, 0.0739077, 0.112298, 0.223088", \
+                  "0.0679422, 0.0727256, 0.0862554, 0.124732, 0.235665", \
+                  "0.104969, 0.111329, 0.127078, 0.166956, 0.277944", \
+                  "0.16767, 0.177437, 0.203358, 0.26583, 0.402189");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
           values ("0.0614482, 0.0688005, 0.0911567, 0.159884, 0.366174", \
-                  "0.061454, 0.0688051, 0.0911684, 0.159881, 0.366169", \
-                  "0.0629154, 0.0698199, 0.0914819, 0.159854, 0.366155", \
-                  "0.0872988, 0.0929241, 0.110516, 0.169732, 0.36675", \
-                  "0.147554, 0.155524, 0.177936, 0.239003, 0.41091");
+                  "0.061454, 0.0688051, 0.0911684, 0.159881, 0.36617", \
+                  "0.0629154, 0.0698199, 0.0914819, 0.159854, 0.366154", \
+                  "0.0872988, 0.0929177, 0.110516, 0.169732, 0.366753", \
+                  "0.147554, 0.155521, 0.177936, 0.239001, 0.410912");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
@@ -139,17 +139,17 @@ library ("itsel__tt_025C_1v80") {
           values ("0.0326335, 0.0352784, 0.0428971, 0.0649315, 0.12892", \
                   "0.0363479, 0.0389974, 0.0466263, 0.0686851, 0.132696", \
                   "0.0483865, 0.05103, 0.0586891, 0.0806693, 0.144668", \
-                  "0.0735604, 0.0774586, 0.0885128, 0.11578, 0.182334", \
-                  "0.103184, 0.110255, 0.129114, 0.175089, 0.273169");
+                  "0.0735506, 0.0774582, 0.088515, 0.115781, 0.182334", \
+                  "0.103181, 0.11025, 0.12911, 0.17509, 0.273169");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.022809, 0.0258944, 0.0357209, 0.0670474, 0.16174", \
-                  "0.0229951, 0.0260585, 0.0357892, 0.0670629, 0.161747", \
-                  "0.0264684, 0.0289799, 0.0369765, 0.0673913, 0.161765", \
-                  "0.0456079, 0.0485062, 0.0552405, 0.0790383, 0.164354", \
-                  "0.0914599, 0.0953311, 0.106295, 0.135533, 0.212735");
+          values ("0.0228126, 0.0258944, 0.0357209, 0.0670474, 0.16174", \
+                  "0.0229999, 0.0260585, 0.0357892, 0.0670629, 0.161747", \
+                  "0.0264827, 0.0289853, 0.0369823, 0.0673913, 0.161765", \
+                  "0.0456103, 0.0485207, 0.055268, 0.0790442, 0.164352", \
+                  "0.0914832, 0.0953554, 0.106323, 0.135551, 0.212741");
         }
       }
       timing () {
@@ -159,38 +159,38 @@ library ("itsel__tt_025C_1v80") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0509665, 0.0558911, 0.0698899, 0.109286, 0.222172", \
-                  "0.0541234, 0.0590803, 0.0731648, 0.112674, 0.225647", \
-                  "0.0665437, 0.071473, 0.0855027, 0.125051, 0.238139", \
-                  "0.10444, 0.110828, 0.127062, 0.167533, 0.28036", \
-                  "0.168115, 0.178108, 0.204555, 0.267987, 0.405616");
+          values ("0.0509664, 0.0558909, 0.0698887, 0.109268, 0.222016", \
+                  "0.0541234, 0.0590802, 0.073164, 0.112657, 0.225542", \
+                  "0.0665437, 0.071473, 0.0855026, 0.125043, 0.238039", \
+                  "0.10444, 0.110837, 0.127062, 0.167532, 0.280326", \
+                  "0.168115, 0.178118, 0.204555, 0.26799, 0.405614");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0627122, 0.0700249, 0.0923968, 0.16163, 0.370473", \
-                  "0.0627203, 0.070018, 0.0923861, 0.161631, 0.370476", \
-                  "0.0640119, 0.070857, 0.0927219, 0.161591, 0.370476", \
-                  "0.0885868, 0.0941245, 0.111785, 0.17129, 0.370884", \
-                  "0.149507, 0.157257, 0.179821, 0.241174, 0.414881");
+          values ("0.062713, 0.0700249, 0.0923968, 0.16163, 0.370473", \
+                  "0.0627207, 0.070018, 0.0923861, 0.161631, 0.370477", \
+                  "0.064014, 0.0708602, 0.0927219, 0.16159, 0.370477", \
+                  "0.0885924, 0.0941224, 0.111786, 0.17129, 0.370885", \
+                  "0.149507, 0.157257, 0.179821, 0.241177, 0.414882");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.033296, 0.0359638, 0.0436037, 0.0653127, 0.12732", \
+          values ("0.0332961, 0.0359638, 0.0436037, 0.0653128, 0.12732", \
                   "0.0369447, 0.0396177, 0.0472689, 0.0689987, 0.131023", \
-                  "0.0488139, 0.0515059, 0.0591941, 0.0809224, 0.142966", \
-                  "0.0738556, 0.077745, 0.0886487, 0.11548, 0.180459", \
-                  "0.103422, 0.110399, 0.128935, 0.174006, 0.270393");
+                  "0.0488139, 0.0515059, 0.0591941, 0.0809225, 0.142966", \
+                  "0.0738439, 0.077747, 0.0886513, 0.115479, 0.180459", \
+                  "0.10342, 0.110393, 0.12893, 0.174007, 0.270392");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0237954, 0.0269057, 0.0366982, 0.0673275, 0.159273", \
-                  "0.0239484, 0.0270919, 0.0367802, 0.0673508, 0.159276", \
-                  "0.0272282, 0.0300566, 0.0378962, 0.0677421, 0.159349", \
-                  "0.0457932, 0.0488086, 0.0556436, 0.0791989, 0.162092", \
-                  "0.0910687, 0.0949318, 0.105754, 0.13475, 0.210554");
+          values ("0.0237954, 0.0269057, 0.0366982, 0.0673372, 0.15929", \
+                  "0.0239484, 0.0270919, 0.0367804, 0.0673605, 0.159294", \
+                  "0.0272377, 0.0300628, 0.0379065, 0.0677537, 0.159367", \
+                  "0.045792, 0.0488183, 0.0556733, 0.0792179, 0.162109", \
+                  "0.0910852, 0.0949495, 0.105776, 0.134773, 0.210578");
         }
       }
       timing () {
@@ -200,38 +200,38 @@ library ("itsel__tt_025C_1v80") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0446904, 0.0479655, 0.0583625, 0.099509, 0.213119", \
+          values ("0.0446904, 0.0479655, 0.0583625, 0.0995091, 0.213119", \
                   "0.0482009, 0.0515233, 0.0620526, 0.102025, 0.216019", \
                   "0.0591811, 0.0625509, 0.0733155, 0.112706, 0.227457", \
-                  "0.0904079, 0.0947254, 0.107207, 0.151029, 0.262783", \
-                  "0.122059, 0.128138, 0.165517, 0.237414, 0.35482");
+                  "0.0904128, 0.0947239, 0.107206, 0.151029, 0.262783", \
+                  "0.122056, 0.12814, 0.165517, 0.237412, 0.35482");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0584175, 0.0657011, 0.0881015, 0.149856, 0.366204", \
-                  "0.0582285, 0.0654089, 0.0878576, 0.149806, 0.366226", \
-                  "0.0552883, 0.0623945, 0.0849447, 0.149414, 0.365985", \
-                  "0.0510324, 0.0584508, 0.0821477, 0.155985, 0.365212", \
-                  "0.0530473, 0.111006, 0.149285, 0.222102, 0.400543");
+          values ("0.0584175, 0.0657011, 0.0881015, 0.157757, 0.366204", \
+                  "0.0582285, 0.0654089, 0.0878576, 0.157625, 0.366226", \
+                  "0.0552883, 0.0623945, 0.0849447, 0.155367, 0.365985", \
+                  "0.0564608, 0.0661483, 0.0911241, 0.155985, 0.365212", \
+                  "0.0975811, 0.111019, 0.149285, 0.222099, 0.400543");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0531599, 0.0555113, 0.0621756, 0.0813096, 0.13881", \
-                  "0.0559926, 0.0583804, 0.0651516, 0.0844321, 0.142045", \
-                  "0.0684973, 0.0711165, 0.0780327, 0.097553, 0.155114", \
-                  "0.107687, 0.110921, 0.118685, 0.139143, 0.196376", \
-                  "0.170494, 0.174672, 0.185683, 0.211418, 0.275631");
+          values ("0.0531592, 0.0555105, 0.062174, 0.081308, 0.138817", \
+                  "0.0559923, 0.0583798, 0.0651504, 0.0844298, 0.14205", \
+                  "0.0684972, 0.0711163, 0.0780322, 0.0975517, 0.155114", \
+                  "0.107687, 0.110936, 0.118685, 0.139143, 0.196375", \
+                  "0.170494, 0.174675, 0.185683, 0.211417, 0.275631");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.043366, 0.0455102, 0.0524083, 0.0754757, 0.160979", \
-                  "0.0421066, 0.04455, 0.0516339, 0.0752062, 0.160933", \
-                  "0.0402783, 0.042387, 0.0504343, 0.0749535, 0.160887", \
-                  "0.0373708, 0.0409249, 0.0484568, 0.0755583, 0.161269", \
-                  "0.042916, 0.0468028, 0.0563945, 0.0836621, 0.168907");
+          values ("0.043368, 0.0455126, 0.0524116, 0.0754772, 0.161587", \
+                  "0.0421071, 0.0445513, 0.051636, 0.075208, 0.161586", \
+                  "0.0402784, 0.0423872, 0.0504346, 0.0749548, 0.16163", \
+                  "0.0373734, 0.0409201, 0.0540866, 0.0828082, 0.166308", \
+                  "0.072806, 0.080444, 0.101106, 0.143479, 0.237191");
         }
       }
       internal_power () {
@@ -239,20 +239,20 @@ library ("itsel__tt_025C_1v80") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.030459, 0.0304795, 0.0305104, 0.0305194, 0.0302018", \
-                  "0.0299803, 0.0300254, 0.0301139, 0.0302062, 0.0299995", \
-                  "0.029428, 0.0294806, 0.0296073, 0.0298301, 0.0298981", \
-                  "0.029851, 0.0298318, 0.0298357, 0.0299196, 0.0301089", \
-                  "0.0331744, 0.0330792, 0.0328431, 0.0324037, 0.0319305");
+          values ("0.0304591, 0.0304797, 0.0305114, 0.0305342, 0.0304169", \
+                  "0.0299657, 0.030011, 0.0301007, 0.0301993, 0.0301783", \
+                  "0.0294204, 0.0294687, 0.0295924, 0.029828, 0.029963", \
+                  "0.0298496, 0.0298341, 0.0298346, 0.0299225, 0.0301072", \
+                  "0.0331705, 0.0330759, 0.0328419, 0.0324009, 0.0319333");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.00524025, 0.00524453, 0.00524954, 0.00525325, 0.00525486", \
-                  "0.0049283, 0.00494911, 0.00497271, 0.00499181, 0.00500381", \
-                  "0.00437192, 0.00445815, 0.00457705, 0.00470252, 0.00478885", \
-                  "0.00417647, 0.00419484, 0.00424698, 0.00446173, 0.00471078", \
-                  "0.00562229, 0.0055479, 0.00541801, 0.00529584, 0.00538516");
+          values ("0.00524124, 0.00524544, 0.00525016, 0.00525347, 0.00525486", \
+                  "0.00493018, 0.00494803, 0.00497161, 0.00499265, 0.00500394", \
+                  "0.00445321, 0.00449859, 0.00459609, 0.0047148, 0.00480178", \
+                  "0.00417614, 0.00419193, 0.00424586, 0.00446026, 0.00470931", \
+                  "0.00562164, 0.00554751, 0.00541758, 0.00529547, 0.00538488");
         }
       }
       internal_power () {
@@ -260,20 +260,20 @@ library ("itsel__tt_025C_1v80") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0251589, 0.0251796, 0.0252122, 0.0252174, 0.0248661", \
-                  "0.0246908, 0.0247353, 0.0248229, 0.0249122, 0.0246759", \
-                  "0.0242014, 0.024241, 0.0243591, 0.0245553, 0.0245949", \
-                  "0.0246305, 0.0246152, 0.0246144, 0.0246771, 0.0248454", \
-                  "0.0279706, 0.0278713, 0.0276324, 0.0271849, 0.0266984");
+          values ("0.025159, 0.02518, 0.0252133, 0.0252342, 0.0251448", \
+                  "0.0246774, 0.0247225, 0.0248111, 0.024908, 0.0249051", \
+                  "0.0241942, 0.0242338, 0.0243454, 0.0245521, 0.0246986", \
+                  "0.0246293, 0.0246181, 0.0246142, 0.0246745, 0.0248563", \
+                  "0.0279674, 0.0278706, 0.0276285, 0.0271855, 0.0267033");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0105434, 0.0105468, 0.0105513, 0.0105555, 0.0105599", \
-                  "0.0102426, 0.0102552, 0.0102759, 0.0102994, 0.0103107", \
-                  "0.0098174, 0.00980324, 0.00986293, 0.00998743, 0.010079", \
-                  "0.00946318, 0.00950292, 0.00958468, 0.00979673, 0.0100358", \
-                  "0.0109568, 0.0108798, 0.0107495, 0.0106241, 0.0107099");
+          values ("0.0105437, 0.0105471, 0.0105516, 0.0105556, 0.0105599", \
+                  "0.0102409, 0.0102561, 0.010277, 0.0102981, 0.0103099", \
+                  "0.00977883, 0.0098147, 0.00987842, 0.010004, 0.0100906", \
+                  "0.00946129, 0.00950162, 0.00958329, 0.00979515, 0.0100335", \
+                  "0.0109563, 0.0108792, 0.0107491, 0.0106236, 0.0107098");
         }
       }
       internal_power () {
@@ -281,20 +281,20 @@ library ("itsel__tt_025C_1v80") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0160455, 0.0157876, 0.0151638, 0.0333701, 0.0331883", \
-                  "0.0157507, 0.0154947, 0.0148865, 0.0325289, 0.0326166", \
-                  "0.0153642, 0.0151406, 0.0146079, 0.031474, 0.0320107", \
-                  "0.0157118, 0.0155808, 0.0152139, 0.0317349, 0.0322167", \
-                  "0.0193105, 0.0384305, 0.0380074, 0.0373191, 0.0366216");
+          values ("0.0160459, 0.0157881, 0.0151651, 0.0333916, 0.0335279", \
+                  "0.0157485, 0.0154969, 0.0148882, 0.0325294, 0.0328827", \
+                  "0.0153804, 0.0151571, 0.0146211, 0.0314679, 0.0321501", \
+                  "0.0157115, 0.0155795, 0.0152131, 0.0317269, 0.0322375", \
+                  "0.0193099, 0.0384277, 0.0380091, 0.0373206, 0.036621");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0395168, 0.0393103, 0.0388019, 0.0378965, 0.0369542", \
-                  "0.038889, 0.0386875, 0.0381961, 0.0373176, 0.0363903", \
-                  "0.0386805, 0.038495, 0.0380113, 0.0371064, 0.036097", \
-                  "0.0404777, 0.0402936, 0.0398568, 0.0389634, 0.0376599", \
-                  "0.0468237, 0.0466805, 0.0462791, 0.0453177, 0.0435553");
+          values ("0.0395167, 0.0393102, 0.0388019, 0.0378967, 0.0369537", \
+                  "0.0388751, 0.0386741, 0.0381835, 0.0373057, 0.0363769", \
+                  "0.0386934, 0.0385123, 0.0380001, 0.0371211, 0.036086", \
+                  "0.0404781, 0.040298, 0.0398593, 0.038965, 0.0376629", \
+                  "0.0468421, 0.0466984, 0.0462686, 0.0453096, 0.0435602");
         }
       }
     }
@@ -345,19 +345,19 @@ library ("itsel__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00470144;
+      capacitance : 0.00471488;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.00459694;
+      capacitance : 0.00461035;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
     pin ("S") {
       direction : "input";
-      capacitance : 0.0100152;
+      capacitance : 0.0100151;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
     }
@@ -375,38 +375,38 @@ library ("itsel__tt_025C_1v80") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.06968, 0.0762135, 0.0953787, 0.15154, 0.314773", \
-                  "0.0729758, 0.0795751, 0.0989039, 0.155288, 0.318667", \
-                  "0.083874, 0.0905169, 0.10998, 0.166693, 0.330484", \
-                  "0.115962, 0.123596, 0.144411, 0.201234, 0.365368", \
-                  "0.178378, 0.189734, 0.220539, 0.296616, 0.473189");
+          values ("0.0718166, 0.0783305, 0.0974381, 0.153436, 0.316085", \
+                  "0.0749734, 0.0815676, 0.10085, 0.157093, 0.320019", \
+                  "0.0860446, 0.09263, 0.112066, 0.168662, 0.332035", \
+                  "0.118192, 0.125668, 0.146298, 0.202993, 0.366897", \
+                  "0.179537, 0.190921, 0.221743, 0.297794, 0.474245");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0574123, 0.0662323, 0.0926504, 0.171874, 0.404705", \
-                  "0.0574369, 0.066259, 0.0927006, 0.1719, 0.404715", \
-                  "0.0577476, 0.0665451, 0.0928401, 0.171922, 0.404752", \
-                  "0.0684346, 0.076059, 0.0994454, 0.173607, 0.404771", \
-                  "0.112507, 0.121811, 0.147117, 0.216288, 0.419956");
+          values ("0.0574169, 0.0662363, 0.0926473, 0.171879, 0.404711", \
+                  "0.0574195, 0.0662623, 0.092701, 0.171902, 0.404721", \
+                  "0.0578039, 0.0664008, 0.0927302, 0.171961, 0.404756", \
+                  "0.0676545, 0.0752865, 0.0987654, 0.173338, 0.404774", \
+                  "0.111571, 0.120839, 0.146298, 0.215546, 0.41967");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0340526, 0.0372327, 0.0463214, 0.0720912, 0.145434", \
+          values ("0.0340526, 0.0372328, 0.0463214, 0.0720912, 0.145434", \
                   "0.0375792, 0.0407872, 0.0499154, 0.0757238, 0.149067", \
-                  "0.0475719, 0.0506964, 0.0598932, 0.085907, 0.159389", \
-                  "0.0697657, 0.0743877, 0.0864785, 0.1167, 0.191713", \
-                  "0.0976756, 0.105521, 0.126724, 0.176606, 0.2799");
+                  "0.0475719, 0.0506964, 0.0598933, 0.085907, 0.159389", \
+                  "0.0697787, 0.0743794, 0.0864765, 0.116699, 0.191713", \
+                  "0.0976868, 0.105525, 0.126729, 0.176609, 0.2799");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0255333, 0.0291471, 0.0400401, 0.0729679, 0.170736", \
-                  "0.0255742, 0.0291777, 0.0400458, 0.0729845, 0.170727", \
-                  "0.0268749, 0.0304691, 0.0405501, 0.0731839, 0.170825", \
-                  "0.0394585, 0.0423439, 0.05234, 0.0807532, 0.172133", \
-                  "0.0737686, 0.0788506, 0.0929379, 0.127563, 0.211984");
+          values ("0.0255345, 0.0291476, 0.0400401, 0.0729679, 0.170736", \
+                  "0.0255752, 0.029178, 0.0400458, 0.0729845, 0.170729", \
+                  "0.0268762, 0.0304692, 0.0405501, 0.0731839, 0.170825", \
+                  "0.0394461, 0.0423519, 0.0523203, 0.0807545, 0.172134", \
+                  "0.0737798, 0.0788705, 0.0929326, 0.127564, 0.211991");
         }
       }
       timing () {
@@ -416,38 +416,38 @@ library ("itsel__tt_025C_1v80") {
         cell_rise ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0701648, 0.0768368, 0.0963798, 0.153487, 0.319142", \
-                  "0.0733177, 0.0800519, 0.0997481, 0.157071, 0.322863", \
-                  "0.0844082, 0.0911438, 0.110931, 0.168538, 0.334725", \
-                  "0.116917, 0.124604, 0.145702, 0.203339, 0.36982", \
-                  "0.179826, 0.191337, 0.222467, 0.299323, 0.477872");
+          values ("0.0723125, 0.0789652, 0.0984509, 0.155387, 0.320449", \
+                  "0.0753257, 0.08205, 0.101704, 0.158879, 0.324216", \
+                  "0.0865502, 0.0932661, 0.113007, 0.170509, 0.336274", \
+                  "0.119186, 0.126742, 0.14761, 0.205119, 0.371374", \
+                  "0.181033, 0.192569, 0.223706, 0.300507, 0.47895");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0593359, 0.0681594, 0.0946983, 0.174647, 0.410366", \
-                  "0.0593339, 0.068176, 0.0947361, 0.174665, 0.410368", \
-                  "0.0596586, 0.068288, 0.0947469, 0.174743, 0.410404", \
-                  "0.0703545, 0.0779208, 0.101214, 0.176274, 0.410408", \
-                  "0.114685, 0.12368, 0.149233, 0.218644, 0.425253");
+          values ("0.0593497, 0.0681719, 0.0947235, 0.174654, 0.410365", \
+                  "0.0593617, 0.0681719, 0.0947327, 0.174674, 0.410377", \
+                  "0.0595958, 0.0682813, 0.0948713, 0.174753, 0.410412", \
+                  "0.0695009, 0.0770362, 0.100631, 0.176097, 0.410425", \
+                  "0.113725, 0.122656, 0.148346, 0.217929, 0.424959");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0358485, 0.03905, 0.0481503, 0.0736726, 0.145677", \
+          values ("0.0358485, 0.0390501, 0.0481503, 0.0736726, 0.145677", \
                   "0.0392934, 0.0425091, 0.0516523, 0.0772013, 0.149202", \
-                  "0.0487118, 0.0519014, 0.0611606, 0.0869295, 0.159059", \
-                  "0.0703013, 0.0747427, 0.0867257, 0.116647, 0.190541", \
-                  "0.0980684, 0.105735, 0.126576, 0.175651, 0.27752");
+                  "0.0487118, 0.0519014, 0.0611607, 0.0869295, 0.159059", \
+                  "0.0703179, 0.0747345, 0.0867247, 0.116647, 0.190541", \
+                  "0.0980816, 0.10574, 0.126582, 0.175654, 0.277521");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
           values ("0.0265418, 0.0301556, 0.0409297, 0.0731923, 0.168805", \
                   "0.0265571, 0.0301502, 0.0409723, 0.0732118, 0.168801", \
-                  "0.0274375, 0.031299, 0.0414792, 0.0734286, 0.168901", \
-                  "0.0392505, 0.0422409, 0.0522887, 0.0806667, 0.170307", \
-                  "0.0729334, 0.0780418, 0.0921725, 0.126484, 0.209913");
+                  "0.0274375, 0.031299, 0.0414792, 0.0734286, 0.168902", \
+                  "0.0392332, 0.0422604, 0.0522677, 0.0806692, 0.170306", \
+                  "0.0729225, 0.0780387, 0.0921694, 0.12649, 0.209908");
         }
       }
       timing () {
@@ -460,35 +460,35 @@ library ("itsel__tt_025C_1v80") {
           values ("0.0780099, 0.0841724, 0.102259, 0.156106, 0.316652", \
                   "0.0815026, 0.0877119, 0.105918, 0.159867, 0.320318", \
                   "0.0906648, 0.0971101, 0.115843, 0.170741, 0.331706", \
-                  "0.110068, 0.116744, 0.135799, 0.192126, 0.354619", \
-                  "0.134225, 0.140971, 0.168582, 0.249805, 0.443764");
+                  "0.110069, 0.116743, 0.135799, 0.192125, 0.354618", \
+                  "0.134221, 0.140973, 0.180101, 0.273037, 0.457928");
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0572761, 0.0661275, 0.0925968, 0.171878, 0.404715", \
-                  "0.0573062, 0.0661531, 0.0926477, 0.171903, 0.404722", \
-                  "0.057311, 0.0663394, 0.0928137, 0.171995, 0.404761", \
-                  "0.0529707, 0.0625531, 0.0893857, 0.170237, 0.404778", \
-                  "0.0501045, 0.0581088, 0.15196, 0.232842, 0.452955");
+          values ("0.0572761, 0.0661275, 0.0925968, 0.171878, 0.410199", \
+                  "0.0573062, 0.0661531, 0.0926477, 0.171903, 0.410211", \
+                  "0.057311, 0.0663394, 0.0928137, 0.171995, 0.410217", \
+                  "0.0698784, 0.0805193, 0.102676, 0.173846, 0.410022", \
+                  "0.11552, 0.131256, 0.16763, 0.247763, 0.443992");
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0643801, 0.0675907, 0.0765742, 0.101448, 0.172074", \
-                  "0.0672085, 0.0704511, 0.0794646, 0.104388, 0.175045", \
-                  "0.079973, 0.0830571, 0.0922544, 0.117305, 0.187943", \
-                  "0.116777, 0.120574, 0.13036, 0.156101, 0.226725", \
-                  "0.178247, 0.182715, 0.194599, 0.223117, 0.295504");
+          values ("0.0694638, 0.0726748, 0.08168, 0.106698, 0.177698", \
+                  "0.0722841, 0.0755255, 0.0845706, 0.109635, 0.180661", \
+                  "0.0844499, 0.0879712, 0.0971044, 0.122309, 0.193392", \
+                  "0.120375, 0.124069, 0.134047, 0.160169, 0.231565", \
+                  "0.180333, 0.184889, 0.196899, 0.225795, 0.299201");
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0317054, 0.035211, 0.045389, 0.075751, 0.169246", \
-                  "0.0317939, 0.0353059, 0.0454227, 0.075755, 0.169242", \
-                  "0.032564, 0.0361135, 0.0459066, 0.0758968, 0.169274", \
-                  "0.0319472, 0.0349162, 0.0463052, 0.0764459, 0.169571", \
-                  "0.0349609, 0.0386332, 0.0482367, 0.0777961, 0.168767");
+          values ("0.0295707, 0.0331764, 0.0436883, 0.0748458, 0.170349", \
+                  "0.0296861, 0.0332565, 0.0437177, 0.0748489, 0.170352", \
+                  "0.0308808, 0.0337499, 0.0443661, 0.0750817, 0.170461", \
+                  "0.0379621, 0.044077, 0.0581678, 0.0871576, 0.174079", \
+                  "0.0771136, 0.0877625, 0.110266, 0.152958, 0.245114");
         }
       }
       internal_power () {
@@ -496,20 +496,20 @@ library ("itsel__tt_025C_1v80") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.026267, 0.026294, 0.0263431, 0.0264058, 0.0259748", \
-                  "0.0259975, 0.0260453, 0.0261594, 0.0262675, 0.0259804", \
-                  "0.0255889, 0.025654, 0.0257794, 0.0260043, 0.0260293", \
-                  "0.0254025, 0.0254292, 0.0255065, 0.0256944, 0.0259958", \
-                  "0.0262441, 0.0262019, 0.0261248, 0.0260226, 0.0260197");
+          values ("0.0268333, 0.0268596, 0.0269051, 0.0269637, 0.0269043", \
+                  "0.0265249, 0.0265746, 0.0266761, 0.0268044, 0.0268298", \
+                  "0.0260741, 0.0261227, 0.026247, 0.0264679, 0.0266335", \
+                  "0.0258455, 0.0258651, 0.0259441, 0.0261392, 0.0264418", \
+                  "0.0264018, 0.0263811, 0.0263234, 0.0262738, 0.026324");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.00361823, 0.00363025, 0.00365792, 0.0037116, 0.0038107", \
-                  "0.00334519, 0.00336542, 0.00341886, 0.00349309, 0.0036053", \
-                  "0.00288435, 0.00293696, 0.00305073, 0.00319099, 0.0033486", \
-                  "0.00244667, 0.00250231, 0.00262083, 0.00286967, 0.0031549", \
-                  "0.00286763, 0.00282837, 0.00280924, 0.00283256, 0.00304505");
+          values ("0.00378144, 0.0037932, 0.00382011, 0.00387269, 0.00397099", \
+                  "0.00350627, 0.00353287, 0.00358217, 0.00365545, 0.00376534", \
+                  "0.00305341, 0.00311165, 0.00323027, 0.00336896, 0.00352278", \
+                  "0.00261517, 0.00266911, 0.00278728, 0.00303422, 0.00331674", \
+                  "0.0030394, 0.00299957, 0.00297967, 0.00300051, 0.0031956");
         }
       }
       internal_power () {
@@ -517,20 +517,20 @@ library ("itsel__tt_025C_1v80") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0218352, 0.0218595, 0.0218999, 0.0219279, 0.021419", \
-                  "0.0215546, 0.0216024, 0.0216927, 0.0217937, 0.0214303", \
-                  "0.0211631, 0.0212116, 0.0213279, 0.0215199, 0.0214774", \
-                  "0.0209595, 0.0209783, 0.0210564, 0.0212361, 0.0214869", \
-                  "0.0217685, 0.0217267, 0.0216456, 0.0215379, 0.021525");
+          values ("0.0223072, 0.0223319, 0.0223717, 0.0224168, 0.022329", \
+                  "0.0219937, 0.0220414, 0.0221348, 0.0222484, 0.0222475", \
+                  "0.0215618, 0.0215996, 0.0217102, 0.0219107, 0.0220471", \
+                  "0.0213259, 0.0213498, 0.0214276, 0.0216038, 0.0218804", \
+                  "0.0218731, 0.0218457, 0.0217877, 0.0217355, 0.0217798");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.00842781, 0.00844044, 0.00846917, 0.00852569, 0.00862791", \
-                  "0.00815825, 0.00815211, 0.00821295, 0.00829809, 0.00839669", \
-                  "0.00769553, 0.00777749, 0.00784265, 0.00798621, 0.00815263", \
-                  "0.00727799, 0.00732507, 0.00746971, 0.00771286, 0.00800538", \
-                  "0.00767542, 0.00763985, 0.00762655, 0.00764866, 0.00785038");
+          values ("0.00859419, 0.00860635, 0.00863359, 0.00868771, 0.00878758", \
+                  "0.00831423, 0.00833754, 0.00838606, 0.00845852, 0.00855522", \
+                  "0.0078801, 0.00794352, 0.00802155, 0.00816522, 0.0083242", \
+                  "0.00744867, 0.0074928, 0.00763812, 0.00787215, 0.00816558", \
+                  "0.0078491, 0.00781291, 0.00779298, 0.00781191, 0.00800983");
         }
       }
       internal_power () {
@@ -538,20 +538,20 @@ library ("itsel__tt_025C_1v80") {
         rise_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0163268, 0.0162528, 0.0160029, 0.015411, 0.0142636", \
-                  "0.0159244, 0.0158623, 0.0156491, 0.0151017, 0.0140168", \
-                  "0.0146553, 0.0146271, 0.014573, 0.0142958, 0.0135449", \
-                  "0.0134879, 0.0135238, 0.0135949, 0.0136968, 0.0135408", \
-                  "0.0148398, 0.0148794, 0.0382157, 0.0366048, 0.0358952");
+          values ("0.016519, 0.0164471, 0.0162039, 0.0156547, 0.0150065", \
+                  "0.0161119, 0.0160543, 0.0158467, 0.0153278, 0.0146625", \
+                  "0.0148522, 0.0148277, 0.0147716, 0.0145097, 0.0140002", \
+                  "0.0136555, 0.0136901, 0.0137647, 0.0138725, 0.0137593", \
+                  "0.0150043, 0.0150433, 0.0406404, 0.0399542, 0.039267");
         }
         fall_power ("energy_5x5") {
           index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
           index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
-          values ("0.0373893, 0.037209, 0.0367639, 0.0359892, 0.0352459", \
-                  "0.0367707, 0.0365996, 0.0361756, 0.035437, 0.0347094", \
-                  "0.03639, 0.0362461, 0.0358211, 0.0350597, 0.0342456", \
-                  "0.0371668, 0.0370488, 0.0367585, 0.0361241, 0.0352578", \
-                  "0.0412204, 0.0411699, 0.0410265, 0.0405807, 0.0396952");
+          values ("0.0398236, 0.0397044, 0.0393976, 0.0388464, 0.0383256", \
+                  "0.0391892, 0.0390778, 0.0387913, 0.0382705, 0.0377611", \
+                  "0.0386455, 0.0385288, 0.0382886, 0.0377924, 0.0372701", \
+                  "0.0386637, 0.0386267, 0.0385431, 0.0383182, 0.0379334", \
+                  "0.0419026, 0.0419244, 0.0418949, 0.0418832, 0.0416864");
         }
       }
     }

@@ -85,10 +85,16 @@ def test_a_cell_without_a_budget_of_its_own_is_held_to_the_library_budget(monkey
 
 
 # SIDE STATES
-def screened(delays):
-    """Screen results where delays[state][point] is the delay of Y rising; falls are all equal."""
-    return {(state, point): {("Y", "rise"): {"delay": value}, ("Y", "fall"): {"delay": 1.0}}
-            for state, row in enumerate(delays) for point, value in zip(char.SCREEN, row)}
+def screened(delays, transitions=None):
+    """Screen results where delays[state][point] is the delay of Y rising; falls are all equal.
+
+    Transitions of Y rising are all equal unless given the same way.
+    """
+    transitions = transitions or [[5.0] * len(char.SCREEN) for _ in delays]
+    return {(state, point): {("Y", "rise"): {"delay": value, "transition": slope},
+                             ("Y", "fall"): {"delay": 1.0, "transition": 5.0}}
+            for state, (row, slopes) in enumerate(zip(delays, transitions))
+            for point, value, slope in zip(char.SCREEN, row, slopes)}
 
 
 # Three states of one output, more than its two edges, so the screen must choose.
@@ -102,27 +108,74 @@ def test_the_slowest_state_at_the_top_corner_is_kept_in_either_order(slow):
     rows = [[10, 10, 10, 100], [10, 10, 10, 90]]
     if slow:
         rows.reverse()
-    assert char.choose(STATES, screened(rows + [QUIET]))[("Y", "rise")] == [slow]
+    assert char.choose(STATES, screened(rows + [QUIET]))[0][("Y", "rise")] == [slow]
 
 
 def test_a_corner_that_disagrees_by_more_than_the_margin_adds_its_state():
     just_past = 10 * (1 + char.DISAGREE) + 0.001
     rows = [[10, 10, 10, 100], [just_past, 10, 10, 90], QUIET]
-    assert char.choose(STATES, screened(rows))[("Y", "rise")] == [0, 1]
+    assert char.choose(STATES, screened(rows))[0][("Y", "rise")] == [0, 1]
     within = 10 * (1 + char.DISAGREE) - 0.001
     rows = [[10, 10, 10, 100], [within, 10, 10, 90], QUIET]
-    assert char.choose(STATES, screened(rows))[("Y", "rise")] == [0]
+    assert char.choose(STATES, screened(rows))[0][("Y", "rise")] == [0]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_state_whose_transition_leads_by_more_than_the_margin_is_added(order):
+    # The slowest delay is state 0's everywhere; one other state has the slowest transition.
+    delays = [[10, 10, 10, 100], [9, 9, 9, 90], [9, 9, 9, 90]]
+    slower = 1 + order
+    just_past = 50 * (1 + char.DISAGREE) + 0.001
+    slopes = [[50, 50, 50, 50], [40, 40, 40, 40], [40, 40, 40, 40]]
+    slopes[slower] = [40, just_past, 40, 40]
+    assert char.choose(STATES, screened(delays, slopes))[0][("Y", "rise")] == [0, slower]
+    slopes[slower] = [40, 50 * (1 + char.DISAGREE) - 0.001, 40, 40]
+    assert char.choose(STATES, screened(delays, slopes))[0][("Y", "rise")] == [0]
+
+
+def five_states_of_two_outputs(leads):
+    """Five states that move Y and Z, so a pin has four arcs and edges and room for four states.
+
+    State 0 is slowest everywhere but where leads[state] = (arc, point, lead) puts another
+    state ahead of it by the lead given.
+    """
+    states = [({"B": b, "C": c}, {"Y": "rise", "Z": "rise"}) for b, c in ((0, 0), (0, 1), (1, 0), (1, 1), (0, 2))]
+    figures = {}
+    for index in range(5):
+        for point in char.SCREEN:
+            for arc in (("Y", "rise"), ("Y", "fall"), ("Z", "rise"), ("Z", "fall")):
+                delay = 20.0 if index == 0 else 10.0
+                figures.setdefault((index, point), {})[arc] = {"delay": delay, "transition": 5.0}
+    for index, (arc, point, lead) in leads.items():
+        figures[(index, point)][arc]["delay"] = 20.0 * (1 + lead)
+    return states, figures
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_added_states_fill_the_room_largest_lead_first(order):
+    # Four arcs and edges leave room for four states; state 0 takes one, so three leads fit.
+    shares = [0.06, 0.05, 0.04, 0.03] if order else [0.03, 0.04, 0.05, 0.06]
+    places = [(("Y", "rise"), (0, 0)), (("Y", "rise"), (0, 4)), (("Y", "fall"), (4, 0)), (("Z", "rise"), (0, 0))]
+    leads = {state: (*places[state - 1], shares[state - 1]) for state in (1, 2, 3, 4)}
+    states, figures = five_states_of_two_outputs(leads)
+    chosen, left_out = char.choose(states, figures)
+    smallest = 4 if order else 1
+    running = {index for indexes in chosen.values() for index in indexes}
+    assert running == {0, 1, 2, 3, 4} - {smallest}
+    assert [miss["state"] for miss in left_out] == [smallest]
+    assert left_out[0]["lead"] == pytest.approx(0.03, rel=1e-9, abs=0)
 
 
 def test_a_pin_with_no_more_states_than_arc_edges_runs_every_state():
     two = STATES[:2]
-    chosen = char.choose(two, screened([[10, 10, 10, 100], [10, 10, 10, 90]]))
+    chosen, left_out = char.choose(two, screened([[10, 10, 10, 100], [10, 10, 10, 90]]))
+    assert left_out == []
     assert chosen == {("Y", "rise"): [0, 1], ("Y", "fall"): [0, 1]}
 
 
 # The slower state of each edge has the shorter transition and the lower energy, and the
 # fall figures are ten times the rise figures, so any figure read from the wrong state or
-# edge shows.
+# edge shows. Delay and energy come from the slower state, the transition from the other.
 RISE = {"slow": {"delay": 2.0, "transition": 3.0, "energy": 5.0},
         "fast": {"delay": 1.0, "transition": 4.0, "energy": 6.0}}
 FALL = {"slow": {"delay": 20.0, "transition": 30.0, "energy": 50.0},
@@ -157,8 +210,8 @@ def test_assembly_keeps_the_slowest_state_of_each_edge(library, order):
     entry = char.assemble("mux2i_tg_2", mux, 1.0, [result])
 
     arc = entry["arcs"][0]
-    expected = {"cell_rise": 2.0, "rise_transition": 3.0, "rise_energy": 5.0,
-                "cell_fall": 20.0, "fall_transition": 30.0, "fall_energy": 50.0}
+    expected = {"cell_rise": 2.0, "rise_transition": 4.0, "rise_energy": 5.0,
+                "cell_fall": 20.0, "fall_transition": 40.0, "fall_energy": 50.0}
     for key, value in expected.items():
         assert arc[key] == [[value] * 5] * 5, key
     # Mean of the rise and fall charges of the larger state at the smallest slew and load, over 1.8 V
@@ -263,17 +316,18 @@ def printed_point(**changes):
     # A span of 730 ps at 16 ps and 5 fF and a leak of 2 uA, which draws 1.46 fC a span.
     # The rise of A draws 1 fC more, and its fall 4 fC more than the two loads' 2 x 9 fC.
     figures = {"d1_Y1": 11e-12, "s1_Y1": 12e-12, "d1_Y2": 13e-12, "s1_Y2": 14e-12,
-               "q1": -2.46e-15, "c1": 1e-15, "l1": -2e-6,
+               "q1": -2.46e-15, "c1": 1e-15, "l1": -2e-6, "v1_Y1": 0.0, "v1_Y2": 0.0,
                "d2_Y1": 21e-12, "s2_Y1": 22e-12, "d2_Y2": 23e-12, "s2_Y2": 24e-12,
-               "q2": -23.46e-15, "c2": -2e-15, "l2": -2e-6}
+               "q2": -23.46e-15, "c2": -2e-15, "l2": -2e-6, "v2_Y1": 1.8, "v2_Y2": 1.8,
+               "supply": -2e-6}
     figures.update(changes)
-    return char.measure_point(Printed(figures), TWO, "A", {}, BOTH_FALL, SLEW, LOAD, 1.8)
+    return char.measure_point(char.Bench(Printed(figures), TWO, "A", 1.8), 0, {}, BOTH_FALL, SLEW, LOAD)
 
 
 def test_point_figures_against_a_hand_calculation():
-    _, _, (t1, t2, stop) = char.point_commands(TWO, "A", {}, BOTH_FALL, SLEW, LOAD, 1.8)
-    assert t2 - t1 == pytest.approx(730e-12, rel=1e-9, abs=0)
-    assert stop - t2 == pytest.approx(730e-12, rel=1e-9, abs=0)
+    times = char.timing(SLEW, LOAD)
+    assert times["g2"] - times["t1"] == pytest.approx(730e-12, rel=1e-9, abs=0)
+    assert times["stop"] - times["t2"] == pytest.approx(730e-12, rel=1e-9, abs=0)
     point = printed_point()
     # 1 fC x 1.8 V and 4 fC x 1.8 V, each shared by the two outputs
     for out in ("Y1", "Y2"):
@@ -281,6 +335,15 @@ def test_point_figures_against_a_hand_calculation():
         assert point[(out, "rise")]["energy"] == pytest.approx(3.6e-15, rel=1e-9, abs=0)
     assert point[("Y2", "fall")]["delay"] == 13e-12 and point[("Y2", "rise")]["transition"] == 24e-12
     assert point["charge_rise"] == 1e-15 and point["charge_fall"] == 2e-15
+
+
+def test_leakage_comes_from_the_operating_point_and_not_the_window_end():
+    # The tail averages 3 uA where the operating point gives 2 uA; the tail carries
+    # 1 uA x 73 ps = 73 aC, more than 1 % of the edge's charge, so the point is unsettled.
+    with pytest.raises(char.CharError, match="not settled"):
+        printed_point(l1=-3e-6)
+    point = printed_point(l1=-2.0001e-6)
+    assert point[("Y1", "fall")]["energy"] == pytest.approx(0.9e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name", ["d1_Y1", "s1_Y2", "d2_Y2", "s2_Y1"])
@@ -291,11 +354,14 @@ def test_a_delay_or_transition_that_is_not_positive_fails(name, value):
 
 
 class Recorded(char.Session):
-    """A session that keeps what ngspice printed for the last command."""
+    """A session that keeps everything that ngspice printed."""
+
+    printed = ""
 
     def command(self, lines):
-        self.printed = super().command(lines)
-        return self.printed
+        text = super().command(lines)
+        self.printed += text
+        return text
 
 
 def test_two_outputs_share_the_energy_of_their_edge(tmp_path):
@@ -303,18 +369,21 @@ def test_two_outputs_share_the_energy_of_their_edge(tmp_path):
     vdd = corner.vdd
     deck = char.job_deck(TWO, "two_inv", CASES / "two_inverters.spice", corner, "A")
     session = Recorded(deck, tmp_path, "job")
+    bench = char.Bench(session, TWO, "A", vdd)
     try:
-        point = char.measure_point(session, TWO, "A", {}, BOTH_FALL, SLEW, LOAD, vdd)
+        point = char.measure_point(bench, 0, {}, BOTH_FALL, SLEW, LOAD)
     finally:
         session.close()
-    run = spice.figures(session.printed, ["q1", "l1", "q2", "l2"])
-    _, _, (t1, t2, stop) = char.point_commands(TWO, "A", {}, BOTH_FALL, SLEW, LOAD, vdd)
+    run = spice.figures(session.printed, ["q1", "q2"])
+    times = char.timing(SLEW, LOAD)
+    leak_high, leak_low = bench.leak({}, 1), bench.leak({}, 0)
+    assert leak_high == leak_low == pytest.approx(-vdd / 1e6, rel=1e-3, abs=0)
 
     # Supply energy less leakage, and less both loads' C V^2 where both outputs rise
-    supply = {"fall": -run["q1"] * vdd + run["l1"] * vdd * (t2 - t1),
-              "rise": -run["q2"] * vdd + run["l2"] * vdd * (stop - t2) - 2 * LOAD * vdd ** 2}
+    supply = {"fall": -run["q1"] * vdd + leak_high * vdd * (times["g2"] - times["t1"]),
+              "rise": -run["q2"] * vdd + leak_low * vdd * (times["stop"] - times["t2"]) - 2 * LOAD * vdd ** 2}
     for edge, energy in supply.items():
-        assert point[("Y1", edge)]["energy"] == point[("Y2", edge)]["energy"]
+        assert point[(("Y1", edge))]["energy"] == point[("Y2", edge)]["energy"]
         assert point[("Y1", edge)]["energy"] * 2 == pytest.approx(energy, rel=1e-9, abs=0)
 
     # Rising outputs draw their inner 1 fF and 3 fF times VDD^2 and falling ones nothing.
@@ -337,13 +406,13 @@ def test_one_delay_and_energy_agree_with_the_study_bench(library, tmp_path):
     cell = library["mux2i_tg_2"]
     corner = spice.corners()["tt"]
     path = netlist("mux2i_tg_2")
-    session = char.Session(char.job_deck(cell, "mux2i_tg_2", path, corner, "A"), tmp_path, "job")
+    bench, states = char.open_bench(cell, "mux2i_tg_2", path, corner, "A", tmp_path)
+    index = [state for state, _ in states].index({"B": 0, "S": 1})
     try:
         slew = mux_bench.RAMP * char.RAMP_SHARE
-        point = char.measure_point(session, cell, "A", {"B": 0, "S": 1}, {"Y": "fall"}, slew,
-                                   mux_bench.LOADS[0], corner.vdd)
+        point = char.measure_point(bench, index, {"B": 0, "S": 1}, {"Y": "fall"}, slew, mux_bench.LOADS[0])
     finally:
-        session.close()
+        bench.session.close()
     bench = mux_bench.measure("mux2i_tg_2", path, corner, tmp_path / "bench")["loads"]["5"]
     for edge in ("fall", "rise"):
         assert point[("Y", edge)]["delay"] == pytest.approx(bench[f"a_{edge}"]["delay"], rel=0.01, abs=0)
@@ -360,13 +429,14 @@ def rss_kb(pid):
 def test_memory_stays_flat_over_fifty_transients(library, tmp_path):
     cell = library["mux2i_tg_2"]
     corner = spice.corners()["tt"]
-    session = char.Session(char.job_deck(cell, "mux2i_tg_2", netlist("mux2i_tg_2"), corner, "A"),
-                           tmp_path, "job")
+    bench, states = char.open_bench(cell, "mux2i_tg_2", netlist("mux2i_tg_2"), corner, "A", tmp_path)
+    session = bench.session
+    index = [state for state, _ in states].index({"B": 0, "S": 1})
     try:
         sizes = []
         for number in range(50):
-            char.measure_point(session, cell, "A", {"B": 0, "S": 1}, {"Y": "fall"}, char.SLEWS[2],
-                               char.loads("mux2i_tg_2")[2], corner.vdd)
+            char.measure_point(bench, index, {"B": 0, "S": 1}, {"Y": "fall"}, char.SLEWS[2],
+                               char.loads("mux2i_tg_2")[2])
             if number in (9, 49):
                 sizes.append(rss_kb(session.process.pid))
     finally:
@@ -397,3 +467,27 @@ def test_characterisation_reads_the_rc_netlist():
     from itsel.elmore import load_netlist
     for cell in ("mux2i_tg_2", "mux2i_ts_2"):
         assert load_netlist(netlist(cell)).resistors, f"{cell}: the extracted netlist has no resistors"
+
+
+# TRANSIENTS RUN
+@pytest.mark.parametrize("over", [0, 1])
+def test_a_cell_that_ran_past_its_budget_fails(monkeypatch, over):
+    monkeypatch.setattr(char, "CELL_BUDGETS", {"cmp42_2": 900})
+    counts = {"cmp42_2": 900 + over, "ha_2": 100}
+    if over:
+        with pytest.raises(char.CharError, match="cmp42_2 ran 901 transients"):
+            char.check_counts(counts)
+    else:
+        char.check_counts(counts)
+
+
+@pytest.mark.parametrize("over", [0, 1])
+def test_a_library_that_ran_past_its_budget_fails(monkeypatch, over):
+    monkeypatch.setattr(char, "LIBRARY_BUDGET", 1000)
+    monkeypatch.setattr(char, "CELL_BUDGETS", {})
+    counts = {"mux2i_tg_2": 600, "mux2i_ts_2": 400 + over}
+    if over:
+        with pytest.raises(char.CharError, match="the library ran 1001"):
+            char.check_counts(counts)
+    else:
+        char.check_counts(counts)

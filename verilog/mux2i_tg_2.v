@@ -9,7 +9,7 @@ module mux2i_tg_2 (A, B, S, Y);
   // cell_rise and cell_fall at entry [2][2], the third slew and the third load
   specify
     (A => Y) = (0.0862554, 0.0586891);
-    (B => Y) = (0.0855027, 0.0591941);
-    (S => Y) = (0.0733155, 0.0780327);
+    (B => Y) = (0.0855026, 0.0591941);
+    (S => Y) = (0.0733155, 0.0780322);
   endspecify
 endmodule

@@ -48,13 +48,17 @@ lacks: the tap layer, npc over poly contacts and the met1 rails.
 itsel/char.py characterises every cell on the netlist that `signoff extract` writes, at
 the specification's corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C). One ngspice
 session serves one cell, corner and related pin, loads the models once and runs one
-transient a table point, in which the pin rises and then falls. A pin with no more side
-states than output arcs and edges runs every state over the full 5 by 5 table, and the
-slowest value is kept at each point. Otherwise the side states are screened at the four
+transient a table point, in which the pin rises and then falls. Before each edge every
+inner net is set by a switch to its voltage at the operating point of the edge's start
+vector, and each window must have settled (outputs within 1% of their rails, the supply
+back at leakage) or it runs again twice as long. A pin with no more side states than output arcs and edges runs every
+state over the full 5 by 5 table. Otherwise the side states are screened at the four
 corners of the table, and the slowest one for each output arc and edge runs the full
-table. Slews run from 5 to 500 ps (20 to 80 %) and loads
-from 0.25 to 20 fF times the drive. The planned library is budgeted by count at 2,000
-transients a corner (900 for cmp42_2), and the characteriser refuses a plan past it.
+table. Delay and energy come from the slowest state at each point and the transition
+from the state with the slowest transition. Slews run from 5 to 500 ps (20 to 80 %) and
+loads from 0.25 to 20 fF times the drive. The library is budgeted by count at 2,000
+transients a corner (900 for cmp42_2). The characteriser refuses a plan past it and
+fails a run that went past it.
 itsel/liberty.py writes one Liberty file a corner into lib/, and the Verilog models in
 verilog/ take their specify delays from the centre of the tt tables.
 
