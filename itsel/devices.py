@@ -5,7 +5,9 @@ cells use their devices: one device of 1 um, its gate driven by the study's ramp
 discharges (nfet) or charges (pfet) a load of LOAD_F, and R = t50 / (ln 2 * C). The
 junction capacitances come from the charge that a 0 to VDD reverse-bias ramp draws
 through the drain of an off device, at three drain geometries, so that the gate
-overlap cancels in the differences.
+overlap cancels in the differences. The gate capacitance is the charge that a 0 to VDD
+ramp on the gate draws, with drain, source and body at the rail that turns it off at
+the ramp's start, over the gate area.
 """
 
 import math
@@ -26,6 +28,7 @@ class DeviceParams:
     r_per_um: float                                  # ohm um
     cj: float                                        # F per um2
     cjsw: float                                      # F per um
+    cg: float = 0.0                                  # F per um2 of gate, overlaps included
 
 
 def effective_resistance(t50, load):
@@ -65,7 +68,12 @@ def deck(corner):
                   f"Vjp_{name} rp jp_{name} 0",
                   f"Xjp_{name} jp_{name} vdd vdd vdd {MODELS['pfet']} w={WIDTH_UM} l=0.15 "
                   f"ad={area} as={area} pd={perimeter} ps={perimeter}"]
+    lines += [f"Vgn gn_ramp 0 pwl(0 0 1n {vdd})", f"Xgn 0 gn_ramp 0 0 {MODELS['nfet']} w={WIDTH_UM} l=0.15",
+              f"Vgp gp_ramp 0 pwl(0 {vdd} 1n 0)",
+              f"Xgp vdd gp_ramp vdd vdd {MODELS['pfet']} w={WIDTH_UM} l=0.15"]
     lines += [".control", "set num_threads=1", "tran 1p 3n",
+              "meas tran qgn integ i(Vgn) from=0 to=1n", "meas tran qgp integ i(Vgp) from=0 to=1n",
+              spice.echo("qgn"), spice.echo("qgp"),
               f"meas tran tn trig v(gn) val={vdd / 2} rise=1 targ v(dn) val={vdd / 2} fall=1",
               f"meas tran tp trig v(gp) val={vdd / 2} fall=1 targ v(dp) val={vdd / 2} rise=1",
               spice.echo("tn"), spice.echo("tp")]
@@ -79,7 +87,7 @@ def deck(corner):
 
 def measure(corner, folder):
     """DeviceParams of nfet and pfet at one corner."""
-    names = ["tn", "tp"] + [f"q{kind}_{g}" for kind in "np" for g in GEOMETRIES]
+    names = ["tn", "tp", "qgn", "qgp"] + [f"q{kind}_{g}" for kind in "np" for g in GEOMETRIES]
     values = spice.figures(spice.run(deck(corner), folder, f"devices_{corner.name}"), names)
     params = {}
     for kind, letter in (("nfet", "n"), ("pfet", "p")):
@@ -88,5 +96,6 @@ def measure(corner, folder):
         cj, cjsw = junction(charges, corner.vdd)
         load = LOAD_F + cj * DRAIN[0] + cjsw * DRAIN[1]
         resistance = effective_resistance(values[f"t{letter}"], load)
-        params[kind] = DeviceParams(r_per_um=resistance * WIDTH_UM, cj=cj, cjsw=cjsw)
+        gate = abs(values[f"qg{letter}"]) / corner.vdd / (WIDTH_UM * 0.15)
+        params[kind] = DeviceParams(r_per_um=resistance * WIDTH_UM, cj=cj, cjsw=cjsw, cg=gate)
     return params
