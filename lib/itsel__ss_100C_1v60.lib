@@ -43,6 +43,311 @@ library ("itsel__ss_100C_1v60") {
     index_2 ("1, 2, 3, 4, 5");
   }
 
+  cell ("ha_2") {
+    area : 29.2468;
+    cell_leakage_power : 7.08184;
+    leakage_power () {
+      when : "!A&!B";
+      value : 6.29995;
+    }
+    leakage_power () {
+      when : "!A&B";
+      value : 7.61152;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 6.80519;
+    }
+    leakage_power () {
+      when : "A&B";
+      value : 7.61069;
+    }
+    pg_pin ("VDD") {
+      pg_type : "primary_power";
+      voltage_name : "VDD";
+    }
+    pg_pin ("VSS") {
+      pg_type : "primary_ground";
+      voltage_name : "VSS";
+    }
+    pin ("A") {
+      direction : "input";
+      capacitance : 0.00581476;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin ("B") {
+      direction : "input";
+      capacitance : 0.00548696;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin ("SUM") {
+      direction : "output";
+      function : "A ^ B";
+      max_capacitance : 0.04;
+      max_transition : 0.5;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "A";
+        timing_sense : "non_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.284339, 0.290247, 0.304988, 0.341745, 0.443176", \
+                  "0.287888, 0.293775, 0.308503, 0.345264, 0.44672", \
+                  "0.300596, 0.306511, 0.321242, 0.358029, 0.45946", \
+                  "0.344654, 0.350601, 0.365306, 0.402095, 0.503507", \
+                  "0.477891, 0.483711, 0.498141, 0.534578, 0.635772");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0345556, 0.0402041, 0.0562836, 0.103054, 0.247126", \
+                  "0.0345907, 0.0402749, 0.0563214, 0.103074, 0.247136", \
+                  "0.0355426, 0.040856, 0.0567963, 0.103231, 0.247168", \
+                  "0.035908, 0.0413013, 0.056874, 0.103268, 0.247182", \
+                  "0.0363734, 0.0416582, 0.0573179, 0.103464, 0.247288");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.279268, 0.287282, 0.306947, 0.349833, 0.438322", \
+                  "0.282149, 0.290156, 0.309804, 0.35266, 0.441119", \
+                  "0.29317, 0.301167, 0.320844, 0.363661, 0.452134", \
+                  "0.326218, 0.334177, 0.353753, 0.396504, 0.484873", \
+                  "0.425972, 0.434046, 0.45379, 0.496584, 0.585016");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.045221, 0.050393, 0.0636547, 0.0959299, 0.178035", \
+                  "0.0452358, 0.0504136, 0.0636952, 0.0959604, 0.178047", \
+                  "0.0457221, 0.0509233, 0.0640694, 0.0962023, 0.178171", \
+                  "0.0457422, 0.0508323, 0.0642105, 0.0964248, 0.178302", \
+                  "0.0475795, 0.052724, 0.0654969, 0.0973152, 0.17889");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : "non_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.288222, 0.294462, 0.309975, 0.347445, 0.449225", \
+                  "0.29205, 0.298266, 0.313765, 0.351242, 0.453038", \
+                  "0.304422, 0.310604, 0.326114, 0.363595, 0.465369", \
+                  "0.347812, 0.353999, 0.369547, 0.406996, 0.508713", \
+                  "0.476036, 0.482144, 0.497267, 0.534255, 0.635692");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0361258, 0.0418542, 0.0581312, 0.105159, 0.248623", \
+                  "0.0361928, 0.041922, 0.0581786, 0.105171, 0.248626", \
+                  "0.0369196, 0.0426187, 0.058607, 0.105311, 0.248683", \
+                  "0.0370865, 0.0429742, 0.0587314, 0.105434, 0.248704", \
+                  "0.0379937, 0.0431365, 0.0592971, 0.10563, 0.248791");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.267251, 0.275203, 0.294718, 0.337293, 0.425314", \
+                  "0.268427, 0.276384, 0.295902, 0.338482, 0.426509", \
+                  "0.276513, 0.284469, 0.304035, 0.346606, 0.434645", \
+                  "0.311493, 0.319487, 0.338988, 0.38149, 0.469511", \
+                  "0.432458, 0.440421, 0.459942, 0.502506, 0.59064");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0452214, 0.0503924, 0.0636534, 0.0959305, 0.178037", \
+                  "0.0452497, 0.0504296, 0.0636962, 0.0959586, 0.178051", \
+                  "0.0457218, 0.0509217, 0.0640768, 0.0962026, 0.178174", \
+                  "0.0459836, 0.0511707, 0.0640784, 0.0963145, 0.178186", \
+                  "0.0472494, 0.0523153, 0.0651533, 0.0972237, 0.178805");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0209427, 0.0210757, 0.0213364, 0.0217, 0.0220583", \
+                  "0.0210215, 0.0211117, 0.021318, 0.0216617, 0.0220202", \
+                  "0.0210685, 0.0211004, 0.0212699, 0.021589, 0.021948", \
+                  "0.0209825, 0.021078, 0.0211705, 0.0214616, 0.0218342", \
+                  "0.0212216, 0.02119, 0.021261, 0.0214731, 0.021823");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0211405, 0.0217096, 0.0228763, 0.0240958, 0.024847", \
+                  "0.0218475, 0.0222515, 0.0230837, 0.0240158, 0.0247176", \
+                  "0.0229689, 0.0230888, 0.0234096, 0.0239285, 0.0245702", \
+                  "0.0234698, 0.0234513, 0.023515, 0.0238228, 0.0243847", \
+                  "0.0236347, 0.0235825, 0.0235928, 0.0237827, 0.0242308");
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0203066, 0.0204641, 0.0207749, 0.0212107, 0.0216289", \
+                  "0.0204229, 0.0205345, 0.02078, 0.0211906, 0.0216118", \
+                  "0.0204385, 0.0205168, 0.0206902, 0.0210625, 0.0214864", \
+                  "0.0203263, 0.0203534, 0.0205231, 0.0208652, 0.0212844", \
+                  "0.0204495, 0.0204113, 0.0204945, 0.0207222, 0.021139");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0211352, 0.0216356, 0.0226633, 0.0237518, 0.024439", \
+                  "0.021742, 0.022087, 0.0228103, 0.0236533, 0.0243095", \
+                  "0.0226231, 0.0227346, 0.0230107, 0.0234863, 0.0240934", \
+                  "0.0230225, 0.0229748, 0.0230368, 0.0233327, 0.0238704", \
+                  "0.0234625, 0.0234249, 0.0234137, 0.023581, 0.0239991");
+        }
+      }
+    }
+    pin ("COUT") {
+      direction : "output";
+      function : "A & B";
+      max_capacitance : 0.04;
+      max_transition : 0.5;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "A";
+        timing_sense : "positive_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.136692, 0.143852, 0.161932, 0.205119, 0.313568", \
+                  "0.141067, 0.148238, 0.16632, 0.209508, 0.317972", \
+                  "0.153614, 0.160776, 0.178877, 0.22207, 0.330568", \
+                  "0.190234, 0.19736, 0.215398, 0.258538, 0.367186", \
+                  "0.282135, 0.290211, 0.310019, 0.355532, 0.4659");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0378781, 0.0439342, 0.0609133, 0.109936, 0.257201", \
+                  "0.0379611, 0.043993, 0.0609503, 0.109951, 0.25721", \
+                  "0.0387011, 0.0446347, 0.0613646, 0.110127, 0.257241", \
+                  "0.0387961, 0.0448358, 0.0615066, 0.110095, 0.25728", \
+                  "0.0454313, 0.0515731, 0.0679925, 0.115084, 0.259311");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.168093, 0.174733, 0.191095, 0.227613, 0.30882", \
+                  "0.171618, 0.178243, 0.194601, 0.231137, 0.312354", \
+                  "0.184242, 0.190877, 0.207253, 0.24383, 0.325076", \
+                  "0.228633, 0.235126, 0.251456, 0.288008, 0.369307", \
+                  "0.357569, 0.364782, 0.382523, 0.421214, 0.504094");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0341287, 0.0386944, 0.0507035, 0.0818272, 0.165731", \
+                  "0.0341807, 0.0387327, 0.0507572, 0.0818377, 0.165733", \
+                  "0.0349338, 0.0393222, 0.0511783, 0.0821945, 0.165876", \
+                  "0.0350529, 0.0398126, 0.0515342, 0.0822122, 0.16592", \
+                  "0.0412204, 0.0456584, 0.0572156, 0.0870144, 0.168054");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : "positive_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.130273, 0.137433, 0.155509, 0.198756, 0.307513", \
+                  "0.133961, 0.141129, 0.159213, 0.202467, 0.311238", \
+                  "0.14642, 0.153582, 0.171677, 0.214938, 0.323737", \
+                  "0.188939, 0.196031, 0.214084, 0.257245, 0.366083", \
+                  "0.292776, 0.301134, 0.321299, 0.36701, 0.477615");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0378756, 0.0439252, 0.0609041, 0.109899, 0.25717", \
+                  "0.0379462, 0.043987, 0.0609225, 0.109903, 0.257171", \
+                  "0.038767, 0.0446645, 0.0612737, 0.110122, 0.257168", \
+                  "0.0384696, 0.0445583, 0.0616345, 0.110117, 0.257246", \
+                  "0.0487619, 0.0543884, 0.0700755, 0.116403, 0.25983");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.157556, 0.164149, 0.180448, 0.216763, 0.297358", \
+                  "0.16129, 0.167865, 0.184158, 0.220493, 0.301094", \
+                  "0.173357, 0.179965, 0.196254, 0.232578, 0.313202", \
+                  "0.216526, 0.223039, 0.239293, 0.275527, 0.356233", \
+                  "0.338551, 0.345913, 0.363998, 0.403266, 0.486633");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0331376, 0.0376365, 0.0494948, 0.0802913, 0.164966", \
+                  "0.0332025, 0.0376681, 0.0495483, 0.0803182, 0.164971", \
+                  "0.0337503, 0.0383353, 0.0498846, 0.0805764, 0.165102", \
+                  "0.0341165, 0.0387437, 0.0505082, 0.080969, 0.165218", \
+                  "0.041872, 0.0464099, 0.0583362, 0.0878425, 0.168734");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0130073, 0.013089, 0.0132711, 0.0135443, 0.0137098", \
+                  "0.012999, 0.0130661, 0.0132425, 0.013494, 0.0136684", \
+                  "0.0129352, 0.0129966, 0.013114, 0.0133961, 0.0135892", \
+                  "0.0127483, 0.0128392, 0.0129649, 0.0132256, 0.0134551", \
+                  "0.0126826, 0.0127132, 0.0128258, 0.0130511, 0.0132991");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0209427, 0.0210757, 0.0213364, 0.0217, 0.0220583", \
+                  "0.0210215, 0.0211117, 0.021318, 0.0216617, 0.0220202", \
+                  "0.0210685, 0.0211004, 0.0212699, 0.021589, 0.021948", \
+                  "0.0209825, 0.021078, 0.0211705, 0.0214616, 0.0218342", \
+                  "0.0212216, 0.02119, 0.021261, 0.0214731, 0.021823");
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0134997, 0.0135808, 0.0137634, 0.0140557, 0.0142906", \
+                  "0.0134963, 0.0135703, 0.0137411, 0.0140228, 0.0142617", \
+                  "0.0134188, 0.0134835, 0.013667, 0.0139312, 0.0141921", \
+                  "0.0132622, 0.0133579, 0.0134641, 0.0137458, 0.0140026", \
+                  "0.0133055, 0.0133333, 0.0134372, 0.0136358, 0.0138734");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0203066, 0.0204641, 0.0207749, 0.0212107, 0.0216289", \
+                  "0.0204229, 0.0205345, 0.02078, 0.0211906, 0.0216118", \
+                  "0.0204385, 0.0205168, 0.0206902, 0.0210625, 0.0214864", \
+                  "0.0203263, 0.0203534, 0.0205231, 0.0208652, 0.0212844", \
+                  "0.0204495, 0.0204113, 0.0204945, 0.0207222, 0.021139");
+        }
+      }
+    }
+  }
+
   cell ("mux2i_tg_2") {
     area : 23.9292;
     cell_leakage_power : 6.30127;

@@ -43,6 +43,311 @@ library ("itsel__tt_025C_1v80") {
     index_2 ("1, 2, 3, 4, 5");
   }
 
+  cell ("ha_2") {
+    area : 29.2468;
+    cell_leakage_power : 1.35287;
+    leakage_power () {
+      when : "!A&!B";
+      value : 1.334;
+    }
+    leakage_power () {
+      when : "!A&B";
+      value : 1.42791;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 1.22159;
+    }
+    leakage_power () {
+      when : "A&B";
+      value : 1.42798;
+    }
+    pg_pin ("VDD") {
+      pg_type : "primary_power";
+      voltage_name : "VDD";
+    }
+    pg_pin ("VSS") {
+      pg_type : "primary_ground";
+      voltage_name : "VSS";
+    }
+    pin ("A") {
+      direction : "input";
+      capacitance : 0.00591456;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin ("B") {
+      direction : "input";
+      capacitance : 0.00559489;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin ("SUM") {
+      direction : "output";
+      function : "A ^ B";
+      max_capacitance : 0.04;
+      max_transition : 0.5;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "A";
+        timing_sense : "non_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.201753, 0.206043, 0.216873, 0.24507, 0.325381", \
+                  "0.2051, 0.209397, 0.220234, 0.248441, 0.328754", \
+                  "0.217347, 0.221715, 0.232556, 0.26074, 0.341016", \
+                  "0.260679, 0.264885, 0.275771, 0.303989, 0.384207", \
+                  "0.379874, 0.383889, 0.394262, 0.421593, 0.501307");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0244768, 0.0288853, 0.0416017, 0.0794131, 0.196511", \
+                  "0.0245321, 0.0289883, 0.0416623, 0.0794382, 0.196521", \
+                  "0.0253394, 0.0296781, 0.0419491, 0.0796249, 0.19655", \
+                  "0.0260443, 0.0302226, 0.0421997, 0.0795518, 0.196526", \
+                  "0.0274151, 0.0308393, 0.0430853, 0.0802557, 0.196812");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.198385, 0.204292, 0.218705, 0.249868, 0.313185", \
+                  "0.201256, 0.207144, 0.221549, 0.252714, 0.316027", \
+                  "0.211486, 0.217327, 0.231754, 0.262945, 0.326255", \
+                  "0.243974, 0.249932, 0.264246, 0.295345, 0.35862", \
+                  "0.338536, 0.344609, 0.359768, 0.392078, 0.456761");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0333331, 0.0369846, 0.0464318, 0.0692335, 0.126349", \
+                  "0.0333715, 0.0370446, 0.0464737, 0.0692761, 0.126368", \
+                  "0.0339147, 0.0374866, 0.0468386, 0.0695653, 0.126504", \
+                  "0.0342029, 0.0374526, 0.046979, 0.0695696, 0.126725", \
+                  "0.0375756, 0.0416626, 0.0510733, 0.0733977, 0.129279");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : "non_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.20522, 0.209797, 0.221264, 0.249925, 0.330405", \
+                  "0.208482, 0.213061, 0.224534, 0.253204, 0.333688", \
+                  "0.220186, 0.224769, 0.236241, 0.264919, 0.345326", \
+                  "0.262684, 0.267265, 0.278776, 0.307404, 0.387792", \
+                  "0.375635, 0.38012, 0.39098, 0.418586, 0.498457");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0256827, 0.030193, 0.0431223, 0.0810796, 0.197527", \
+                  "0.0257954, 0.0302596, 0.0431628, 0.0810985, 0.197537", \
+                  "0.0270359, 0.0313369, 0.0438318, 0.0812531, 0.197577", \
+                  "0.0270302, 0.0318501, 0.0439019, 0.0814813, 0.197625", \
+                  "0.0279504, 0.0323859, 0.0445515, 0.0819167, 0.197928");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.189206, 0.195089, 0.209431, 0.240445, 0.303525", \
+                  "0.190398, 0.19627, 0.210615, 0.241649, 0.304737", \
+                  "0.198642, 0.204568, 0.218868, 0.249899, 0.313026", \
+                  "0.234941, 0.240846, 0.255158, 0.286157, 0.349246", \
+                  "0.350112, 0.356325, 0.371416, 0.403662, 0.468217");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.033331, 0.0369795, 0.0464309, 0.0692307, 0.126349", \
+                  "0.0333634, 0.0370408, 0.0464702, 0.069265, 0.126366", \
+                  "0.03388, 0.0375059, 0.0470297, 0.0696097, 0.126613", \
+                  "0.0342812, 0.0374547, 0.0469731, 0.069605, 0.126752", \
+                  "0.0388345, 0.0428246, 0.0519654, 0.0740969, 0.129419");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0265507, 0.0265949, 0.0267428, 0.0270871, 0.0275052", \
+                  "0.0264955, 0.0265313, 0.0266717, 0.0270146, 0.0274326", \
+                  "0.0264548, 0.0264363, 0.0265691, 0.0268807, 0.0272993", \
+                  "0.026394, 0.0263881, 0.0264835, 0.0267607, 0.0271877", \
+                  "0.0271801, 0.0271242, 0.0270595, 0.0272334, 0.0276112");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0292467, 0.0293472, 0.0296419, 0.030179, 0.0309008", \
+                  "0.0293833, 0.0293978, 0.0295486, 0.0300043, 0.0306965", \
+                  "0.0295579, 0.0294368, 0.0294571, 0.0297644, 0.0304558", \
+                  "0.0294896, 0.0294156, 0.0293066, 0.0295777, 0.0302134", \
+                  "0.0302089, 0.0300052, 0.0297735, 0.0298037, 0.0302691");
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0258369, 0.0258965, 0.0260925, 0.0265349, 0.0270581", \
+                  "0.0257619, 0.0258132, 0.0260051, 0.0264438, 0.0269694", \
+                  "0.0256236, 0.0255758, 0.025762, 0.0261997, 0.02673", \
+                  "0.0254075, 0.0254758, 0.0255348, 0.0259211, 0.0264676", \
+                  "0.026155, 0.0260702, 0.0260099, 0.0261961, 0.0266775");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.028981, 0.029052, 0.0292963, 0.0297861, 0.0304555", \
+                  "0.0290331, 0.0290214, 0.0291394, 0.0295681, 0.030228", \
+                  "0.0290006, 0.0288867, 0.0289293, 0.0292364, 0.0298871", \
+                  "0.0291789, 0.0289238, 0.0288994, 0.0291442, 0.0296954", \
+                  "0.0306256, 0.0304009, 0.0301513, 0.0301322, 0.0305256");
+        }
+      }
+    }
+    pin ("COUT") {
+      direction : "output";
+      function : "A & B";
+      max_capacitance : 0.04;
+      max_transition : 0.5;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "A";
+        timing_sense : "positive_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0895715, 0.0947713, 0.10799, 0.140377, 0.224837", \
+                  "0.0933387, 0.0985399, 0.111761, 0.144157, 0.228644", \
+                  "0.10377, 0.108962, 0.12221, 0.154552, 0.239084", \
+                  "0.134225, 0.139511, 0.152933, 0.185478, 0.27022", \
+                  "0.19163, 0.198061, 0.213454, 0.248601, 0.334984");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0262354, 0.0309531, 0.0443836, 0.083965, 0.204021", \
+                  "0.0263622, 0.031049, 0.0444346, 0.0839767, 0.204031", \
+                  "0.0274873, 0.0320177, 0.0447482, 0.0842175, 0.20408", \
+                  "0.0281235, 0.0330619, 0.0457911, 0.0846929, 0.204093", \
+                  "0.0358361, 0.040508, 0.0533251, 0.0902469, 0.206674");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.121203, 0.126186, 0.138363, 0.165124, 0.223405", \
+                  "0.12454, 0.12953, 0.14171, 0.168491, 0.226786", \
+                  "0.136713, 0.141626, 0.153899, 0.180688, 0.239005", \
+                  "0.180126, 0.185022, 0.197244, 0.223996, 0.282403", \
+                  "0.289924, 0.295936, 0.310549, 0.341283, 0.40372");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0251562, 0.0285226, 0.0372375, 0.0593016, 0.117185", \
+                  "0.0252209, 0.0285664, 0.0372731, 0.0593287, 0.117204", \
+                  "0.0261591, 0.0292422, 0.037779, 0.0598077, 0.117349", \
+                  "0.0267305, 0.0289965, 0.0382263, 0.0601193, 0.117499", \
+                  "0.0354801, 0.0393899, 0.0481154, 0.0691593, 0.123601");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : "positive_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0852993, 0.0904979, 0.103717, 0.136171, 0.220962", \
+                  "0.0887417, 0.0939415, 0.107165, 0.139631, 0.22445", \
+                  "0.10024, 0.105494, 0.11869, 0.151154, 0.235974", \
+                  "0.137112, 0.142437, 0.155838, 0.188373, 0.273286", \
+                  "0.197901, 0.204545, 0.220639, 0.256055, 0.342502");
+        }
+        rise_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0262341, 0.0309561, 0.0443756, 0.0839357, 0.203997", \
+                  "0.0263212, 0.0310242, 0.0444291, 0.0839502, 0.203997", \
+                  "0.0270447, 0.0316228, 0.0449792, 0.0841367, 0.203997", \
+                  "0.0291594, 0.0334387, 0.0460031, 0.0848113, 0.20415", \
+                  "0.039232, 0.0440992, 0.0559503, 0.0917532, 0.207387");
+        }
+        cell_fall ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.113628, 0.118547, 0.130641, 0.157258, 0.215208", \
+                  "0.116867, 0.121791, 0.133888, 0.16052, 0.218479", \
+                  "0.128393, 0.133239, 0.145396, 0.17202, 0.229988", \
+                  "0.171031, 0.175879, 0.187958, 0.214481, 0.272571", \
+                  "0.272746, 0.27897, 0.29363, 0.324895, 0.38813");
+        }
+        fall_transition ("delay_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0240684, 0.0274163, 0.0360798, 0.0579901, 0.116744", \
+                  "0.0241648, 0.0274689, 0.036117, 0.0580209, 0.116764", \
+                  "0.0251253, 0.0279855, 0.0365409, 0.0585372, 0.116913", \
+                  "0.0254358, 0.0283413, 0.0370085, 0.0589554, 0.117151", \
+                  "0.0355287, 0.0390033, 0.0482131, 0.0694813, 0.125057");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.016075, 0.0161271, 0.0162838, 0.0165447, 0.0166353", \
+                  "0.0159903, 0.0160445, 0.0161979, 0.0164688, 0.0165686", \
+                  "0.0160442, 0.0160467, 0.0160455, 0.0163969, 0.0164766", \
+                  "0.0156866, 0.0157345, 0.0157871, 0.0161251, 0.0162806", \
+                  "0.0158381, 0.0158668, 0.0159473, 0.0161178, 0.0163107");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0265507, 0.0265949, 0.0267428, 0.0270871, 0.0275052", \
+                  "0.0264955, 0.0265313, 0.0266717, 0.0270146, 0.0274326", \
+                  "0.0264548, 0.0264363, 0.0265691, 0.0268807, 0.0272993", \
+                  "0.026394, 0.0263881, 0.0264835, 0.0267607, 0.0271877", \
+                  "0.0271801, 0.0271242, 0.0270595, 0.0272334, 0.0276112");
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0166825, 0.0167349, 0.0168954, 0.0171825, 0.0173782", \
+                  "0.0166331, 0.0166762, 0.0168341, 0.0171535, 0.0173458", \
+                  "0.0165492, 0.0166498, 0.0166519, 0.0169532, 0.0172376", \
+                  "0.0163256, 0.0164563, 0.0164433, 0.0167674, 0.0169435", \
+                  "0.016806, 0.0168367, 0.0168378, 0.0169772, 0.01715");
+        }
+        fall_power ("energy_5x5") {
+          index_1 ("0.005, 0.016, 0.05, 0.16, 0.5");
+          index_2 ("0.0005, 0.0015, 0.0045, 0.0135, 0.04");
+          values ("0.0258369, 0.0258965, 0.0260925, 0.0265349, 0.0270581", \
+                  "0.0257619, 0.0258132, 0.0260051, 0.0264438, 0.0269694", \
+                  "0.0256236, 0.0255758, 0.025762, 0.0261997, 0.02673", \
+                  "0.0254075, 0.0254758, 0.0255348, 0.0259211, 0.0264676", \
+                  "0.026155, 0.0260702, 0.0260099, 0.0261961, 0.0266775");
+        }
+      }
+    }
+  }
+
   cell ("mux2i_tg_2") {
     area : 23.9292;
     cell_leakage_power : 1.33604;

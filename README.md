@@ -11,14 +11,21 @@ the kit's cells (sky130_fd_sc_hd). Every view is rebuilt from source at every la
 | --- | --- | --- | --- | --- |
 | mux2i_tg_2 | Y = !(S ? A : B) | A B S Y | 4.14 x 5.78 | transmission-gate form, N1 and N2 strapped |
 | mux2i_ts_2 | Y = !(S ? A : B) | A B S Y | 4.14 x 5.78 | tristate form, the same layout without the straps |
+| ha_2 | SUM = A ^ B, COUT = A & B | A B SUM COUT | 5.06 x 5.78 | NAND2, OAI21 for XNOR, two output inverters |
 | tap | none | | 0.46 x 5.78 | the library's tap cell and endcap |
 
 Every cell also has VDD and VSS. The mux pair is drawn from one source,
 cells/mux2i/mux2i.py, and the two cells differ only in the licons and li1 that join the
 n and p sides of N1 and N2. Each holds 8 data-path devices (nfet 1.3 um, pfet 2.0 um,
-one finger each) and its own select inverter of the same size. The adders, the
+one finger each) and its own select inverter of the same size. The full adders, the
 compressor and the row cells for the routed block follow in later landings, and
 signoff/pending lists every part that is not built yet.
+
+ha_2 (cells/ha/ha.py) holds 14 devices. A NAND2 of A and B drives the COUT inverter and
+the NAND input of an OAI21, whose output is XNOR, and the SUM inverter restores it. Core
+devices are 0.84 um and the output inverters have the data path's widths. Its pull-down
+network splits the n row into three islands, and the two diffusion breaks set the width
+at 11 sites. NAND is joined in met1, so its wire crosses A and B.
 
 ## Template
 
@@ -31,7 +38,7 @@ PDKMaster technology wherever it holds them.
 | site | itsel_tall, 0.46 um by 5.78 um, CLASS CORE, SYMMETRY Y |
 | rails | met1 0.48 um over li1 0.34 um, both centred on the cell edge, mcon at every site |
 | taps | continuous ptap under VSS and ntap under VDD in every cell |
-| signal pins | li1; Y covers a point of the kit's li1 grid, while S, A and B of the mux pair miss it by 0.21 to 0.23 um (listed on signoff/pending) |
+| signal pins | li1; Y and every pin of ha_2 cover a point of the kit's li1 grid, while S, A and B of the mux pair miss it by 0.21 to 0.23 um (listed on signoff/pending) |
 | devices | nfet_01v8 and pfet_01v8, L = 0.15 um |
 
 The height is the fewest tracks from 15 to 18 at which the mux's split select column
