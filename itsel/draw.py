@@ -126,6 +126,23 @@ class CellLayout:
         self.square("licon", x, y, r.licon, net)
         self.rect("li", x - r.li_width / 2, y - r.li_width, x + r.li_width / 2, y + r.li_width, net)
 
+    def poly_contact(self, x, y, net):
+        """Poly pad and licon with no li1 of their own, for a gate that lands on a li1 track."""
+        r = self.rules
+        self.rect("poly", x - r.pad_width / 2, y - r.pad_height / 2, x + r.pad_width / 2,
+                  y + r.pad_height / 2, net)
+        self.square("licon", x, y, r.licon, net)
+
+    def li_track(self, y, left, right, net, pin=False):
+        """Horizontal li1 from the contact at left to the one at right, enclosing both ends."""
+        r = self.rules
+        end = r.licon / 2 + r.li_licon_end
+        box = (left - end, y - r.li_width / 2, right + end, y + r.li_width / 2)
+        if pin:
+            self.pin(net, *box)
+        else:
+            self.rect("li", *box, net)
+
     def mcon(self, x, y, net):
         """mcon with a met1 landing that encloses it on every side by the wider rule."""
         r = self.rules

@@ -11,14 +11,21 @@ the kit's cells (sky130_fd_sc_hd). Every view is rebuilt from source at every la
 | --- | --- | --- | --- | --- |
 | mux2i_tg_2 | Y = !(S ? A : B) | A B S Y | 4.14 x 5.78 | transmission-gate form, N1 and N2 strapped |
 | mux2i_ts_2 | Y = !(S ? A : B) | A B S Y | 4.14 x 5.78 | tristate form, the same layout without the straps |
+| fa_mirror_2 | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | A B CIN SUM COUT | 7.36 x 5.78 | mirror adder, 24 core devices and two output inverters |
 | tap | none | | 0.46 x 5.78 | the library's tap cell and endcap |
 
 Every cell also has VDD and VSS. The mux pair is drawn from one source,
 cells/mux2i/mux2i.py, and the two cells differ only in the licons and li1 that join the
 n and p sides of N1 and N2. Each holds 8 data-path devices (nfet 1.3 um, pfet 2.0 um,
-one finger each) and its own select inverter of the same size. The adders, the
-compressor and the row cells for the routed block follow in later landings, and
-signoff/pending lists every part that is not built yet.
+one finger each) and its own select inverter of the same size.
+
+fa_mirror_2 is drawn from cells/fa_mirror/fa_mirror.py. Its 24 core devices are 0.84 um
+wide, and its output inverters have the mux's widths. The carry stage shares one
+diffusion strip with the COUT inverter and the sum stage another with the SUM inverter.
+Every gate lands on a li1 track of its net between the rows, so CON, SN and both outputs
+join their n and p sides in met1. The other adders, the compressor and the row cells for
+the routed block follow in later landings, and signoff/pending lists every part that is
+not built yet.
 
 ## Template
 
