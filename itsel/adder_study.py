@@ -12,11 +12,12 @@ from .library import ROOT, cells
 BUILD = ROOT / "build" / "study" / "adders"
 REPORT = ROOT / "build" / "signoff" / "itsel" / "report.json"
 OURS = ("ha_2", "fa_mirror_2")
-KIT = ("sky130_fd_sc_hd__ha_1", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__fa_2")
+KIT = ("sky130_fd_sc_hd__ha_1", "sky130_fd_sc_hd__ha_2", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__fa_2")
 PENDING = ROOT / "signoff" / "pending"
 PLANNED = ("fa_tg_2",)
 KIND = {"ha_2": "ha_2", "fa_mirror_2": "fa_mirror_2", "sky130_fd_sc_hd__ha_1": "ha_2",
-        "sky130_fd_sc_hd__fa_1": "fa_mirror_2", "sky130_fd_sc_hd__fa_2": "fa_mirror_2"}
+        "sky130_fd_sc_hd__ha_2": "ha_2", "sky130_fd_sc_hd__fa_1": "fa_mirror_2",
+        "sky130_fd_sc_hd__fa_2": "fa_mirror_2"}
 
 
 def adder(name):

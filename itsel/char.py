@@ -32,6 +32,12 @@ SCREEN = ((0, 0), (0, 4), (4, 0), (4, 4))
 TOP = (4, 4)
 DISAGREE = 0.02                                      # another screened corner's slowest state must lead by this
 RAMP_SHARE = 0.6                                     # 20 to 80 % of a straight 0 to 100 % ramp
+WINDOW_MARGIN = 1e-9                                 # after twice the ramp, before the load's share
+
+# The largest step is given apart from the print step, because ngspice otherwise takes the
+# print step as its largest, which held a 5 ps ramp's 1 ps steps over a whole window and
+# made the mirror adder's transients four times as long.
+MAX_STEP = 10e-12
 
 # HISTORY AND SETTLING
 SET_TIME = 50e-12                                    # switches set the inner nets this long
@@ -299,7 +305,7 @@ def job_deck(cell, name, netlist, corner, pin, set_nodes=()):
 def window(slew, load):
     """Time from an input edge until every output has settled, with margin."""
     full = slew / RAMP_SHARE
-    return 2 * full + 0.5e-9 + 30e-12 * load * 1e15
+    return 2 * full + WINDOW_MARGIN + 30e-12 * load * 1e15
 
 
 @dataclass
@@ -368,7 +374,7 @@ def point_commands(bench, index, state, slew, load, scale=1):
     lines += bench.set_lines(state)
     lines += ["reset", "save " + " ".join([f"v({pin.lower()})"] + [f"v({o.lower()})" for o in cell.outputs]
                                             + ["i(vdd)", "i(vpin)"]),
-              f"tran {max(1e-12, min(times['full'] / 10, 10e-12)):.4g} {times['stop']:.6g}"]
+              f"tran {max(1e-12, min(times['full'] / 10, MAX_STEP)):.4g} {times['stop']:.6g} 0 {MAX_STEP:g}"]
     names = []
     for number, begin, last in windows(times):
         lines += [f"meas tran v{number}_{out} find v({out.lower()}) at={last:.6g}" for out in cell.outputs]
