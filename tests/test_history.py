@@ -89,7 +89,7 @@ def test_a_small_switching_charge_keeps_the_floor():
 
 # A WEAK STAGE WITH A LARGE LOAD
 # A run counts by its window's multiple, so a point that settles in the second window counts 1 + 2.
-@pytest.mark.parametrize("case, runs", [("slow_output_2f.spice", 3), ("slow_output_100f.spice", None)])
+@pytest.mark.parametrize("case, runs", [("slow_output_second_window.spice", 3), ("slow_output_never.spice", None)])
 def test_a_slow_output_is_run_again_in_a_longer_window_and_fails_past_the_bound(tmp_path, case, runs):
     corner = spice.corners()["tt"]
     bench, states = char.open_bench(INVERTER, "slow_1", CASES / case, corner, "A", tmp_path)
