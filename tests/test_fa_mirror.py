@@ -3,45 +3,13 @@ import re
 import pytest
 
 from conftest import ROOT
-from itsel.template import TEMPLATE
+from itsel import char, spice
 
 DEVICE = re.compile(r"^[MX]\S*\s.*?\b(?:sky130_fd_pr__)?([np]fet_01v8)\b", re.I)
 
 
 def devices(path):
     return [m.group(1).lower() for line in path.read_text().splitlines() if (m := DEVICE.match(line))]
-
-
-def holds_grid_square(box):
-    """True when a full li1 contact square on the kit's li1 grid lies inside box."""
-    (pitch_x, pitch_y), (offset_x, offset_y) = TEMPLATE.li_grid, TEMPLATE.li_offset
-    half = TEMPLATE.rules.li_width / 2
-    left, bottom, right, top = box
-    for i in range(int(right / pitch_x) + 2):
-        x = offset_x + pitch_x * i
-        for j in range(int(top / pitch_y) + 2):
-            y = offset_y + pitch_y * j
-            if left - 1e-9 <= x - half and x + half <= right + 1e-9 \
-                    and bottom - 1e-9 <= y - half and y + half <= top + 1e-9:
-                return True
-    return False
-
-
-@pytest.mark.parametrize("box, held", [
-    ((0.145, 0.395, 0.345, 1.735), True),
-    ((0.15, 0.395, 0.345, 1.735), False),
-    ((0.145, 0.425, 0.315, 0.595), True),
-    ((0.145, 0.425, 0.315, 0.59), False),
-])
-def test_grid_square(box, held):
-    assert holds_grid_square(box) == held
-
-
-def test_every_signal_pin_holds_a_grid_contact(library):
-    drawing = library["fa_mirror_2"].draw()
-    for net in ("A", "B", "CIN", "SUM", "COUT"):
-        boxes = [p.box for p in drawing.pins if p.net == net and p.layer == "li"]
-        assert any(holds_grid_square(b) for b in boxes), f"pin {net} holds no li1 grid contact"
 
 
 def test_schematic_holds_28_devices():
@@ -55,3 +23,47 @@ def test_extracted_netlist_holds_28_devices():
     assert path.is_file(), f"{path} is missing: run make extract first"
     found = devices(path)
     assert (found.count("nfet_01v8"), found.count("pfet_01v8")) == (14, 14)
+
+
+class Recorded(char.Session):
+    """A session that keeps everything that ngspice printed."""
+
+    printed = ""
+
+    def command(self, lines):
+        text = super().command(lines)
+        self.printed += text
+        return text
+
+
+def test_outputs_that_switch_together_share_the_supply_energy_of_their_edge(library, tmp_path):
+    # A rising with B low and CIN high takes SUM down and COUT up, and A falling the reverse.
+    cell = library["fa_mirror_2"]
+    corner = spice.corners()["tt"]
+    path = ROOT / "build" / "extracted" / "fa_mirror_2.spice"
+    assert path.is_file(), f"{path} is missing: run make extract first"
+    probe, states = char.open_bench(cell, "fa_mirror_2", path, corner, "A", tmp_path / "probe")
+    probe.session.close()
+    state = {"B": 0, "CIN": 1}
+    index = [s for s, _ in states].index(state)
+    edges = states[index][1]
+    assert edges == {"SUM": "fall", "COUT": "rise"}
+    session = Recorded(char.job_deck(cell, "fa_mirror_2", path, corner, "A", probe.set_nodes), tmp_path, "job")
+    bench = char.Bench(session, cell, "A", corner.vdd, probe.set_nodes)
+    slew, load = char.SLEWS[2], char.loads("fa_mirror_2")[2]
+    try:
+        point = char.measure_point(bench, index, state, edges, slew, load)
+    finally:
+        session.close()
+    assert session.transients == 1
+    run = spice.figures(session.printed, ["q1", "q2"])
+    times = char.timing(slew, load)
+    vdd = corner.vdd
+
+    # Each edge raises one output, so one load's C V^2 comes off each.
+    rise = -run["q1"] * vdd + bench.leak(state, 1) * vdd * (times["g2"] - times["t1"]) - load * vdd ** 2
+    fall = -run["q2"] * vdd + bench.leak(state, 0) * vdd * (times["stop"] - times["t2"]) - load * vdd ** 2
+    assert point[("SUM", "fall")]["energy"] + point[("COUT", "rise")]["energy"] == pytest.approx(rise, rel=1e-9, abs=0)
+    assert point[("SUM", "rise")]["energy"] + point[("COUT", "fall")]["energy"] == pytest.approx(fall, rel=1e-9, abs=0)
+    assert point[("SUM", "fall")]["energy"] == point[("COUT", "rise")]["energy"]
+    assert rise > 0 and fall > 0

@@ -145,15 +145,40 @@ def grid_points(rect):
             if left <= x <= right and bottom <= y <= top]
 
 
-@pytest.mark.parametrize("cell", [
-    pytest.param(name, marks=pending_miss(f"miss:pins:{name}")) for name in ("mux2i_tg_2", "mux2i_ts_2")
-])
-def test_every_signal_pin_covers_a_point_of_the_li1_grid(mux_gds, cell):
-    _, _, pins, _, scale = lef.abstract(mux_gds[cell], cell, MUX_PORTS)
-    for net in MUX_PORTS:
+def contact_points(rect, size=0.17):
+    """Grid points whose contact-sized square lies inside a rectangle."""
+    half = size / 2 - 1e-6
+    left, bottom, right, top = rect
+    return grid_points((left + half, bottom + half, right - half, top - half))
+
+
+LOGIC_CELLS = ("mux2i_tg_2", "mux2i_ts_2", "ha_2", "fa_mirror_2")
+
+
+@pytest.mark.parametrize("cell", [pytest.param(name, marks=pending_miss(f"miss:pins:{name}"))
+                                  for name in LOGIC_CELLS])
+def test_every_signal_pin_holds_a_full_contact_on_the_li1_grid(library, tmp_path, cell):
+    ports = dict(library[cell].ports)
+    gds = write_gds(library[cell].draw(), tmp_path / f"{cell}.gds")
+    _, _, pins, _, scale = lef.abstract(gds, cell, ports)
+    for net in ports:
         rects = [(b.left * scale, b.bottom * scale, b.right * scale, b.top * scale)
                  for layer, b in pins[net] if layer == "li1"]
-        assert any(grid_points(r) for r in rects), f"{cell} pin {net} covers no li1 grid point"
+        assert any(contact_points(r) for r in rects), f"{cell} pin {net} holds no full li1 grid contact"
+
+
+def test_every_logic_cell_is_held_to_the_grid(library):
+    assert set(LOGIC_CELLS) == {name for name, cell in library.items() if cell.function}
+
+
+@pytest.mark.parametrize("rect, held", [
+    ((0.145, 0.395, 0.345, 1.735), True),
+    ((0.15, 0.395, 0.345, 1.735), False),
+    ((0.145, 0.425, 0.315, 0.595), True),
+    ((0.145, 0.425, 0.315, 0.59), False),
+])
+def test_a_contact_just_past_the_rectangle_is_not_held(rect, held):
+    assert bool(contact_points(rect)) == held
 
 
 def test_grid_points_of_a_rectangle():

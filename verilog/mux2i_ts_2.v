@@ -8,8 +8,8 @@ module mux2i_ts_2 (A, B, S, Y);
   assign Y = !((S & A) | (!S & B));
   // cell_rise and cell_fall at entry [2][2], the third slew and the third load
   specify
-    (A => Y) = (0.112066, 0.0598933);
-    (B => Y) = (0.113007, 0.0611607);
-    (S => Y) = (0.115843, 0.0971044);
+    (A => Y) = (0.112032, 0.0599222);
+    (B => Y) = (0.112996, 0.0611255);
+    (S => Y) = (0.115812, 0.0971529);
   endspecify
 endmodule
