@@ -133,6 +133,14 @@ from the current at the window's end, and the supply current is averaged over th
 tenth of the window because a single sample shows the trapezoidal method's ringing
 (tens of nA either side).
 
+The window after each edge is twice the ramp, 1 ns and 30 ps per fF of load. The
+mirror adder's SUM takes up to 0.55 ns after A falls at ss at the smallest slew and
+load, so a margin of 0.5 ns failed its measure there. The largest time step is 10 ps,
+given apart from the print step: with the print step as its largest step, ngspice kept
+a 5 ps ramp's 1 ps steps over the whole window and the adder's transients ran four times
+as long. On four points of fa_mirror_2 at tt the 10 ps step moved no delay by more than
+0.3 ps against the 1 ps step.
+
 The budget counts every transient that was run, a retry by its window's multiple, and
 the characteriser fails after the run when a cell or the library is past its budget.
 It refuses a netlist with no resistor, so a capacitance-only extraction left in
@@ -176,6 +184,20 @@ row's devices and widths beside it, and the kit's _2 cells are run as well.
 
 At -40 C even 1e-15 S adds about a third to the leakage of a state whose off devices
 pass some tens of fA, so the ff and cold corners state that floor beside their leakage.
+
+Adder study
+-----------
+
+The adder bench (benches/adder_bench.py) runs one transient a cell and corner that walks
+every ordered pair of different input vectors once (56 transitions for a full adder, 12
+for a half adder), from 100 ps ramps into 10 fF on each output. Delays are taken on the
+transitions that change one input, and the worst over side states and edges is kept.
+Energy per vector is the supply energy of a transition less the destination vector's
+leakage, loads included. The bench compares every window with the function only for the
+kit's cells, because signoff's logic check judges ours, and the study quotes signoff's
+logic items for them. Every cell also runs from a capacitance-only extraction for the
+Wire R column, as in the mux study. The kit's ha_2 is run beside our ha_2, so that one
+kit row has the same drive.
 
 Elmore walk
 -----------

@@ -103,10 +103,15 @@ def run(deck, folder, name, timeout=1800):
 # ngspice goes on past a line that it drops with a warning, so a warning fails the run too.
 TROUBLE = re.compile(r"\berror\b|warning|failed|singular|aborted", re.IGNORECASE)
 
+# BSIM4's parameter check prints this for the kit's pfet_01v8_hvt bin at 0.42 um in the ss
+# corner (sky130_fd_sc_hd__ha_1) and simulates with the value, so it drops nothing.
+MODEL_NOTICE = re.compile(r"Warning: Eta0 = -[0-9.]+(e-?[0-9]+)? is negative\.")
+
 
 def check(output, where):
     """Raise on any ngspice error, warning or failed measure in the output."""
-    bad = [line.strip() for line in output.splitlines() if TROUBLE.search(line)]
+    bad = [line.strip() for line in output.splitlines()
+           if TROUBLE.search(line) and not MODEL_NOTICE.fullmatch(line.strip())]
     if bad:
         raise SpiceError(f"{where}: {'; '.join(bad[:3])}")
 

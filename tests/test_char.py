@@ -491,3 +491,19 @@ def test_a_library_that_ran_past_its_budget_fails(monkeypatch, over):
             char.check_counts(counts)
     else:
         char.check_counts(counts)
+
+
+@pytest.mark.parametrize("line, passes", [
+    ("Warning: Eta0 = -0.0286127 is negative.", True),
+    ("Warning: Eta0 = -2.5e-3 is negative.", True),
+    ("Warning: Eta0 = 0.0286127 is negative.", False),
+    ("Warning: Eta0 = -0.0286127 is negative. Line dropped", False),
+    ("Warning: K1 = -0.1 is negative.", False),
+    ("Warning: can't find model 'sky130_fd_pr__nfet_01v8' from line", False),
+])
+def test_only_the_kit_models_eta0_notice_passes_the_output_check(line, passes):
+    if passes:
+        spice.check(f"{line}\n@ d = 1\n", "deck")
+    else:
+        with pytest.raises(spice.SpiceError):
+            spice.check(f"{line}\n@ d = 1\n", "deck")

@@ -79,13 +79,18 @@ verilog/ take their specify delays from the centre of the tt tables.
 
 ## Study
 
-`make study` runs our mux pair and the kit's sky130_fd_sc_hd__mux2i_1 and mux2i_2 under
+`make study` runs the mux study and the adder study. The mux study runs our mux pair and
+the kit's sky130_fd_sc_hd__mux2i_1 and mux2i_2 under
 one driver and two loads, measures the devices' effective resistance and junction
 capacitance, walks the Elmore model (itsel/elmore.py) in its textbook and extracted
 modes, and writes doc/mux_study.rst, which names the run that made its figures. Every
 cell, ours and the kit's, is simulated from the RC netlist that `signoff extract` writes
 (the kit's through signoff/study.toml) and again from a capacitance-only one
-(signoff/study_c.toml), which shows what its wire resistance costs.
+(signoff/study_c.toml), which shows what its wire resistance costs. The adder study
+(itsel/adder_study.py) runs the adder bench (benches/adder_bench.py) on ha_2 and
+fa_mirror_2 and the kit's ha_1, ha_2, fa_1 and fa_2, and writes doc/adder_study.rst: the
+worst delay from each input to each output, CIN to COUT apart, the energy of each of the
+56 transitions between input vectors (12 for a half adder), leakage, area and devices.
 
 ## Use
 
@@ -97,7 +102,7 @@ Two commands build and check everything:
 `make views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and
 those committed views must equal the rebuilt ones. `make extract` writes the extracted
 netlists, `make liberty` characterises (ITSEL_JOBS sets the number of ngspice jobs at
-once, the default being the cores this process may use) and `make study` runs the mux study.
+once, the default being the cores this process may use) and `make study` runs both studies.
 `make release` runs `signoff run --release`, which checks up to 5,000 junctions in the
 abutment check instead of 500 and fails while signoff/pending holds a row.
 
