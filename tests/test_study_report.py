@@ -142,3 +142,17 @@ def test_rc_and_capacitance_only_netlists_are_told_apart():
         study.check_parasitics(MUX_TG_EXTRACTED, False)
     with pytest.raises(RuntimeError, match="an RC"):
         study.check_parasitics(CASES / "rail_cap_1f.spice", True)
+
+
+# REVISION
+def test_the_studies_own_documents_leave_the_revision_clean(monkeypatch, tmp_path):
+    import subprocess
+    calls = []
+
+    def fake_run(command, **options):
+        calls.append(command)
+        return subprocess.CompletedProcess(command, 0, stdout="abcdef012345\n" if "rev-parse" in command else "")
+    monkeypatch.setattr(study.subprocess, "run", fake_run)
+    assert study.revision() == "abcdef012345"
+    status = [c for c in calls if "status" in c][0]
+    assert ":(exclude)doc/*_study.rst" in status
