@@ -15,8 +15,9 @@ from itsel.char import evaluate
 
 RAMP = 100e-12                                       # 0 to 100 %
 LOAD = 10e-15                                        # on every output
-STEP = 2e-9                                          # one window a vector
-HIGH, LOW = 0.9, 0.1                                 # settled levels, share of VDD
+STEP = 3e-9                                          # one window a vector
+HIGH, LOW = 0.9, 0.1                                 # logic levels, share of VDD
+SETTLED = 0.01                                       # of VDD from the rail at each window's end
 GATE_LENGTH = 0.15                                   # um, every device of these cells
 ALIASES = {"VDD": ("VDD", "VPWR", "VPB"), "VSS": ("VSS", "VGND", "VNB")}
 
@@ -176,6 +177,21 @@ def check_function(adder, sequence, values, vdd, cell):
                 raise BenchError(f"{cell}: {out} is {voltage:.3g} V at {state}, where {expected} is due")
 
 
+def check_settled(adder, sequence, values, vdd, cell):
+    """Every output within the bench's share of its rail at every window's end."""
+    for index, inputs in enumerate(sequence):
+        for out, expression in adder.function.items():
+            voltage = values[f"v{index}_{out}"]
+            if abs(voltage - evaluate(expression, inputs) * vdd) > SETTLED * vdd:
+                raise BenchError(f"{cell}: {out} has not settled at the end of window {index} "
+                                 f"({voltage:.4g} V)")
+
+
+def applied(sequence, adder):
+    """The input vectors that the sequence applies, as bit strings in the inputs' order."""
+    return sorted({"".join(str(v[pin]) for pin in adder.inputs) for v in sequence})
+
+
 def worst_delays(records):
     """The largest delay of each (input, output) over side states and edges."""
     worst = {}
@@ -218,11 +234,12 @@ def hand_energy(netlist, adder, before, after, params, vdd):
     return total * vdd * vdd
 
 
-def measure(cell, netlist, adder, corner, folder, check=True):
+def measure(cell, netlist, adder, corner, folder):
     """Delays, energies and leakage of one cell at one corner, in SI units.
 
-    check compares every window with the function, which the kit's cells need because
-    signoff's logic check judges only ours.
+    Every window is compared with the function, ours included: signoff's logic check
+    judges our cells too, but its report counts steps and does not say which vectors
+    they were.
     """
     path = Path(netlist)
     if not path.is_file():
@@ -237,18 +254,17 @@ def measure(cell, netlist, adder, corner, folder, check=True):
         leaks = spice.figures(spice.run(leak_deck, folder, f"{run_name}_leakage"), leak_names)
     except spice.SpiceError as error:
         # A wrong output fails its delay measure, so the levels are judged first where they printed.
-        if check:
-            output = Path(folder) / f"{run_name}.out"
-            levels = [n for n in names if n.startswith("v")]
-            try:
-                printed = spice.figures(output.read_text(), levels) if output.is_file() else None
-            except spice.SpiceError:
-                printed = None
-            if printed:
-                check_function(adder, sequence, printed, corner.vdd, cell)
+        output = Path(folder) / f"{run_name}.out"
+        levels = [n for n in names if n.startswith("v")]
+        try:
+            printed = spice.figures(output.read_text(), levels) if output.is_file() else None
+        except spice.SpiceError:
+            printed = None
+        if printed:
+            check_function(adder, sequence, printed, corner.vdd, cell)
         raise BenchError(f"{cell}: {error}") from None
-    if check:
-        check_function(adder, sequence, values, corner.vdd, cell)
+    check_function(adder, sequence, values, corner.vdd, cell)
+    check_settled(adder, sequence, values, corner.vdd, cell)
 
     leakage = {}
     for name, current in leaks.items():
@@ -267,8 +283,7 @@ def measure(cell, netlist, adder, corner, folder, check=True):
                 edge = "rise" if evaluate(adder.function[out], after) else "fall"
                 records.append((pin, out, edge, values[name]))
     worst = worst_delays(records)
-    return {"cell": cell, "corner": corner.name, "vdd": corner.vdd, "checked": check,
-            "vectors": len({tuple(v.values()) for v in sequence}),
+    return {"cell": cell, "corner": corner.name, "vdd": corner.vdd, "applied": applied(sequence, adder),
             "delays": {f"{pin}-{out}": {"delay": delay, "edge": edge}
                        for (pin, out), (delay, edge) in worst.items()},
             "transitions": transitions,

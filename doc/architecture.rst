@@ -135,11 +135,13 @@ tenth of the window because a single sample shows the trapezoidal method's ringi
 
 The window after each edge is twice the ramp, 1 ns and 30 ps per fF of load. The
 mirror adder's SUM takes up to 0.55 ns after A falls at ss at the smallest slew and
-load, so a margin of 0.5 ns failed its measure there. The largest time step is 10 ps,
-given apart from the print step: with the print step as its largest step, ngspice kept
-a 5 ps ramp's 1 ps steps over the whole window and the adder's transients ran four times
-as long. On four points of fa_mirror_2 at tt the 10 ps step moved no delay by more than
-0.3 ps against the 1 ps step.
+load, so a margin of 0.5 ns failed its measure there. The largest time step is given
+apart from the print step: with the print step as its largest step, ngspice kept a 5 ps
+ramp's 1 ps steps over the whole window and the adder's transients ran four times as
+long. The largest step follows the load per unit of drive, 2.2 ps per fF, from 3 ps at
+the smallest loads to 10 ps. A flat 10 ps kept delays within 0.3 ps of a 1 ps run but
+read ha_2's 25 ps output slews 1.3 to 1.8 ps long at the two smallest loads, and 3 ps
+reads them within 0.14 ps (ha_2, tt, eight points of the A pin).
 
 The budget counts every transient that was run, a retry by its window's multiple, and
 the characteriser fails after the run when a cell or the library is past its budget.
@@ -189,15 +191,18 @@ Adder study
 -----------
 
 The adder bench (benches/adder_bench.py) runs one transient a cell and corner that walks
-every ordered pair of different input vectors once (56 transitions for a full adder, 12
-for a half adder), from 100 ps ramps into 10 fF on each output. Delays are taken on the
-transitions that change one input, and the worst over side states and edges is kept.
-Energy per vector is the supply energy of a transition less the destination vector's
-leakage, loads included. The bench compares every window with the function only for the
-kit's cells, because signoff's logic check judges ours, and the study quotes signoff's
-logic items for them. Every cell also runs from a capacitance-only extraction for the
-Wire R column, as in the mux study. The kit's ha_2 is run beside our ha_2, so that one
-kit row has the same drive.
+every ordered pair of different input vectors once, in a fixed order (56 transitions for
+a full adder, 12 for a half adder), from 100 ps ramps into 10 fF on each output, 3 ns a
+vector. Delays are taken on the transitions that change one input, and the worst over
+side states and edges is kept. Energy per vector is the supply energy of a transition
+less the destination vector's leakage, loads included. Single transitions move by up to
+a third with the walk's order, because each starts from the charge that the one before
+left, so the study gives only the mean and the maximum. Every window of every cell, ours
+included, must end with each output within 1% of VDD of the rail that its function
+gives. signoff's logic check judges our cells as well, but its report gives a count of
+steps and not the vectors, so it cannot show that every vector was applied. Every cell
+also runs from a capacitance-only extraction for the Wire R column, as in the mux study.
+The kit's ha_2 is run beside our ha_2, so that one kit row has the same drive.
 
 Elmore walk
 -----------

@@ -353,4 +353,63 @@ the tristate mux.
      - The study sets our ha_2 only beside the kit's ha_1, of half its drive.
      - low
      - The adder study runs the kit's ha_2 as well.
-     - open: the adder study (doc/adder_study.rst)
+     - `make study` (doc/adder_study.rst)
+
+Review of the adder study and the characteriser's window and step
+-----------------------------------------------------------------
+
+The adder bench and the new window and time step went through the same review. The
+reviewer ran schematic-level decks of an ha_2 path, a mirror adder at our widths and the
+kit's fa_1 netlist. It found the leakage subtraction, the walk's order (mean and maximum
+energy move 1% or less over five orders) and the energy of glitches sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A largest step of 10 ps moved a NAND2 into an inverter at 0.5 fF and 5 ps, tt, by
+       2.3 ps (14.6%) on its rising slew, past signoff's 5% or 2 ps, while its delays
+       held.
+     - high
+     - The largest step follows the load per unit of drive, 3 ps at the smallest loads.
+     - tests/test_char.py (the smallest point of ha_2 at tt and fa_mirror_2 at tt and ss
+       within 1% or 0.2 ps of a run whose largest step is 0.5 ps, in delay and slew)
+   * - W2
+     - By the budget's own count the planned library is 1,916 transients a corner, and at
+       1 to 1.5 s for each adder transient and more for cmp42_2 characterisation takes 26
+       to 39 minutes on 2 cores against its 20, which the count check never sees.
+     - high
+     - None yet. The count stays the gate, as the project's rules set limits by count.
+       The characteriser prints seconds per job, and cmp42_2 must come with a way to cut
+       its transients or their length before it lands.
+     - open: the CI time is given in each landing's notes; cmp42_2's landing
+   * - W3
+     - signoff's logic items give a count of steps per output. Eight steps fit 000, 001,
+       011, 111, 110, 100, 000, 001, which never applies 010 or 101, so the counts cannot
+       show that every vector of our adders was applied.
+     - high
+     - The bench compares every window with the function for our cells too, and the study
+       names any vector that the walk left out.
+     - tests/test_adder_study.py (a walk without 010 is named); tests/test_adder_bench.py
+       (the vectors applied)
+   * - W4
+     - The 2 ns window was never checked. The kit's fa_1 at ss settles at about 1.8 ns,
+       and an RC netlist 15% slower would not, which would move energy into the next
+       window.
+     - low
+     - 3 ns a vector, and every window must end with each output within 1% of its rail.
+     - tests/test_adder_bench.py (an output just past 1% fails)
+   * - W5
+     - The hand energy check catches a factor of 2 only where an output rises. Where none
+       changes the ratio was 0.62, or the hand figure 0 against about 1 fJ.
+     - low
+     - The check is taken where CIN rises and only SUM rises into its 10 fF, within 0.75 to
+       1.35. The kit's body pins are on the measured supply.
+     - tests/test_adder_study.py (fa_mirror_2 from its extraction); tests/test_adder_bench.py
+       (the half-adder case, and the body pins mapped to the supply)

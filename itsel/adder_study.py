@@ -66,10 +66,9 @@ def run(corner_names):
         for cell in OURS + KIT:
             rc = study.check_parasitics(study.EXTRACTED / f"{cell}.spice", True)
             capacitance_only = study.check_parasitics(study.CAPACITANCE_ONLY / f"{cell}.spice", False)
-            check = cell in KIT
-            entry["cells"][cell] = adder_bench.measure(cell, rc, adder(cell), corner, folder, check=check)
+            entry["cells"][cell] = adder_bench.measure(cell, rc, adder(cell), corner, folder)
             entry["capacitance_only"][cell] = adder_bench.measure(cell, capacitance_only, adder(cell), corner,
-                                                                  folder / "capacitance", check=check)
+                                                                  folder / "capacitance")
         results["corners"][name] = entry
         print(f"adder study {name}: {len(entry['cells'])} cells run")
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -78,6 +77,19 @@ def run(corner_names):
 
 
 # REPORT
+def unapplied(results):
+    """Input vectors that a cell's walk left out, by cell and corner."""
+    missing = {}
+    for corner, entry in results["corners"].items():
+        for cell, result in entry["cells"].items():
+            width = len(adder(cell).inputs)
+            every = {format(code, f"0{width}b") for code in range(2 ** width)}
+            left = sorted(every - set(result["applied"]))
+            if left:
+                missing[(cell, corner)] = left
+    return missing
+
+
 def device_count(cell):
     return len(elmore.load_netlist(study.EXTRACTED / f"{cell}.spice").devices)
 
@@ -159,14 +171,20 @@ def report(results, command):
                   "Devices"]
         lines += study._table(header, summary_rows(entry))
 
-    lines += ["Function", "--------", "",
-              "The kit's cells were checked by the bench itself: at the end of every window each "
-              f"output lay within {round((1 - adder_bench.HIGH) * 100)} % of the rail that the function "
-              "gives, over every input vector, at every corner above. Our cells are judged by "
-              "signoff's logic check on the same extracted netlists, which reported:", ""]
+    lines += ["Function", "--------", ""]
+    missing = unapplied(results)
+    if missing:
+        lines += ["The walk did not apply every input vector: " + "; ".join(
+            f"{cell} at {corner}: {', '.join(vectors)}" for (cell, corner), vectors in missing.items()) + ".", ""]
+    else:
+        lines += ["The bench compared every cell, ours and the kit's, with its function at the end of "
+                  "every window, over every input vector, at every corner above: each output lay within "
+                  f"{round(adder_bench.SETTLED * 100)} % of VDD of the rail that the function gives. signoff's "
+                  "logic check judges our cells as well, and its report gives a count of steps for each "
+                  "output, not the vectors that they were:", ""]
     for cell, items in results["logic"].items():
         lines.append(f"- {cell}: " + "; ".join(items))
-    lines += ["", "signoff's report gives the number of steps, not the vectors that they were.", ""]
+    lines.append("")
 
     lines += ["Not run", "-------", ""]
     lines += [f"- {cell}: {reason} (signoff/pending)." for cell, reason in not_built().items()]

@@ -36,8 +36,11 @@ WINDOW_MARGIN = 1e-9                                 # after twice the ramp, bef
 
 # The largest step is given apart from the print step, because ngspice otherwise takes the
 # print step as its largest, which held a 5 ps ramp's 1 ps steps over a whole window and
-# made the mirror adder's transients four times as long.
+# made the mirror adder's transients four times as long. It follows the load per unit of
+# drive, because 10 ps steps read a 25 ps output slew 1.4 ps long at the smallest loads.
 MAX_STEP = 10e-12
+MIN_STEP = 3e-12
+STEP_PER_FF = 2.2e-12                                # per fF of load a unit of drive
 
 # HISTORY AND SETTLING
 SET_TIME = 50e-12                                    # switches set the inner nets this long
@@ -318,6 +321,7 @@ class Bench:
     vdd: float
     set_nodes: tuple = ()                            # nodes with switches, in the deck's order
     points: dict = field(default_factory=dict)       # input vector as a tuple -> (supply, voltages)
+    drive: int = 1
 
     def vector(self, state, level):
         return {**state, self.pin: level}
@@ -352,6 +356,11 @@ class Bench:
         return lines
 
 
+def largest_step(load, drive=1):
+    """ngspice's largest time step at a load, as the output slew it expects allows."""
+    return min(MAX_STEP, max(MIN_STEP, STEP_PER_FF * load * 1e15 / drive))
+
+
 def timing(slew, load, scale=1):
     """Times of one transient: switches open, first edge, hold again, second edge, stop."""
     full = slew / RAMP_SHARE
@@ -368,13 +377,14 @@ def point_commands(bench, index, state, slew, load, scale=1):
     """Commands of one transient and its settling figures, with the names that they print."""
     cell, pin = bench.cell, bench.pin
     times = timing(slew, load, scale)
+    largest = largest_step(load, bench.drive)
     lines = [f"alterparam {name}={times[name]:.6g}" for name in ("full", "t1", "t2", "f1", "g2", "f2")]
     lines += [f"alterparam cload={load:.6g}", "alterparam vlow=0"]
     lines += [f"alterparam v_{p.lower()}={v}" for p, v in state.items()]
     lines += bench.set_lines(state)
     lines += ["reset", "save " + " ".join([f"v({pin.lower()})"] + [f"v({o.lower()})" for o in cell.outputs]
                                             + ["i(vdd)", "i(vpin)"]),
-              f"tran {max(1e-12, min(times['full'] / 10, MAX_STEP)):.4g} {times['stop']:.6g} 0 {MAX_STEP:g}"]
+              f"tran {max(1e-12, min(times['full'] / 10, largest)):.4g} {times['stop']:.6g} 0 {largest:.4g}"]
     names = []
     for number, begin, last in windows(times):
         lines += [f"meas tran v{number}_{out} find v({out.lower()}) at={last:.6g}" for out in cell.outputs]
@@ -482,7 +492,7 @@ def open_bench(cell, name, netlist, corner, pin, folder):
         raise CharError(f"{netlist} holds no resistor, so it is not the RC extraction")
     set_nodes = tuple(node_of(circuit, net) for net in inner_nets(circuit))
     session = Session(job_deck(cell, name, netlist, corner, pin, set_nodes), folder, "job")
-    return Bench(session, cell, pin, corner.vdd, set_nodes), sensitising(cell, pin)
+    return Bench(session, cell, pin, corner.vdd, set_nodes, drive=drive(name)), sensitising(cell, pin)
 
 
 # JOBS

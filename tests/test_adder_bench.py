@@ -31,6 +31,8 @@ def test_kit_ports_map_to_adder_pins():
     text = ".subckt sky130_fd_sc_hd__fa_1 A B CIN VGND VNB VPB VPWR COUT SUM\n.ends\n"
     mapping = bench.ports(text, "sky130_fd_sc_hd__fa_1", FULL)
     assert [pin for _, pin in mapping] == ["A", "B", "CIN", "VSS", "VSS", "VDD", "VDD", "COUT", "SUM"]
+    # The body ties go to the measured supply, so the well's charge is counted.
+    assert [bench.node(pin) for _, pin in mapping][3:7] == ["0", "0", "vdd", "vdd"]
     with pytest.raises(bench.BenchError, match="no port for CIN"):
         bench.ports(".subckt x A B VSS VDD COUT SUM\n.ends\n", "x", FULL)
     with pytest.raises(bench.BenchError, match="serves no pin"):
@@ -82,23 +84,37 @@ def half(typical, tmp_path_factory):
 
 
 def test_a_working_half_adder_gives_every_arc_and_transition(half):
-    assert half["vectors"] == 4
+    assert half["applied"] == ["00", "01", "10", "11"]
     assert len(half["transitions"]) == 12
     assert set(half["delays"]) == {"A-SUM", "B-SUM", "A-COUT", "B-COUT"}
     assert all(0 < d["delay"] < 1e-9 for d in half["delays"].values())
     assert set(half["leakage"]) == {"00", "01", "10", "11"}
 
 
-@pytest.mark.parametrize("case, check, message", [
-    ("ha_sum_inverted.spice", True, "SUM is .* where"),
-    ("ha_stuck.spice", True, "SUM is .* where"),
-    ("ha_stuck.spice", False, "failed"),
-    ("ha_garbled.spice", True, "ha_test"),
-    ("no_such_netlist.spice", True, "missing"),
+@pytest.mark.parametrize("case, message", [
+    ("ha_sum_inverted.spice", "SUM is .* where"),
+    ("ha_stuck.spice", "SUM is .* where"),
+    ("ha_garbled.spice", "ha_test"),
+    ("no_such_netlist.spice", "missing"),
 ])
-def test_broken_netlists_fail(typical, tmp_path, case, check, message):
+def test_broken_netlists_fail(typical, tmp_path, case, message):
     with pytest.raises(bench.BenchError, match=message):
-        bench.measure("ha_test", CASES / case, HALF, typical, tmp_path, check=check)
+        bench.measure("ha_test", CASES / case, HALF, typical, tmp_path)
+
+
+@pytest.mark.parametrize("share, settled", [(0.99 + 1e-6, True), (0.99 - 1e-6, False)])
+def test_an_output_just_past_one_percent_of_its_rail_has_not_settled(share, settled):
+    values = {"v0_SUM": share * 1.8, "v0_COUT": 0.0}
+    if settled:
+        bench.check_settled(HALF, [{"A": 1, "B": 0}], values, 1.8, "ha_test")
+    else:
+        with pytest.raises(bench.BenchError, match="not settled"):
+            bench.check_settled(HALF, [{"A": 1, "B": 0}], values, 1.8, "ha_test")
+
+
+def test_applied_vectors_are_named_in_input_order():
+    assert bench.applied(bench.vectors(FULL), FULL) == ["000", "001", "010", "011", "100", "101", "110", "111"]
+    assert bench.applied([{"A": 1, "B": 0}, {"A": 0, "B": 0}], HALF) == ["00", "10"]
 
 
 def test_one_transition_against_the_node_capacitances(half, typical, tmp_path):

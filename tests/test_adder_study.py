@@ -71,7 +71,7 @@ def test_one_full_adder_transition_against_its_node_capacitances(tmp_path):
     assert path.is_file(), f"{path} is missing: run make extract first"
     corner = spice.corners()["tt"]
     adder = adder_study.adder("fa_mirror_2")
-    measured = adder_bench.measure("fa_mirror_2", path, adder, corner, tmp_path, check=False)
+    measured = adder_bench.measure("fa_mirror_2", path, adder, corner, tmp_path)
     params = devices.measure(corner, tmp_path)
     # CIN rises with A and B low, so SN falls and SUM rises into its 10 fF load.
     before, after = {"A": 0, "B": 0, "CIN": 0}, {"A": 0, "B": 0, "CIN": 1}
@@ -79,3 +79,10 @@ def test_one_full_adder_transition_against_its_node_capacitances(tmp_path):
     expected = adder_bench.hand_energy(path, adder, before, after, params, corner.vdd)
     assert len(found) == 1
     assert 0.75 < found[0] / expected < 1.35, (found[0], expected)
+
+
+def test_a_vector_that_the_walk_left_out_is_named():
+    every = ["000", "001", "010", "011", "100", "101", "110", "111"]
+    results = {"corners": {"tt": {"cells": {"fa_mirror_2": {"applied": every},
+                                            "sky130_fd_sc_hd__fa_1": {"applied": every[:2] + every[3:]}}}}}
+    assert adder_study.unapplied(results) == {("sky130_fd_sc_hd__fa_1", "tt"): ["010"]}

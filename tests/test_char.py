@@ -507,3 +507,34 @@ def test_only_the_kit_models_eta0_notice_passes_the_output_check(line, passes):
     else:
         with pytest.raises(spice.SpiceError):
             spice.check(f"{line}\n@ d = 1\n", "deck")
+
+
+# TIME STEP
+@pytest.mark.parametrize("load, drive, step", [(0.5e-15, 2, 3e-12), (4.5e-15, 2, 4.95e-12), (13.5e-15, 2, 10e-12),
+                                               (9e-15, 4, 4.95e-12)])
+def test_largest_step_follows_the_load_per_unit_of_drive(load, drive, step):
+    assert char.largest_step(load, drive) == pytest.approx(step, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("name, corner_name", [("ha_2", "tt"), ("fa_mirror_2", "tt"), ("fa_mirror_2", "ss")])
+def test_the_smallest_point_agrees_with_a_finely_stepped_run(library, tmp_path, monkeypatch, name, corner_name):
+    # Within 1 % or 0.2 ps of a run whose largest step is 0.5 ps, in delay and in slew.
+    cell = library[name]
+    corner = spice.corners()[corner_name]
+    pin = cell.inputs[0]
+    found = []
+    for run, step in (("plain", None), ("fine", 0.5e-12)):
+        if step:
+            monkeypatch.setattr(char, "largest_step", lambda load, drive=1: step)
+        bench, states = char.open_bench(cell, name, netlist(name), corner, pin, tmp_path / run)
+        try:
+            state, edges = states[-1]
+            found.append(char.measure_point(bench, len(states) - 1, state, edges, char.SLEWS[0],
+                                            char.loads(name)[0]))
+        finally:
+            bench.session.close()
+    plain, fine = found
+    for arc in (key for key in plain if isinstance(key, tuple)):
+        for figure in ("delay", "transition"):
+            error = abs(plain[arc][figure] - fine[arc][figure])
+            assert error <= max(0.01 * fine[arc][figure], 0.2e-12), (arc, figure, plain[arc], fine[arc])
