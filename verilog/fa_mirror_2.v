@@ -10,11 +10,11 @@ module fa_mirror_2 (A, B, CIN, SUM, COUT);
   assign COUT = (A & B) | (A & CIN) | (B & CIN);
   // cell_rise and cell_fall at entry [2][2], the third slew and the third load
   specify
-    (A => SUM) = (0.422778, 0.358989);
-    (B => SUM) = (0.409724, 0.346978);
-    (CIN => SUM) = (0.385466, 0.330593);
-    (A => COUT) = (0.14324, 0.30454);
-    (B => COUT) = (0.140902, 0.293952);
-    (CIN => COUT) = (0.134352, 0.26804);
+    (A => SUM) = (0.422745, 0.358974);
+    (B => SUM) = (0.409675, 0.347042);
+    (CIN => SUM) = (0.385438, 0.330645);
+    (A => COUT) = (0.143119, 0.304583);
+    (B => COUT) = (0.140774, 0.294019);
+    (CIN => COUT) = (0.13437, 0.268133);
   endspecify
 endmodule

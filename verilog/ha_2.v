@@ -9,9 +9,9 @@ module ha_2 (A, B, SUM, COUT);
   assign COUT = A & B;
   // cell_rise and cell_fall at entry [2][2], the third slew and the third load
   specify
-    (A => SUM) = (0.23257, 0.233353);
-    (B => SUM) = (0.2377, 0.218844);
-    (A => COUT) = (0.122268, 0.153775);
-    (B => COUT) = (0.118732, 0.145313);
+    (A => SUM) = (0.232482, 0.23343);
+    (B => SUM) = (0.237613, 0.218954);
+    (A => COUT) = (0.122119, 0.153942);
+    (B => COUT) = (0.118669, 0.145416);
   endspecify
 endmodule
