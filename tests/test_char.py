@@ -313,12 +313,13 @@ SLEW, LOAD = char.SLEWS[1], 5e-15
 
 
 def printed_point(**changes):
-    # A span of 730 ps at 16 ps and 5 fF and a leak of 2 uA, which draws 1.46 fC a span.
-    # The rise of A draws 1 fC more, and its fall 4 fC more than the two loads' 2 x 9 fC.
+    # A span of 1,230 ps at 16 ps and 5 fF (three ramps of 26.7 ps, 1 ns and 150 ps) and a
+    # leak of 2 uA, which draws 2.46 fC a span. The rise of A draws 1 fC more, and its fall
+    # 4 fC more than the two loads' 2 x 9 fC.
     figures = {"d1_Y1": 11e-12, "s1_Y1": 12e-12, "d1_Y2": 13e-12, "s1_Y2": 14e-12,
-               "q1": -2.46e-15, "c1": 1e-15, "l1": -2e-6, "v1_Y1": 0.0, "v1_Y2": 0.0,
+               "q1": -3.46e-15, "c1": 1e-15, "l1": -2e-6, "v1_Y1": 0.0, "v1_Y2": 0.0,
                "d2_Y1": 21e-12, "s2_Y1": 22e-12, "d2_Y2": 23e-12, "s2_Y2": 24e-12,
-               "q2": -23.46e-15, "c2": -2e-15, "l2": -2e-6, "v2_Y1": 1.8, "v2_Y2": 1.8,
+               "q2": -24.46e-15, "c2": -2e-15, "l2": -2e-6, "v2_Y1": 1.8, "v2_Y2": 1.8,
                "supply": -2e-6}
     figures.update(changes)
     return char.measure_point(char.Bench(Printed(figures), TWO, "A", 1.8), 0, {}, BOTH_FALL, SLEW, LOAD)
@@ -326,8 +327,8 @@ def printed_point(**changes):
 
 def test_point_figures_against_a_hand_calculation():
     times = char.timing(SLEW, LOAD)
-    assert times["g2"] - times["t1"] == pytest.approx(730e-12, rel=1e-9, abs=0)
-    assert times["stop"] - times["t2"] == pytest.approx(730e-12, rel=1e-9, abs=0)
+    assert times["g2"] - times["t1"] == pytest.approx(1230e-12, rel=1e-9, abs=0)
+    assert times["stop"] - times["t2"] == pytest.approx(1230e-12, rel=1e-9, abs=0)
     point = printed_point()
     # 1 fC x 1.8 V and 4 fC x 1.8 V, each shared by the two outputs
     for out in ("Y1", "Y2"):
@@ -339,7 +340,7 @@ def test_point_figures_against_a_hand_calculation():
 
 def test_leakage_comes_from_the_operating_point_and_not_the_window_end():
     # The tail averages 3 uA where the operating point gives 2 uA; the tail carries
-    # 1 uA x 73 ps = 73 aC, more than 1 % of the edge's charge, so the point is unsettled.
+    # 1 uA x 123 ps = 123 aC, more than 1 % of the edge's charge, so the point is unsettled.
     with pytest.raises(char.CharError, match="not settled"):
         printed_point(l1=-3e-6)
     point = printed_point(l1=-2.0001e-6)
