@@ -13,6 +13,7 @@ the kit's cells (sky130_fd_sc_hd). Every view is rebuilt from source at every la
 | mux2i_ts_2 | Y = !(S ? A : B) | A B S Y | 4.14 x 5.78 | tristate form, the same layout without the straps |
 | ha_2 | SUM = A ^ B, COUT = A & B | A B SUM COUT | 5.06 x 5.78 | NAND2, OAI21 for XNOR, two output inverters |
 | fa_mirror_2 | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | A B CIN SUM COUT | 7.36 x 5.78 | mirror adder, 24 core devices and two output inverters |
+| fa_tg_2 | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | A B CIN SUM COUT | 10.58 x 5.78 | transmission-gate XOR and two select muxes, 26 devices |
 | tap | none | | 0.46 x 5.78 | the library's tap cell and endcap |
 
 Every cell also has VDD and VSS. The mux pair is drawn from one source,
@@ -32,7 +33,19 @@ diffusion strip with the COUT inverter and the sum stage another with the SUM in
 Every gate lands on a li1 track of its net between the rows, so CON, SN and both outputs
 join their n and p sides in met1.
 
-fa_tg_2, the compressor and the row cells for the routed block follow in later landings,
+fa_tg_2 (cells/fa_tg/fa_tg.py) holds 26 devices, all at the mux pair's widths. A
+transmission-gate XOR gives P = A ^ B, with B selecting between A and AN through the
+select inverter BN. Two muxes built like the mux pair, each with its own select inverter
+of P (PN1 and PN2), give YS = P ? CIN : CINN and YC = P ? CINN : AN, and the output
+inverters give SUM = !YS and COUT = !YC. The six pass gates share one diffusion strip
+from CIN to A with the mux pair's spacing. P runs in poly along the middle pad row from
+both select inverters to the four P gates of the muxes, and B does the same for the XOR.
+Ten nets, counting the supply pair once, meet an odd number of device columns, so the
+cell needs five diffusion strips, and the four breaks and the pass gates' spacing set the
+width at 23 sites. AN, CINN, YS, YC, A and CIN run between strips on met1 tracks over
+the p diffusion, and P and PN2 on tracks over the n diffusion.
+
+The compressor and the row cells for the routed block follow in later landings,
 and signoff/pending lists every part that is not built yet.
 
 ## Template
@@ -46,7 +59,7 @@ PDKMaster technology wherever it holds them.
 | site | itsel_tall, 0.46 um by 5.78 um, CLASS CORE, SYMMETRY Y |
 | rails | met1 0.48 um over li1 0.34 um, both centred on the cell edge, mcon at every site |
 | taps | continuous ptap under VSS and ntap under VDD in every cell |
-| signal pins | li1; Y and every pin of ha_2 cover a point of the kit's li1 grid, while S, A and B of the mux pair miss it by 0.21 to 0.23 um (listed on signoff/pending) |
+| signal pins | li1; Y and every pin of ha_2, fa_mirror_2 and fa_tg_2 cover a point of the kit's li1 grid, while S, A and B of the mux pair miss it by 0.21 to 0.23 um (listed on signoff/pending) |
 | devices | nfet_01v8 and pfet_01v8, L = 0.15 um |
 
 The height is the fewest tracks from 15 to 18 at which the mux's split select column
