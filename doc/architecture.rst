@@ -204,6 +204,14 @@ steps and not the vectors, so it cannot show that every vector was applied. Ever
 also runs from a capacitance-only extraction for the Wire R column, as in the mux study.
 The kit's ha_2 is run beside our ha_2, so that one kit row has the same drive.
 
+The verdict between fa_mirror_2 and fa_tg_2 is computed at each corner: the lower worst
+CIN to COUT delay wins, because a carry chain lives on it, and where the two lie within
+2% the lower mean energy per vector decides. The study also walks fa_tg_2's carry stage
+(CINN's inverter and the COUT mux's pass gate, up to YC) in the Elmore walk's extracted
+mode and sets it beside ngspice's CIN to YC delay. The output inverters are cut off for
+the walk, which covers one stage, and their gates put back on YS and YC as capacitors of
+the corner's measured gate capacitance.
+
 Elmore walk
 -----------
 

@@ -2,20 +2,23 @@
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
 from benches import adder_bench
-from . import elmore, spice, study
+from . import devices, elmore, spice, study
 from .library import ROOT, cells
 
 BUILD = ROOT / "build" / "study" / "adders"
 REPORT = ROOT / "build" / "signoff" / "itsel" / "report.json"
-OURS = ("ha_2", "fa_mirror_2")
+OURS = ("ha_2", "fa_mirror_2", "fa_tg_2")
+RIVALS = ("fa_mirror_2", "fa_tg_2")                  # the full adders that the verdict chooses from
+TIE = 0.02                                           # carry delays closer than this go to energy
 KIT = ("sky130_fd_sc_hd__ha_1", "sky130_fd_sc_hd__ha_2", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__fa_2")
 PENDING = ROOT / "signoff" / "pending"
-PLANNED = ("fa_tg_2",)
-KIND = {"ha_2": "ha_2", "fa_mirror_2": "fa_mirror_2", "sky130_fd_sc_hd__ha_1": "ha_2",
+PLANNED = ()
+KIND = {"ha_2": "ha_2", "fa_mirror_2": "fa_mirror_2", "fa_tg_2": "fa_tg_2", "sky130_fd_sc_hd__ha_1": "ha_2",
         "sky130_fd_sc_hd__ha_2": "ha_2", "sky130_fd_sc_hd__fa_1": "fa_mirror_2",
         "sky130_fd_sc_hd__fa_2": "fa_mirror_2"}
 
@@ -56,6 +59,70 @@ def not_built(path=PENDING):
     return {cell: rows[f"unbuilt:cell:{cell}"] for cell in PLANNED if f"unbuilt:cell:{cell}" in rows}
 
 
+# CARRY STAGE OF FA_TG_2
+# With A high and B low, P is high and COUT follows CIN through CINN's inverter, the
+# COUT mux's pass gate and the output inverter.
+CARRY_STATE = {"A": 1, "B": 0}
+STAGE_RAMP = 5e-12                                   # 0 to 100 %, near a step for the walk
+INVERTER_INPUTS = ("ys", "yc")
+
+
+def carry_stage(path, params, leave_out=None):
+    """ln 2 times the first moment at YC for each edge of CIN, the output inverters cut off.
+
+    The walk covers one stage, so the output inverters are taken out and their gates put
+    back on YS and YC as capacitors of the corner's measured gate capacitance. leave_out
+    ("nfet" or "pfet") also takes out the COUT mux's device of that kind from CINN to YC.
+    """
+    netlist = elmore.load_netlist(path)
+    kept, gates = [], {}
+    for device in netlist.devices:
+        net = elmore.net_of(device.gate)
+        ends = {elmore.net_of(device.drain), elmore.net_of(device.source)}
+        if net in INVERTER_INPUTS:
+            gates[device.gate] = gates.get(device.gate, 0.0) + params[device.kind].cg * device.w * 0.15
+        elif device.kind == leave_out and ends == {"cinn", "yc"}:
+            continue
+        else:
+            kept.append(device)
+    if set(elmore.net_of(node) for node in gates) != set(INVERTER_INPUTS):
+        raise RuntimeError(f"{path}: no output inverter on {' and '.join(INVERTER_INPUTS)}")
+    netlist.devices = kept
+    netlist.capacitors += [elmore.Element(f"Cgate_{node}", node, "vss", value) for node, value in gates.items()]
+    netlist.ports.append("yc")
+    found = {}
+    for value, edge in ((1, "fall"), (0, "rise")):
+        direction, moment = elmore.extracted(netlist, "YC", elmore.Transition({**CARRY_STATE, "CIN": value}, "CIN"),
+                                             params)
+        if direction != edge:
+            raise RuntimeError(f"{path}: YC goes {direction} where CIN {'rises' if value else 'falls'}")
+        found[edge] = math.log(2) * moment
+    return found
+
+
+def carry_delays(path, corner, folder):
+    """ngspice's CIN to YC and CIN to COUT delays for each edge of YC, from a near step."""
+    vdd, half = corner.vdd, corner.vdd / 2
+    start, stop = 1e-9, 4e-9
+    lines = [f"* fa_tg_2 carry stage at {corner.name}", spice.header(corner), f".include {Path(path).resolve()}",
+             f"Vdd vdd 0 {vdd}", f"Va a 0 {CARRY_STATE['A'] * vdd}", f"Vb b 0 {CARRY_STATE['B'] * vdd}",
+             f"Vcin cin 0 pwl(0 0 {start:g} 0 {start + STAGE_RAMP:g} {vdd} {stop:g} {vdd} "
+             f"{stop + STAGE_RAMP:g} 0)",
+             "Xdut a b cin sum cout vdd 0 fa_tg_2",
+             f"Csum sum 0 {adder_bench.LOAD:g}", f"Ccout cout 0 {adder_bench.LOAD:g}",
+             ".control", "set num_threads=1", "tran 0.5p 7n"]
+    names = []
+    for edge, into, at in (("fall", "rise", start), ("rise", "fall", stop)):
+        out_edge = "rise" if edge == "fall" else "fall"
+        lines += [f"meas tran yc_{edge} trig v(cin) val={half:g} {into}=1 td={at - 1e-12:g} "
+                  f"targ v(xdut.yc) val={half:g} {edge}=1 td={at - 1e-12:g}",
+                  f"meas tran cout_{out_edge} trig v(cin) val={half:g} {into}=1 td={at - 1e-12:g} "
+                  f"targ v(cout) val={half:g} {out_edge}=1 td={at - 1e-12:g}"]
+        names += [f"yc_{edge}", f"cout_{out_edge}"]
+    lines += [spice.echo(n) for n in names] + [".endc", ".end", ""]
+    return spice.figures(spice.run("\n".join(lines), folder, "carry_stage"), names)
+
+
 def run(corner_names):
     all_corners = spice.corners()
     results = {"revision": study.revision(), "logic": logic_items(), "corners": {}}
@@ -69,6 +136,12 @@ def run(corner_names):
             entry["cells"][cell] = adder_bench.measure(cell, rc, adder(cell), corner, folder)
             entry["capacitance_only"][cell] = adder_bench.measure(cell, capacitance_only, adder(cell), corner,
                                                                   folder / "capacitance")
+        params = devices.measure(corner, folder / "devices")
+        path = study.EXTRACTED / "fa_tg_2.spice"
+        entry["carry_stage"] = {"elmore": carry_stage(path, params),
+                                "weak_left_out": {"rise": carry_stage(path, params, "nfet")["rise"],
+                                                  "fall": carry_stage(path, params, "pfet")["fall"]},
+                                "ngspice": carry_delays(path, corner, folder)}
         results["corners"][name] = entry
         print(f"adder study {name}: {len(entry['cells'])} cells run")
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -135,6 +208,34 @@ def summary_rows(entry):
     return rows
 
 
+def verdict(name, entry):
+    """The full adder to tape out at one corner, and why, from the figures of the two rivals."""
+    figures = {}
+    for cell in RIVALS:
+        result = entry["cells"][cell]
+        energies = [transition["energy"] for transition in result["transitions"]]
+        figures[cell] = {"carry": result["delays"]["CIN-COUT"]["delay"],
+                         "sum": worst(result, ("SUM",))[0],
+                         "energy": sum(energies) / len(energies), "area": area(cell)}
+    mirror, gates = (figures[cell] for cell in RIVALS)
+    if abs(gates["carry"] - mirror["carry"]) <= TIE * min(gates["carry"], mirror["carry"]):
+        winner = min(RIVALS, key=lambda cell: figures[cell]["energy"])
+        reason = "their carry delays lie within 2 %, so the lower mean energy decides"
+    else:
+        winner = min(RIVALS, key=lambda cell: figures[cell]["carry"])
+        reason = "a carry chain lives on CIN to COUT"
+
+    def change(key):
+        return f"{gates[key] / mirror[key] - 1:+.0%}"
+
+    text = (f"At {name}, {winner} is the adder to tape out, because {reason}. fa_tg_2's CIN to COUT "
+            f"delay is {gates['carry'] * 1e12:.0f} ps against fa_mirror_2's {mirror['carry'] * 1e12:.0f} ps "
+            f"({change('carry')}), and its worst delay to SUM {gates['sum'] * 1e12:.0f} ps against "
+            f"{mirror['sum'] * 1e12:.0f} ps ({change('sum')}). It draws {change('energy')} mean energy per "
+            f"vector and takes {change('area')} area.")
+    return winner, text
+
+
 def report(results, command):
     names = ", ".join(f"{n} ({spice.corners()[n].vdd:g} V, {spice.corners()[n].temp:g} C)"
                       for n in results["corners"])
@@ -170,6 +271,39 @@ def report(results, command):
                   "Wire R (%)", "Energy mean (fJ)", "Energy max (fJ)", "Leakage (nW)", "Area (um2)",
                   "Devices"]
         lines += study._table(header, summary_rows(entry))
+
+    lines += ["Verdict", "-------", ""]
+    for name, entry in results["corners"].items():
+        lines += [verdict(name, entry)[1], ""]
+
+    lines += ["Carry stage of fa_tg_2 by hand and by ngspice", "---------------------------------------------", "",
+              "With A high and B low, COUT follows CIN through CINN's inverter, the COUT mux's pass gate and "
+              "the output inverter. The Elmore walk's extracted mode takes the stage up to YC, the output "
+              "inverter's input, with that inverter's gates as capacitors of the measured gate capacitance, "
+              f"and ngspice drives CIN with a {STAGE_RAMP * 1e12:g} ps ramp. Delays are in ps.", ""]
+    header = ["Corner", "YC edge", "Elmore", "Elmore, weak pass device out", "ngspice CIN to YC",
+              "Elmore / ngspice", "ngspice CIN to COUT"]
+    rows, wide = [], []
+    for name, entry in results["corners"].items():
+        stage = entry["carry_stage"]
+        for edge, out_edge in (("fall", "rise"), ("rise", "fall")):
+            ratio = stage["elmore"][edge] / stage["ngspice"][f"yc_{edge}"]
+            rows.append([name, edge, f"{stage['elmore'][edge] * 1e12:.1f}",
+                         f"{stage['weak_left_out'][edge] * 1e12:.1f}",
+                         f"{stage['ngspice'][f'yc_{edge}'] * 1e12:.1f}", f"{ratio:.2f}",
+                         f"{stage['ngspice'][f'cout_{out_edge}'] * 1e12:.1f}"])
+            if abs(ratio - 1) > 0.3:
+                wide.append((name, edge, ratio, stage))
+    lines += study._table(header, rows)
+    for name, edge, ratio, stage in wide:
+        share = ((stage["weak_left_out"][edge] - stage["elmore"][edge])
+                 / (stage["ngspice"][f"yc_{edge}"] - stage["elmore"][edge]))
+        device, limit = ("nfet", "rises past VDD less its threshold") if edge == "rise" else \
+            ("pfet", "falls below its threshold")
+        lines += [f"At {name} the walk is {abs(1 - ratio):.0%} off ngspice on the {edge} of YC. It takes every "
+                  "conducting device at the effective resistance that one device shows over a full swing, "
+                  f"while the pass {device} from CINN to YC stops conducting as YC {limit}. Leaving that "
+                  f"{device} out of the walk closes {share:.0%} of the gap. The rest was not traced.", ""]
 
     lines += ["Function", "--------", ""]
     missing = unapplied(results)

@@ -86,3 +86,60 @@ def test_a_vector_that_the_walk_left_out_is_named():
     results = {"corners": {"tt": {"cells": {"fa_mirror_2": {"applied": every},
                                             "sky130_fd_sc_hd__fa_1": {"applied": every[:2] + every[3:]}}}}}
     assert adder_study.unapplied(results) == {("sky130_fd_sc_hd__fa_1", "tt"): ["010"]}
+
+
+# VERDICT
+def rivals(carry, energy, sum_delay=(500e-12, 500e-12)):
+    """Made-up results of fa_mirror_2 and fa_tg_2 with the carry delays and mean energies given."""
+    cells = {}
+    for cell, c, e, s in zip(adder_study.RIVALS, carry, energy, sum_delay):
+        figures = result({"CIN-COUT": (c, "fall"), "A-SUM": (s, "rise")})
+        figures["transitions"] = [{"energy": e}, {"energy": e}]
+        cells[cell] = figures
+    return {"cells": cells}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_verdict_follows_the_carry_delay_in_either_order(monkeypatch, order):
+    monkeypatch.setattr(adder_study, "area", lambda cell: 42.5 if cell == "fa_mirror_2" else 61.2)
+    carry, energy = [300e-12, 200e-12], [40e-15, 60e-15]
+    if order:
+        carry.reverse()
+    winner, text = adder_study.verdict("tt", rivals(carry, energy))
+    assert winner == adder_study.RIVALS[carry.index(min(carry))]
+    assert text.startswith(f"At tt, {winner} is the adder to tape out, because a carry chain lives on CIN to COUT.")
+    assert "+50% mean energy" in text and "+44% area" in text
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_carry_delays_within_the_tie_go_to_the_lower_energy(monkeypatch, order):
+    monkeypatch.setattr(adder_study, "area", lambda cell: 50.0)
+    energy = [40e-15, 60e-15]
+    if order:
+        energy.reverse()
+    winner, text = adder_study.verdict("ss", rivals([300e-12, 300e-12 * (1 + adder_study.TIE) - 1e-15], energy))
+    assert winner == adder_study.RIVALS[energy.index(min(energy))]
+    assert "within 2 %" in text
+    winner, _ = adder_study.verdict("ss", rivals([300e-12, 300e-12 * (1 + adder_study.TIE) + 1e-15], energy))
+    assert winner == "fa_mirror_2"
+
+
+# CARRY STAGE BY HAND
+def test_a_netlist_without_the_output_inverters_fails():
+    from itsel import devices
+    params = {kind: devices.DeviceParams(5000.0, 1e-15, 1e-16, 8e-15) for kind in ("nfet", "pfet")}
+    with pytest.raises(RuntimeError, match="no output inverter"):
+        adder_study.carry_stage(CASES / "ha_cmos.spice", params)
+
+
+# This reads the netlist that `make extract` writes, so CI runs it after make.
+def test_carry_stage_walk_against_ngspice(tmp_path):
+    from itsel import devices, spice
+    path = ROOT / "build" / "extracted" / "fa_tg_2.spice"
+    assert path.is_file(), f"{path} is missing: run make extract first"
+    corner = spice.corners()["tt"]
+    walk = adder_study.carry_stage(path, devices.measure(corner, tmp_path))
+    found = adder_study.carry_delays(path, corner, tmp_path)
+    # The walk runs 24 % and 39 % short here; twice or half of it leaves the band.
+    for edge in ("fall", "rise"):
+        assert 0.55 < walk[edge] / found[f"yc_{edge}"] < 1.15, (edge, walk, found)

@@ -100,10 +100,11 @@ modes, and writes doc/mux_study.rst, which names the run that made its figures. 
 cell, ours and the kit's, is simulated from the RC netlist that `signoff extract` writes
 (the kit's through signoff/study.toml) and again from a capacitance-only one
 (signoff/study_c.toml), which shows what its wire resistance costs. The adder study
-(itsel/adder_study.py) runs the adder bench (benches/adder_bench.py) on ha_2 and
-fa_mirror_2 and the kit's ha_1, ha_2, fa_1 and fa_2, and writes doc/adder_study.rst: the
+(itsel/adder_study.py) runs the adder bench (benches/adder_bench.py) on ha_2, fa_mirror_2
+and fa_tg_2 and the kit's ha_1, ha_2, fa_1 and fa_2, and writes doc/adder_study.rst: the
 worst delay from each input to each output, CIN to COUT apart, the energy of each of the
-56 transitions between input vectors (12 for a half adder), leakage, area and devices.
+56 transitions between input vectors (12 for a half adder), leakage, area and devices, and
+the full adder to tape out at each corner, computed from those figures.
 
 ## Use
 
