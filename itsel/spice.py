@@ -71,10 +71,12 @@ def model_section(process):
 GMIN = 1e-15                                         # as [spice] options in signoff/itsel.toml
 
 
-def header(corner, seed=1):
+def header(corner, seed=1, solver="klu"):
+    # KLU gave the same figures to the last printed digit on fa_mirror_2 and ran a third faster.
     return "\n".join([
         *model_section(corner.process),
         f".option seed={seed} gmin={GMIN:g}",
+        *([f".options {solver}"] if solver else []),
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
         "",

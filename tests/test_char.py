@@ -539,3 +539,24 @@ def test_the_smallest_point_agrees_with_a_finely_stepped_run(library, tmp_path, 
         for figure in ("delay", "transition"):
             error = abs(plain[arc][figure] - fine[arc][figure])
             assert error <= max(0.01 * fine[arc][figure], 0.2e-12), (arc, figure, plain[arc], fine[arc])
+
+
+def test_the_klu_solver_gives_the_default_solvers_figures(library, tmp_path, monkeypatch):
+    cell = library["mux2i_ts_2"]
+    corner = spice.corners()["ss"]
+    found = []
+    for solver in ("klu", ""):
+        monkeypatch.setattr(char.spice, "header", lambda corner, seed=1, chosen=solver: spice_header(corner, seed, chosen))
+        bench, states = char.open_bench(cell, "mux2i_ts_2", netlist("mux2i_ts_2"), corner, "S", tmp_path / (solver or "default"))
+        try:
+            assert (".options klu" in bench.session.path.read_text()) == bool(solver)
+            state, edges = states[1]
+            found.append(char.measure_point(bench, 1, state, edges, char.SLEWS[2], char.loads("mux2i_ts_2")[1]))
+        finally:
+            bench.session.close()
+    for arc in (key for key in found[0] if isinstance(key, tuple)):
+        for figure in ("delay", "transition", "energy"):
+            assert found[0][arc][figure] == pytest.approx(found[1][arc][figure], rel=1e-3, abs=0), (arc, figure)
+
+
+spice_header = spice.header

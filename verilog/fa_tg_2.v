@@ -10,11 +10,11 @@ module fa_tg_2 (A, B, CIN, SUM, COUT);
   assign COUT = (A & B) | (A & CIN) | (B & CIN);
   // cell_rise and cell_fall at entry [2][2], the third slew and the third load
   specify
-    (A => SUM) = (0.317756, 0.335508);
-    (B => SUM) = (0.257264, 0.274033);
-    (CIN => SUM) = (0.131123, 0.155907);
-    (A => COUT) = (0.29514, 0.302055);
-    (B => COUT) = (0.272457, 0.26016);
-    (CIN => COUT) = (0.13754, 0.164838);
+    (A => SUM) = (0.317686, 0.335443);
+    (B => SUM) = (0.257079, 0.273984);
+    (CIN => SUM) = (0.131055, 0.156052);
+    (A => COUT) = (0.294951, 0.303227);
+    (B => COUT) = (0.272243, 0.260154);
+    (CIN => COUT) = (0.13747, 0.164986);
   endspecify
 endmodule
