@@ -50,13 +50,13 @@ def logic_items(report_path=REPORT):
     return found
 
 
-def not_built(path=PENDING):
+def not_built(path=PENDING, planned=PLANNED):
     """The planned adders that signoff/pending still lists as unbuilt, with its reason."""
     rows = {}
     for line in Path(path).read_text().splitlines():
         key, _, reason = line.partition(" ")
         rows[key] = reason.strip()
-    return {cell: rows[f"unbuilt:cell:{cell}"] for cell in PLANNED if f"unbuilt:cell:{cell}" in rows}
+    return {cell: rows[f"unbuilt:cell:{cell}"] for cell in planned if f"unbuilt:cell:{cell}" in rows}
 
 
 # CARRY STAGE OF FA_TG_2

@@ -7,7 +7,7 @@ from itsel import adder_study
 # SIGNOFF'S LOGIC ITEMS
 def test_logic_items_of_our_adders_are_read_as_printed():
     found = adder_study.logic_items(CASES / "report_logic.json")
-    assert set(found) == {"ha_2", "fa_mirror_2"}
+    assert set(found) == {"ha_2", "fa_mirror_2", "fa_tg_2"}
     assert "tt/liberty/SUM: 10 steps agree" in found["ha_2"] and len(found["fa_mirror_2"]) == 8
 
 
@@ -23,10 +23,10 @@ def test_a_missing_failed_or_partial_logic_check_fails(case, message):
 
 
 def test_unbuilt_adders_come_from_the_pending_list(tmp_path):
-    assert adder_study.not_built(CASES / "pending_adders.txt") == {"fa_tg_2": "not drawn yet"}
+    assert adder_study.not_built(CASES / "pending_adders.txt", ("fa_tg_2",)) == {"fa_tg_2": "not drawn yet"}
     empty = tmp_path / "pending"
     empty.write_text("itsel:routed   not yet\n")
-    assert adder_study.not_built(empty) == {}
+    assert adder_study.not_built(empty, ("fa_tg_2",)) == {}
 
 
 # FIGURES
