@@ -34,7 +34,7 @@ release: layout verilog
 
 # Every cell is run from an RC and from a capacitance-only extraction. The capacitance-only
 # netlists are set apart in build/study before the RC ones overwrite build/extracted.
-STUDY_OURS := mux2i_tg_2 mux2i_ts_2 ha_2 fa_mirror_2 fa_tg_2
+STUDY_OURS := mux2i_tg_2 mux2i_ts_2 ha_2 fa_mirror_2 fa_tg_2 cmp42_2
 STUDY_KIT := sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__ha_1 \
 	sky130_fd_sc_hd__ha_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__fa_2
 study: layout

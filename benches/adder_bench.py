@@ -1,11 +1,14 @@
 """Delay, switching energy and function of adder cells under one driver and one load.
 
 One transient walks every ordered pair of different input vectors once, so each of the
-transitions between vectors has its own window. Ours and the kit's cells run the same
-sequence from ideal ramps, with the same load on every output.
+transitions between vectors has its own window. A cell of more than three inputs walks
+every single-input transition in both directions instead, and then a fixed sample of
+other vectors. Ours and the kit's cells run the same sequence from ideal ramps, with the
+same load on every output.
 """
 
 import itertools
+import random
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,6 +22,9 @@ STEP = 3e-9                                          # one window a vector
 HIGH, LOW = 0.9, 0.1                                 # logic levels, share of VDD
 SETTLED = 0.01                                       # of VDD from the rail at each window's end
 GATE_LENGTH = 0.15                                   # um, every device of these cells
+PAIRS_UP_TO = 3                                      # inputs; wider cells walk the cube
+SAMPLED = 64                                         # random vectors after the cube walk
+SEED = 1
 ALIASES = {"VDD": ("VDD", "VPWR", "VPB"), "VSS": ("VSS", "VGND", "VNB")}
 
 
@@ -47,11 +53,46 @@ def walk(count):
     return order[::-1]
 
 
+def cube_walk(width):
+    """Vectors of width bits in an order that passes every single-bit change, both ways, once.
+
+    Every vector has as many changes in as out, so Hierholzer's walk closes on vector 0.
+    """
+    unused = {v: [v ^ (1 << bit) for bit in range(width)] for v in range(2 ** width)}
+    stack, order = [0], []
+    while stack:
+        vector = stack[-1]
+        if unused[vector]:
+            stack.append(unused[vector].pop(0))
+        else:
+            order.append(stack.pop())
+    return order[::-1]
+
+
+def sample(start, width, count=SAMPLED, seed=SEED):
+    """count random vectors after start, each different from the one before it."""
+    draw = random.Random(seed)
+    codes, last = [], start
+    while len(codes) < count:
+        code = draw.randrange(2 ** width)
+        if code != last:
+            codes.append(code)
+            last = code
+    return codes
+
+
+def codes(width):
+    if width <= PAIRS_UP_TO:
+        return walk(2 ** width)
+    order = cube_walk(width)
+    return order + sample(order[-1], width)
+
+
 def vectors(adder):
     """The input values of each vector of the walk, as dictionaries."""
     width = len(adder.inputs)
     values = []
-    for code in walk(2 ** width):
+    for code in codes(width):
         bits = [(code >> (width - 1 - i)) & 1 for i in range(width)]
         values.append(dict(zip(adder.inputs, bits)))
     return values

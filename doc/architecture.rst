@@ -71,12 +71,21 @@ follows, and the budget is set from that rule.
 - A pin with no more sensitising states than output arcs and edges (each pin of the mux
   pair, for example) runs every state in full, so its tables hold the slowest state at
   every point.
-- Otherwise, for each output arc and output edge, the state that is slowest at the
-  top-slew, top-load corner runs the full table, and the four screened points are reused.
-- Where another screened corner has a different slowest state that is more than 2%
-  slower than the chosen one, that state runs the full table too, and the larger value
-  is kept at each point. An arc can then hold its rising delay from one state and its
-  falling delay from another, and no `when` is written.
+- Otherwise each of the 21 points that the screen did not run takes its states from a
+  prediction. A state's delay and transition at a point are predicted bilinearly, in the
+  table's indexes, from its four screened corners. For each output arc and edge the point
+  runs the state with the slowest predicted delay, and then, largest lead first, a state
+  whose predicted delay or transition leads every one kept for that arc by more than 2%,
+  while the point holds no more states than the pin has output arcs and edges. An arc
+  can then hold its rising delay from one state and its falling delay from another, and
+  no `when` is written. A lead that finds no room is counted and printed with the
+  largest one, and kept in the results.
+
+A choice made once for a whole table ran the top corner's slowest state at the small
+slews too, where another state is slowest, and paid a full table for each state that a
+corner added. The choice for each point follows the screened corners across the table
+and, since one state is often the slowest for several arcs at a point, runs fewer
+transients than the ceiling.
 
 For cmp42_2 every side state of every pin sensitises SUM, so the screen alone is
 5 x 16 x 4 = 320 transients. In the worst case each output arc and edge picks a state of
@@ -89,6 +98,10 @@ a transient at tt and ss (commit a79e504237ec, `make liberty`, 8 jobs at once), 
 usual cost is far lower. The
 characteriser prints the count and seconds of each job, and a library whose planned
 count passes a budget fails before any job starts.
+
+Both corners share one pool of workers, and the jobs start longest first (planned
+transients times the cell's pins), so cmp42_2's pins at ss do not run alone at the end
+of the run while the other core idles.
 
 Input history, transitions and settling
 ---------------------------------------
@@ -111,7 +124,12 @@ starts from the operating point and fails a table that is more than 5% or 2 ps s
 than its own run.
 
 Delay and energy at each point come from the state with the slowest delay, and the
-transition from whichever state run there has the slowest transition. A non-unate arc
+transition from whichever state run there has the slowest transition. Every output that
+an input edge moves carries that edge's whole switching energy, as signoff's arcs check
+measures each pin's energy from the supply. In an earlier run that did not land, the
+energy split among the outputs failed signoff's arcs check on cmp42_2's COUT from X2 at
+ss. A tool that sums internal power over every output that switches counts such an edge
+once for each output. A non-unate arc
 (S to Y of the mux) can take its slowest delay and its slowest transition from
 different states. Where side states are pruned, each output arc and edge runs the state
 that is slowest at the top corner, and a state whose screened delay or transition
@@ -133,9 +151,11 @@ from the current at the window's end, and the supply current is averaged over th
 tenth of the window because a single sample shows the trapezoidal method's ringing
 (tens of nA either side).
 
-The window after each edge is twice the ramp, 1 ns and 30 ps per fF of load. The
+The window after each edge is twice the ramp, 1.5 ns and 30 ps per fF of load. The
 mirror adder's SUM takes up to 0.55 ns after A falls at ss at the smallest slew and
-load, so a margin of 0.5 ns failed its measure there. The largest time step is given
+load, so a margin of 0.5 ns failed its measure there. In an earlier run that did not
+land, a margin of 1 ns sent many of cmp42_2's points to a window twice as long, and a
+retry counts twice against the budget. The largest time step is given
 apart from the print step: with the print step as its largest step, ngspice kept a 5 ps
 ramp's 1 ps steps over the whole window and the adder's transients ran four times as
 long. The largest step follows the load per unit of drive, 2.2 ps per fF, from 3 ps at
@@ -211,6 +231,27 @@ CIN to COUT delay wins, because a carry chain lives on it, and where the two lie
 mode and sets it beside ngspice's CIN to YC delay. The output inverters are cut off for
 the walk, which covers one stage, and their gates put back on YS and YC as capacitors of
 the corner's measured gate capacitance.
+
+4:2 compressor
+--------------
+
+cmp42_2 takes the transmission-gate style that both verdicts chose. Q = X3 ^ X4 and
+R = X1 ^ X2 are transmission-gate XORs, R is restored by an inverter, T = Q ^ R is a third
+XOR, and three transmission-gate muxes give SUM from T and CIN, CARRY from T, CIN and X1,
+and COUT from Q, X2 and X4, each through an output inverter. No path passes more than two
+transmission gates between restoring stages, and every device is nfet 1.3 um or pfet
+2.0 um. COUT does not depend on CIN, so a row of compressors has no carry ripple.
+
+The adder bench cannot walk every ordered pair of cmp42_2's 32 vectors (992 windows). It
+walks each of the 160 single-input transitions once instead, which applies every vector
+and gives every delay over every side state, and then 64 vectors drawn with a fixed
+seed, each different from the one before it, so that energy also covers transitions
+that change several inputs. The kit has no 4:2 compressor, so two of its fa_2, extracted
+with resistance, are wired as one: the first takes X2, X3 and X4 and gives COUT, and the
+second takes X1, the first's sum and CIN and gives SUM and CARRY.
+
+signoff's logic check samples the vectors of a wide cell. cmp42_2's entry gives it its
+own sequence, a Gray code through all 32 vectors, so every vector is judged there too.
 
 Elmore walk
 -----------

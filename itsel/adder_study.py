@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -18,9 +19,13 @@ TIE = 0.02                                           # carry delays closer than 
 KIT = ("sky130_fd_sc_hd__ha_1", "sky130_fd_sc_hd__ha_2", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__fa_2")
 PENDING = ROOT / "signoff" / "pending"
 PLANNED = ()
+COMPRESSOR = "cmp42_2"
+KIT_COMPRESSOR = "kit_cmp42"                         # two of the kit's fa_2, wired below
+KIT_FULL_ADDER = "sky130_fd_sc_hd__fa_2"
+CHAR = ROOT / "build" / "char"
 KIND = {"ha_2": "ha_2", "fa_mirror_2": "fa_mirror_2", "fa_tg_2": "fa_tg_2", "sky130_fd_sc_hd__ha_1": "ha_2",
         "sky130_fd_sc_hd__ha_2": "ha_2", "sky130_fd_sc_hd__fa_1": "fa_mirror_2",
-        "sky130_fd_sc_hd__fa_2": "fa_mirror_2"}
+        "sky130_fd_sc_hd__fa_2": "fa_mirror_2", COMPRESSOR: COMPRESSOR, KIT_COMPRESSOR: COMPRESSOR}
 
 
 def adder(name):
@@ -40,14 +45,60 @@ def logic_items(report_path=REPORT):
     found = {}
     for item in checks["logic"].get("items", []):
         cell, _, rest = item["name"].partition("/")
-        if cell in OURS:
+        if cell in OURS + (COMPRESSOR,):
             if item.get("status") != "pass":
                 raise RuntimeError(f"signoff's logic check failed {item['name']}: {item.get('text')}")
             found.setdefault(cell, []).append(f"{rest}: {item.get('text', '')}")
-    for cell in OURS:
+    for cell in OURS + (COMPRESSOR,):
         if cell not in found:
             raise RuntimeError(f"{path} has no logic item of {cell}")
     return found
+
+
+# KIT COMPRESSOR
+# The first fa_2 takes X2, X3 and X4 and gives COUT and a partial sum, and the second
+# takes X1, that sum and CIN and gives SUM and CARRY, which is cmp42_2's function.
+KIT_WIRING = ({"A": "X2", "B": "X3", "CIN": "X4", "SUM": "partial", "COUT": "COUT"},
+              {"A": "X1", "B": "partial", "CIN": "CIN", "SUM": "SUM", "COUT": "CARRY"})
+KIT_RAILS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+
+
+def kit_compressor(netlist, path):
+    """A netlist of two extracted fa_2 wired as a 4:2 compressor, written to path."""
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{KIT_FULL_ADDER}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise RuntimeError(f"no .subckt {KIT_FULL_ADDER} in {netlist}")
+    ports = match.group(1).split()
+    instances = []
+    for number, wiring in enumerate(KIT_WIRING, 1):
+        nodes = []
+        for port in ports:
+            node = wiring.get(port) or KIT_RAILS.get(port.upper())
+            if node is None:
+                raise RuntimeError(f"{netlist}: port {port} of {KIT_FULL_ADDER} is not wired")
+            nodes.append(node)
+        if set(wiring) - set(ports):
+            raise RuntimeError(f"{netlist}: {KIT_FULL_ADDER} has no port {', '.join(sorted(set(wiring) - set(ports)))}")
+        instances.append(f"Xfa{number} {' '.join(nodes)} {KIT_FULL_ADDER}")
+    pins = [name for name, _ in cells()[COMPRESSOR].ports]
+    lines = [f"* two {KIT_FULL_ADDER} wired as a 4:2 compressor, written by itsel/adder_study.py",
+             f".include {Path(netlist).resolve()}", f".subckt {KIT_COMPRESSOR} {' '.join(pins)} VDD VSS",
+             *instances, ".ends", ""]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines))
+    return Path(path)
+
+
+def char_counts(corner, folder=CHAR):
+    """Transients that the characteriser ran for the compressor at one corner."""
+    path = Path(folder) / f"{corner}.json"
+    if not path.is_file():
+        raise RuntimeError(f"{path} is missing: run make liberty before make study")
+    counts = json.loads(path.read_text()).get("transients", {})
+    if COMPRESSOR not in counts:
+        raise RuntimeError(f"{path} gives no transient count of {COMPRESSOR}")
+    return counts[COMPRESSOR]
 
 
 def not_built(path=PENDING, planned=PLANNED):
@@ -142,8 +193,14 @@ def run(corner_names):
                                 "weak_left_out": {"rise": carry_stage(path, params, "nfet")["rise"],
                                                   "fall": carry_stage(path, params, "pfet")["fall"]},
                                 "ngspice": carry_delays(path, corner, folder)}
+        kit = kit_compressor(study.EXTRACTED / f"{KIT_FULL_ADDER}.spice", BUILD / f"{KIT_COMPRESSOR}.spice")
+        ours = study.check_parasitics(study.EXTRACTED / f"{COMPRESSOR}.spice", True)
+        entry["compressors"] = {COMPRESSOR: adder_bench.measure(COMPRESSOR, ours, adder(COMPRESSOR), corner, folder),
+                                KIT_COMPRESSOR: adder_bench.measure(KIT_COMPRESSOR, kit, adder(KIT_COMPRESSOR),
+                                                                    corner, folder)}
+        entry["char_transients"] = char_counts(name)
         results["corners"][name] = entry
-        print(f"adder study {name}: {len(entry['cells'])} cells run")
+        print(f"adder study {name}: {len(entry['cells']) + 2} cells run")
     BUILD.mkdir(parents=True, exist_ok=True)
     (BUILD / "results.json").write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
     return results
@@ -154,7 +211,7 @@ def unapplied(results):
     """Input vectors that a cell's walk left out, by cell and corner."""
     missing = {}
     for corner, entry in results["corners"].items():
-        for cell, result in entry["cells"].items():
+        for cell, result in {**entry["cells"], **entry.get("compressors", {})}.items():
             width = len(adder(cell).inputs)
             every = {format(code, f"0{width}b") for code in range(2 ** width)}
             left = sorted(every - set(result["applied"]))
@@ -164,11 +221,15 @@ def unapplied(results):
 
 
 def device_count(cell):
+    if cell == KIT_COMPRESSOR:
+        return 2 * device_count(KIT_FULL_ADDER)
     return len(elmore.load_netlist(study.EXTRACTED / f"{cell}.spice").devices)
 
 
 def area(cell):
-    return study.our_area(cell) if cell in OURS else study.kit_area(cell)
+    if cell == KIT_COMPRESSOR:
+        return 2 * study.kit_area(KIT_FULL_ADDER)
+    return study.our_area(cell) if cell in OURS + (COMPRESSOR,) else study.kit_area(cell)
 
 
 def worst(result, outputs):
@@ -234,6 +295,96 @@ def verdict(name, entry):
             f"{mirror['sum'] * 1e12:.0f} ps ({change('sum')}). It draws {change('energy')} mean energy per "
             f"vector and takes {change('area')} area.")
     return winner, text
+
+
+# COMPRESSOR REPORT
+def energies(result):
+    values = [transition["energy"] for transition in result["transitions"]]
+    return sum(values) / len(values), max(values)
+
+
+def compressor_rows(entry):
+    rows = []
+    for cell, result in entry["compressors"].items():
+        mean, largest = energies(result)
+        leakage = sum(result["leakage"].values()) / len(result["leakage"])
+        carry = result["delays"].get("CIN-COUT")
+        row = [cell, f"{carry['delay'] * 1e12:.1f} ({carry['edge']})" if carry else "none",
+               f"{result['delays']['X4-COUT']['delay'] * 1e12:.1f} ({result['delays']['X4-COUT']['edge']})"]
+        for out in ("SUM", "CARRY", "COUT"):
+            delay, arc, edge = worst(result, (out,))
+            row.append(f"{delay * 1e12:.1f} ({arc}, {edge})")
+        row += [f"{mean * 1e15:.2f}", f"{largest * 1e15:.2f}", f"{leakage * 1e9:.3f}", f"{area(cell):.2f}",
+                str(device_count(cell))]
+        rows.append(row)
+    return rows
+
+
+def arc_rows(results):
+    """Worst delay from each input to each output, one column a cell and corner."""
+    columns = [(corner, cell) for corner, entry in results["corners"].items() for cell in entry["compressors"]]
+    pins = cells()[COMPRESSOR]
+    rows = []
+    for pin in pins.inputs:
+        for out in pins.outputs:
+            row = [f"{pin} to {out}"]
+            for corner, cell in columns:
+                figure = results["corners"][corner]["compressors"][cell]["delays"].get(f"{pin}-{out}")
+                row.append(f"{figure['delay'] * 1e12:.1f} ({figure['edge']})" if figure else "none")
+            rows.append(row)
+    return [f"{cell} at {corner} (ps)" for corner, cell in columns], rows
+
+
+def gains(name, entry):
+    """How cmp42_2 compares with the two fa_2 at one corner, from the worst delays, energy and area."""
+    ours, kit = (entry["compressors"][cell] for cell in (COMPRESSOR, KIT_COMPRESSOR))
+
+    def change(a, b):
+        return f"{a / b - 1:+.0%}"
+
+    parts = []
+    for out in ("SUM", "CARRY", "COUT"):
+        parts.append(f"{out} {worst(ours, (out,))[0] * 1e12:.0f} ps against {worst(kit, (out,))[0] * 1e12:.0f} ps "
+                     f"({change(worst(ours, (out,))[0], worst(kit, (out,))[0])})")
+    return (f"At {name}, cmp42_2's worst delays are " + ", ".join(parts) + ". It draws "
+            f"{change(energies(ours)[0], energies(kit)[0])} mean energy per transition and takes "
+            f"{change(area(COMPRESSOR), area(KIT_COMPRESSOR))} area.")
+
+
+def compressor_section(results):
+    width = len(cells()[COMPRESSOR].inputs)
+    cube = width * 2 ** width
+    lines = ["4:2 compressor", "--------------", "",
+             "cmp42_2 is drawn in the styles that the studies chose: transmission-gate XORs and muxes, as in "
+             "mux2i_tg_2 and fa_tg_2. COUT is maj(X2, X3, X4) and does not depend on CIN, so a row of "
+             "compressors has no carry ripple. The kit has no 4:2 compressor, so two of its fa_2 stand in, "
+             "extracted with resistance and capacitance and wired as the first takes X2, X3 and X4 and gives "
+             "COUT, and the second takes X1, the first's sum and CIN and gives SUM and CARRY.",
+             "",
+             f"With {width} inputs the walk of every ordered pair would take {2 ** width * (2 ** width - 1)} "
+             f"windows, so the bench walks each of the {cube} single-input transitions once instead, which "
+             f"applies all {2 ** width} vectors and gives every delay over every side state. It then applies "
+             f"{adder_bench.SAMPLED} vectors drawn at random (Python's random.Random, seed {adder_bench.SEED}), "
+             "each different from the one before it. Energy per transition is the mean and maximum over all "
+             f"{cube + adder_bench.SAMPLED} transitions, sampled ones included. Load, ramp and window are those "
+             "of the adders above.",
+             ""]
+    for name, entry in results["corners"].items():
+        title = f"Compressors at {name}"
+        lines += [title, "-" * len(title), ""]
+        header = ["Cell", "CIN to COUT (ps)", "X4 to COUT (ps)", "Worst to SUM (ps)", "Worst to CARRY (ps)",
+                  "Worst to COUT (ps)", "Energy mean (fJ)", "Energy max (fJ)", "Leakage (nW)", "Area (um2)",
+                  "Devices"]
+        lines += study._table(header, compressor_rows(entry))
+        lines += [gains(name, entry), "",
+                  f"Our characteriser ran {entry['char_transients']} transients for cmp42_2's Liberty at {name}, "
+                  "within its budget of 900 a corner.", ""]
+    header, rows = arc_rows(results)
+    lines += ["Worst delay of each arc", "-----------------------", "",
+              "The worst delay from each input to each output, over every side state and both edges, with the "
+              "output's edge. The kit's COUT and CARRY come from separate fa_2 cells.", ""]
+    lines += study._table(["Arc"] + header, rows)
+    return lines
 
 
 def report(results, command):
@@ -304,6 +455,8 @@ def report(results, command):
                   "conducting device at the effective resistance that one device shows over a full swing, "
                   f"while the pass {device} from CINN to YC stops conducting as YC {limit}. Leaving that "
                   f"{device} out of the walk closes {share:.0%} of the gap. The rest was not traced.", ""]
+
+    lines += compressor_section(results)
 
     lines += ["Function", "--------", ""]
     missing = unapplied(results)

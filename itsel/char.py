@@ -32,7 +32,7 @@ SCREEN = ((0, 0), (0, 4), (4, 0), (4, 4))
 TOP = (4, 4)
 DISAGREE = 0.02                                      # another screened corner's slowest state must lead by this
 RAMP_SHARE = 0.6                                     # 20 to 80 % of a straight 0 to 100 % ramp
-WINDOW_MARGIN = 1e-9                                 # after twice the ramp, before the load's share
+WINDOW_MARGIN = 1.5e-9                               # after twice the ramp; 1 ns sent many cmp42_2 points to a retry
 
 # The largest step is given apart from the print step, because ngspice otherwise takes the
 # print step as its largest, which held a 5 ps ramp's 1 ps steps over a whole window and
@@ -473,14 +473,14 @@ def measure_point(bench, index, state, edges, slew, load):
         rising = [o for o, e in edges.items() if (e == "rise") == (in_edge == "rise")]
         energy = -values[f"q{number}"] * vdd + supply * vdd * span
         energy -= len(rising) * load * vdd * vdd
-        toggled = len(edges)
         for out, rising_edge in edges.items():
             edge = rising_edge if in_edge == "rise" else opposite(rising_edge)
             delay, transition = values[f"d{number}_{out}"], values[f"s{number}_{out}"]
             if delay <= 0 or transition <= 0:
                 raise CharError(f"{bench.pin} to {out} {edge}: delay {delay}, transition {transition}")
-            # An input edge that moves several outputs shares its energy among them.
-            result[(out, edge)] = {"delay": delay, "transition": transition, "energy": energy / toggled}
+            # Every output that the edge moves carries the edge's whole energy, as signoff's
+            # fresh runs of each arc measure it.
+            result[(out, edge)] = {"delay": delay, "transition": transition, "energy": energy}
         result[f"charge_{in_edge}"] = abs(values[f"c{number}"])
     return result
 
@@ -523,19 +523,16 @@ def run_job(job):
                 screened[(index, point)] = measure_point(bench, index, state, edges,
                                                          slews[point[0]], table_loads[point[1]])
         chosen, left_out = choose(states, screened)
-        for miss in left_out:
-            print(f"char {job.corner} {job.cell} {job.pin}: state {miss['state']} leads "
-                  f"{'/'.join(miss['arc'])} {miss['figure']} by {miss['lead']:.1%} at {miss['point']} "
-                  "and found no room in the budget", flush=True)
-        tables = {}
-        for index in sorted({i for indexes in chosen.values() for i in indexes}):
-            state, edges = states[index]
-            for i, j in itertools.product(range(len(slews)), range(len(table_loads))):
-                if (i, j) in SCREEN:
-                    tables[(index, (i, j))] = screened[(index, (i, j))]
-                else:
-                    tables[(index, (i, j))] = measure_point(bench, index, state, edges,
-                                                            slews[i], table_loads[j])
+        if left_out:
+            largest = max(left_out, key=lambda miss: miss["lead"])
+            print(f"char {job.corner} {job.cell} {job.pin}: {len(left_out)} predicted leads found no room "
+                  f"in the budget, the largest {largest['state']} on {'/'.join(largest['arc'])} "
+                  f"{largest['figure']} by {largest['lead']:.1%} at {largest['point']}", flush=True)
+        tables = dict(screened)
+        for (i, j), indexes in sorted(chosen.items()):
+            for index in indexes:
+                state, edges = states[index]
+                tables[(index, (i, j))] = measure_point(bench, index, state, edges, slews[i], table_loads[j])
     finally:
         bench.session.close()
     seconds = time.monotonic() - started
@@ -546,49 +543,75 @@ def run_job(job):
             "transients": count, "seconds": seconds, "left_out": left_out}
 
 
-def choose(states, screened):
-    """The states whose full tables each output arc and edge needs, and the leads left out.
-
-    A pin with no more sensitising states than output arcs and edges runs every state in
-    full. Otherwise each arc and edge keeps the state with the slowest delay at the top
-    corner, and a state whose delay or transition leads every kept one by more than the
-    margin at a screened corner is added, largest lead first, while the pin holds no more
-    states than it has arcs and edges, which is what the budget plans. A lead that finds
-    no room is returned, so that the run can say so.
-    """
+def arcs_of(states):
+    """The states that move each output arc and edge: {(output, edge): [state indexes]}."""
     arcs = {}
     for index, (_, edges) in enumerate(states):
         for out in edges:
             for edge in ("rise", "fall"):
                 arcs.setdefault((out, edge), []).append(index)
+    return arcs
+
+
+def table_points():
+    """Every point of the tables that the screen did not run."""
+    return [(i, j) for i in range(len(SLEWS)) for j in range(len(LOAD_STEPS)) if (i, j) not in SCREEN]
+
+
+def predicted(screened, index, arc, key, point):
+    """A state's figure at a table point, bilinear in the table's indexes between the screened corners."""
+    last_i, last_j = len(SLEWS) - 1, len(LOAD_STEPS) - 1
+    u, v = point[0] / last_i, point[1] / last_j
+
+    def at(i, j):
+        return screened[(index, (i, j))][arc][key]
+
+    return ((1 - u) * (1 - v) * at(0, 0) + (1 - u) * v * at(0, last_j)
+            + u * (1 - v) * at(last_i, 0) + u * v * at(last_i, last_j))
+
+
+def choose(states, screened):
+    """The states to run at each table point, and the predicted leads that found no room.
+
+    A pin with no more sensitising states than output arcs and edges runs every state at
+    every point. Otherwise each point runs, for each arc and edge, the state whose delay
+    the screened corners predict slowest there, and then, largest lead first, a state whose
+    predicted delay or transition leads every one kept for that arc by more than the
+    margin, while the point holds no more states than the pin has arcs and edges, which is
+    what the budget plans.
+    """
+    arcs = arcs_of(states)
+    points = table_points()
     if len(states) <= len(arcs):
-        return {arc: list(candidates) for arc, candidates in arcs.items()}, []
+        every = list(range(len(states)))
+        return {point: every for point in points}, []
+    chosen, left_out = {}, []
+    for point in points:
+        def guess(index, arc, key):
+            return predicted(screened, index, arc, key, point)
 
-    def figure(arc, index, point, key):
-        return screened[(index, point)][arc][key]
-
-    chosen = {arc: [max(candidates, key=lambda index: (figure(arc, index, TOP, "delay"), -index))]
-              for arc, candidates in arcs.items()}
-    leads = []
-    for arc, candidates in arcs.items():
-        for key in ("delay", "transition"):
-            for point in SCREEN:
-                leader = max(candidates, key=lambda index: (figure(arc, index, point, key), -index))
-                kept = max(figure(arc, index, point, key) for index in chosen[arc])
-                lead = figure(arc, leader, point, key) / kept - 1
-                if leader not in chosen[arc] and lead > DISAGREE:
-                    leads.append((lead, arc, leader, key, point))
-    room = min(len(states), len(arcs))
-    left_out = []
-    for lead, arc, leader, key, point in sorted(leads, key=lambda item: -item[0]):
-        running = {index for indexes in chosen.values() for index in indexes}
-        if leader in chosen[arc]:
-            continue
-        if leader in running or len(running) < room:
-            chosen[arc].append(leader)
-        else:
-            left_out.append({"arc": list(arc), "state": leader, "figure": key, "point": list(point),
-                             "lead": lead})
+        running = []
+        for arc, candidates in arcs.items():
+            slowest = max(candidates, key=lambda index: (guess(index, arc, "delay"), -index))
+            if slowest not in running:
+                running.append(slowest)
+        leads = []
+        for arc, candidates in arcs.items():
+            for key in ("delay", "transition"):
+                leader = max(candidates, key=lambda index: (guess(index, arc, key), -index))
+                kept = max(guess(index, arc, key) for index in running if index in candidates)
+                lead = guess(leader, arc, key) / kept - 1
+                if leader not in running and lead > DISAGREE:
+                    leads.append((lead, arc, leader, key))
+        for lead, arc, leader, key in sorted(leads, key=lambda item: (-item[0], item[2])):
+            if leader in running:
+                continue
+            if len(running) < len(arcs):
+                running.append(leader)
+            else:
+                left_out.append({"arc": list(arc), "state": leader, "figure": key, "point": list(point),
+                                 "lead": lead})
+        chosen[point] = sorted(running)
     return chosen, left_out
 
 
@@ -615,8 +638,9 @@ def leakage_job(cell, job, corner, netlist, folder, started):
 def assemble(name, cell, area, results):
     """The cell's entry of the results that the Liberty writer takes.
 
-    Delay and energy come from the state with the slowest delay at each point, and the
-    transition is the slowest of every state run there, which may be another state.
+    Delay and energy come from the state with the slowest delay of those run at each
+    point, and the transition is the slowest of every state run there, which may be
+    another state. The screened corners ran every state.
     """
     entry = {"area": area, "kind": cell.kind, "ports": [list(p) for p in cell.ports],
              "function": dict(cell.function), "pins": {}, "arcs": [], "leakage": {"states": []}}
@@ -630,6 +654,7 @@ def assemble(name, cell, area, results):
             continue
         pin = result["job"].pin
         states = result["states"]
+        arcs = arcs_of(states)
         charges = [(r["charge_rise"] + r["charge_fall"]) / 2 for (index, point), r
                    in result["screened"].items() if point == (0, 0)]
         entry["pins"][pin] = {"capacitance": max(charges) / spice.corners()[result["job"].corner].vdd}
@@ -639,12 +664,15 @@ def assemble(name, cell, area, results):
             arc = {"related_pin": pin, "pin": out, "sense": sense(cell, pin, out)}
             for edge, delay_key, slew_key, energy_key in (("rise", "cell_rise", "rise_transition", "rise_energy"),
                                                           ("fall", "cell_fall", "fall_transition", "fall_energy")):
-                picked = result["chosen"][(out, edge)]
                 delays, slews, energies = [], [], []
                 for i in range(len(SLEWS)):
                     row_d, row_s, row_e = [], [], []
                     for j in range(len(LOAD_STEPS)):
-                        figures = [result["tables"][(index, (i, j))][(out, edge)] for index in picked]
+                        run = arcs[(out, edge)] if (i, j) in SCREEN else result["chosen"][(i, j)]
+                        figures = [result["tables"][(index, (i, j))][(out, edge)] for index in run
+                                   if index in arcs[(out, edge)]]
+                        if not figures:
+                            raise CharError(f"{name} {pin} to {out} {edge}: no state run at {(i, j)}")
                         worst = max(figures, key=lambda figure: figure["delay"])
                         row_d.append(worst["delay"])
                         row_s.append(max(figure["transition"] for figure in figures))
@@ -666,31 +694,61 @@ def jobs_for(names, library, corner):
     return jobs
 
 
-def characterise(corner_name, names=None, workers=None):
+def job_cost(job, library):
+    """A rough figure for ordering jobs: planned transients times the cell's pins."""
+    cell = library[job.cell]
+    if not job.pin:
+        return 0
+    states = sensitising(cell, job.pin)
+    arcs = arcs_of(states)
+    planned = len(SCREEN) * len(states) + min(len(states), len(arcs)) * len(table_points())
+    return planned * len(cell.ports)
+
+
+def characterise(corner_names, names=None, workers=None):
+    """Results of every corner, by corner name, from one pool that starts the longest jobs first.
+
+    One pool for every corner keeps the cores busy to the end, which a pool for each
+    corner does not while its last long job runs alone.
+    """
     library = library_cells()
     names = names or sorted(library)
     check_budget({n: library[n] for n in names})
-    corner = spice.corners()[corner_name]
+    all_corners = spice.corners()
+    unknown = [c for c in corner_names if c not in all_corners]
+    if unknown:
+        raise CharError(f"unknown corners: {', '.join(unknown)}")
     workers = workers or int(os.environ.get("ITSEL_JOBS") or len(os.sched_getaffinity(0)))
-    jobs = jobs_for(names, library, corner_name)
+    jobs = [job for corner_name in corner_names for job in jobs_for(names, library, corner_name)]
+    jobs.sort(key=lambda job: -job_cost(job, library))
     started = time.monotonic()
     with ProcessPoolExecutor(max_workers=workers) as pool:
         done = list(pool.map(run_job, jobs))
-    by_cell = {}
-    for result in done:
-        by_cell.setdefault(result["job"].cell, []).append(result)
     from .lef import abstract
-    results = {"library": "itsel", "corner": vars(corner), "slews": list(SLEWS), "cells": {}}
+    areas = {}
     for name in names:
         width, height, *_ = abstract(ROOT / "build" / "gds" / f"{name}.gds", name, dict(library[name].ports))
-        results["cells"][name] = assemble(name, library[name], round(width * height, 6), by_cell[name])
-    counts = {name: sum(r["transients"] for r in by_cell[name]) for name in names}
-    print(f"char {corner_name}: {sum(counts.values())} transients in {time.monotonic() - started:.1f} s "
-          f"on {workers} workers", flush=True)
-    check_counts(counts)
-    results["transients"] = counts
-    results["left_out"] = {f"{r['job'].cell}/{r['job'].pin}": r["left_out"] for r in done if r.get("left_out")}
-    return results
+        areas[name] = round(width * height, 6)
+    found = {}
+    for corner_name in corner_names:
+        by_cell = {}
+        for result in done:
+            if result["job"].corner == corner_name:
+                by_cell.setdefault(result["job"].cell, []).append(result)
+        results = {"library": "itsel", "corner": vars(all_corners[corner_name]), "slews": list(SLEWS),
+                   "cells": {}}
+        for name in names:
+            results["cells"][name] = assemble(name, library[name], areas[name], by_cell[name])
+        counts = {name: sum(r["transients"] for r in by_cell[name]) for name in names}
+        print(f"char {corner_name}: {sum(counts.values())} transients, "
+              + ", ".join(f"{name} {count}" for name, count in counts.items()), flush=True)
+        check_counts(counts)
+        results["transients"] = counts
+        results["left_out"] = {f"{r['job'].cell}/{r['job'].pin}": r["left_out"]
+                               for cell_results in by_cell.values() for r in cell_results if r.get("left_out")}
+        found[corner_name] = results
+    print(f"char: {len(jobs)} jobs in {time.monotonic() - started:.1f} s on {workers} workers", flush=True)
+    return found
 
 
 def check_counts(counts):
@@ -709,8 +767,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
     from .liberty import file_name, liberty
-    for corner in args.corner or list(spice.corners()):
-        results = characterise(corner, args.cells or None)
+    found = characterise(args.corner or list(spice.corners()), args.cells or None)
+    for corner, results in found.items():
         BUILD.mkdir(parents=True, exist_ok=True)
         (BUILD / f"{corner}.json").write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
         (ROOT / "build" / "lib").mkdir(parents=True, exist_ok=True)

@@ -27,6 +27,30 @@ def test_vectors_name_every_input():
     assert len({tuple(v.values()) for v in sequence}) == 8
 
 
+@pytest.mark.parametrize("width", [4, 5])
+def test_cube_walk_passes_every_single_input_change_once_each_way(width):
+    order = bench.cube_walk(width)
+    pairs = list(zip(order, order[1:]))
+    assert order[0] == order[-1] == 0
+    assert len(pairs) == width * 2 ** width
+    assert set(pairs) == {(v, v ^ (1 << bit)) for v in range(2 ** width) for bit in range(width)}
+
+
+def test_the_sample_is_fixed_by_its_seed_and_never_repeats_a_vector_at_once():
+    first, again = bench.sample(0, 5), bench.sample(0, 5)
+    assert first == again and len(first) == bench.SAMPLED
+    assert all(a != b for a, b in zip([0] + first, first))
+    assert bench.sample(0, 5, seed=bench.SEED + 1) != first
+
+
+def test_a_five_input_cell_walks_the_cube_and_then_the_sample():
+    wide = bench.Adder("cmp", ("X1", "X2", "X3", "X4", "CIN"), {"SUM": "X1 ^ X2 ^ X3 ^ X4 ^ CIN"})
+    sequence = bench.vectors(wide)
+    assert len(sequence) == 1 + 5 * 32 + bench.SAMPLED
+    assert len({tuple(v.values()) for v in sequence}) == 32
+    assert len(bench.vectors(FULL)) == 57
+
+
 def test_kit_ports_map_to_adder_pins():
     text = ".subckt sky130_fd_sc_hd__fa_1 A B CIN VGND VNB VPB VPWR COUT SUM\n.ends\n"
     mapping = bench.ports(text, "sky130_fd_sc_hd__fa_1", FULL)

@@ -7,7 +7,7 @@ from itsel import adder_study
 # SIGNOFF'S LOGIC ITEMS
 def test_logic_items_of_our_adders_are_read_as_printed():
     found = adder_study.logic_items(CASES / "report_logic.json")
-    assert set(found) == {"ha_2", "fa_mirror_2", "fa_tg_2"}
+    assert set(found) == {"ha_2", "fa_mirror_2", "fa_tg_2", "cmp42_2"}
     assert "tt/liberty/SUM: 10 steps agree" in found["ha_2"] and len(found["fa_mirror_2"]) == 8
 
 
@@ -143,3 +143,82 @@ def test_carry_stage_walk_against_ngspice(tmp_path):
     # The walk runs 24 % and 39 % short here; twice or half of it leaves the band.
     for edge in ("fall", "rise"):
         assert 0.55 < walk[edge] / found[f"yc_{edge}"] < 1.15, (edge, walk, found)
+
+
+# COMPRESSOR
+FA_PORTS = ".subckt sky130_fd_sc_hd__fa_2 A B CIN VGND VNB VPB VPWR COUT SUM\n.ends\n"
+
+
+def test_two_kit_full_adders_are_wired_as_the_compressor(tmp_path):
+    netlist = tmp_path / "fa_2.spice"
+    netlist.write_text(FA_PORTS)
+    text = adder_study.kit_compressor(netlist, tmp_path / "kit.spice").read_text()
+    assert ".subckt kit_cmp42 X1 X2 X3 X4 CIN SUM CARRY COUT VDD VSS" in text
+    assert "Xfa1 X2 X3 X4 VSS VSS VDD VDD COUT partial sky130_fd_sc_hd__fa_2" in text
+    assert "Xfa2 X1 partial CIN VSS VSS VDD VDD CARRY SUM sky130_fd_sc_hd__fa_2" in text
+
+
+def test_the_wiring_gives_the_compressor_function_over_all_32_vectors():
+    from itsel.char import evaluate
+    function = adder_study.adder("cmp42_2").function
+    full = {"SUM": "A ^ B ^ CIN", "COUT": "(A & B) | (A & CIN) | (B & CIN)"}
+    first, second = adder_study.KIT_WIRING
+    for code in range(32):
+        values = dict(zip(("X1", "X2", "X3", "X4", "CIN"), ((code >> (4 - i)) & 1 for i in range(5))))
+        nets = dict(values)
+        for wiring in (first, second):
+            inputs = {port: nets[net] for port, net in wiring.items() if port in ("A", "B", "CIN")}
+            for port in ("SUM", "COUT"):
+                nets[wiring[port]] = evaluate(full[port], inputs)
+        assert {out: nets[out] for out in function} == {out: evaluate(e, values) for out, e in function.items()}
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt sky130_fd_sc_hd__fa_2 A B CIN VGND VPWR COUT SUM EXTRA\n.ends\n", "EXTRA of"),
+    (".subckt sky130_fd_sc_hd__fa_2 A B VGND VPWR COUT SUM\n.ends\n", "no port CIN"),
+    (".subckt sky130_fd_sc_hd__fa_1 A B CIN VGND VPWR COUT SUM\n.ends\n", "no .subckt"),
+])
+def test_a_kit_netlist_that_does_not_fit_the_wiring_fails(tmp_path, text, message):
+    netlist = tmp_path / "fa_2.spice"
+    netlist.write_text(text)
+    with pytest.raises(RuntimeError, match=message):
+        adder_study.kit_compressor(netlist, tmp_path / "kit.spice")
+
+
+def test_transient_counts_come_from_the_characterisation_results(tmp_path):
+    (tmp_path / "tt.json").write_text('{"transients": {"cmp42_2": 812, "ha_2": 100}}')
+    assert adder_study.char_counts("tt", tmp_path) == 812
+    (tmp_path / "ss.json").write_text('{"transients": {"ha_2": 100}}')
+    with pytest.raises(RuntimeError, match="no transient count of cmp42_2"):
+        adder_study.char_counts("ss", tmp_path)
+    with pytest.raises(RuntimeError, match="missing"):
+        adder_study.char_counts("ff", tmp_path)
+
+
+def compressor(delays, energy):
+    figures = result(delays)
+    figures["transitions"] = [{"energy": energy}, {"energy": 3 * energy}]
+    figures["leakage"] = {"00000": 1e-9, "11111": 3e-9}
+    return figures
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_compressor_rows_and_gains_put_each_figure_in_place(monkeypatch, order):
+    monkeypatch.setattr(adder_study, "area", lambda cell: 100.0 if cell == "cmp42_2" else 80.0)
+    monkeypatch.setattr(adder_study, "device_count", lambda cell: 46 if cell == "cmp42_2" else 56)
+    ours = {"X4-COUT": (150e-12, "rise"), "X1-SUM": (400e-12, "fall"), "CIN-SUM": (300e-12, "rise"),
+            "CIN-CARRY": (200e-12, "fall"), "X2-COUT": (160e-12, "fall")}
+    kit = {"X4-COUT": (250e-12, "fall"), "X1-SUM": (500e-12, "rise"), "CIN-SUM": (450e-12, "fall"),
+           "X1-CARRY": (300e-12, "rise"), "X2-COUT": (200e-12, "rise")}
+    if order:
+        ours, kit = (dict(reversed(list(d.items()))) for d in (ours, kit))
+    entry = {"compressors": {"cmp42_2": compressor(ours, 10e-15), "kit_cmp42": compressor(kit, 20e-15)}}
+    rows = adder_study.compressor_rows(entry)
+    assert rows[0] == ["cmp42_2", "none", "150.0 (rise)", "400.0 (X1-SUM, fall)", "200.0 (CIN-CARRY, fall)",
+                       "160.0 (X2-COUT, fall)", "20.00", "30.00", "2.000", "100.00", "46"]
+    assert rows[1][:6] == ["kit_cmp42", "none", "250.0 (fall)", "500.0 (X1-SUM, rise)", "300.0 (X1-CARRY, rise)",
+                           "250.0 (X4-COUT, fall)"]
+    text = adder_study.gains("tt", entry)
+    assert text.startswith("At tt, cmp42_2's worst delays are SUM 400 ps against 500 ps (-20%), "
+                           "CARRY 200 ps against 300 ps (-33%), COUT 160 ps against 250 ps (-36%).")
+    assert "-50% mean energy" in text and "+25% area" in text

@@ -101,68 +101,80 @@ def screened(delays, transitions=None):
 STATES = [({"B": 0, "C": 0}, {"Y": "rise"}), ({"B": 1, "C": 0}, {"Y": "rise"}),
           ({"B": 0, "C": 1}, {"Y": "rise"})]
 QUIET = [10, 10, 10, 50]
+NEAR_SMALL = (0, 1)                                  # a quarter of the way from (0, 0) to (0, 4)
+
+
+def test_prediction_is_bilinear_between_the_screened_corners():
+    figures = screened([[10, 20, 30, 40]])
+    at = {(0, 0): 10, (0, 4): 20, (4, 0): 30, (4, 4): 40, (0, 2): 15, (2, 0): 20, (2, 2): 25, (1, 3): 22.5}
+    for point, value in at.items():
+        assert char.predicted(figures, 0, ("Y", "rise"), "delay", point) == pytest.approx(value, rel=1e-12)
 
 
 @pytest.mark.parametrize("slow", [0, 1])
-def test_the_slowest_state_at_the_top_corner_is_kept_in_either_order(slow):
+def test_the_slowest_predicted_state_is_run_in_either_order(slow):
     rows = [[10, 10, 10, 100], [10, 10, 10, 90]]
     if slow:
         rows.reverse()
-    assert char.choose(STATES, screened(rows + [QUIET]))[0][("Y", "rise")] == [slow]
+    # Every fall is equal, so the fall keeps state 0 and the rise adds the slower state.
+    chosen, left_out = char.choose(STATES, screened(rows + [QUIET]))
+    assert set(chosen) == set(char.table_points())
+    assert chosen[(2, 2)] == sorted({0, slow}) and left_out == []
 
 
-def test_a_corner_that_disagrees_by_more_than_the_margin_adds_its_state():
-    just_past = 10 * (1 + char.DISAGREE) + 0.001
-    rows = [[10, 10, 10, 100], [just_past, 10, 10, 90], QUIET]
-    assert char.choose(STATES, screened(rows))[0][("Y", "rise")] == [0, 1]
-    within = 10 * (1 + char.DISAGREE) - 0.001
-    rows = [[10, 10, 10, 100], [within, 10, 10, 90], QUIET]
-    assert char.choose(STATES, screened(rows))[0][("Y", "rise")] == [0]
+def test_a_state_slowest_near_one_corner_is_run_there_and_not_far_from_it():
+    # State 1 leads at (0, 0), and at (0, 1) the prediction weighs (0, 0) by three quarters.
+    rows = [[11, 10, 10, 100], [10, 10, 10, 90], QUIET]
+    rows[0], rows[1] = rows[1], [11, 10, 10, 90]
+    chosen, _ = char.choose(STATES, screened(rows))
+    assert chosen[NEAR_SMALL] == [0, 1]
+    assert chosen[(4, 3)] == [0]
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_a_state_whose_transition_leads_by_more_than_the_margin_is_added(order):
-    # The slowest delay is state 0's everywhere; one other state has the slowest transition.
-    delays = [[10, 10, 10, 100], [9, 9, 9, 90], [9, 9, 9, 90]]
+def test_a_lead_just_past_the_margin_adds_a_state_and_one_within_does_not(order):
+    # At (2, 2) every corner weighs a quarter, so a state that leads by the same share at
+    # every corner leads by it there.
     slower = 1 + order
-    just_past = 50 * (1 + char.DISAGREE) + 0.001
-    slopes = [[50, 50, 50, 50], [40, 40, 40, 40], [40, 40, 40, 40]]
-    slopes[slower] = [40, just_past, 40, 40]
-    assert char.choose(STATES, screened(delays, slopes))[0][("Y", "rise")] == [0, slower]
-    slopes[slower] = [40, 50 * (1 + char.DISAGREE) - 0.001, 40, 40]
-    assert char.choose(STATES, screened(delays, slopes))[0][("Y", "rise")] == [0]
+    for share, added in ((char.DISAGREE + 0.001, True), (char.DISAGREE - 0.001, False)):
+        delays = [[10, 10, 10, 10], [9, 9, 9, 9], [9, 9, 9, 9]]
+        slopes = [[50] * 4, [40] * 4, [40] * 4]
+        slopes[slower] = [50 * (1 + share)] * 4
+        chosen, _ = char.choose(STATES, screened(delays, slopes))
+        assert chosen[(2, 2)] == ([0, slower] if added else [0])
 
 
 def five_states_of_two_outputs(leads):
     """Five states that move Y and Z, so a pin has four arcs and edges and room for four states.
 
-    State 0 is slowest everywhere but where leads[state] = (arc, point, lead) puts another
-    state ahead of it by the lead given.
+    State 0 is slowest everywhere but where leads[state] = (arc, lead) puts another state
+    ahead of it at every screened corner by the lead given.
     """
     states = [({"B": b, "C": c}, {"Y": "rise", "Z": "rise"}) for b, c in ((0, 0), (0, 1), (1, 0), (1, 1), (0, 2))]
     figures = {}
     for index in range(5):
         for point in char.SCREEN:
             for arc in (("Y", "rise"), ("Y", "fall"), ("Z", "rise"), ("Z", "fall")):
-                delay = 20.0 if index == 0 else 10.0
-                figures.setdefault((index, point), {})[arc] = {"delay": delay, "transition": 5.0}
-    for index, (arc, point, lead) in leads.items():
-        figures[(index, point)][arc]["delay"] = 20.0 * (1 + lead)
+                figures.setdefault((index, point), {})[arc] = {"delay": 10.0, "transition": 5.0}
+                figures[(index, point)][arc]["transition"] = 20.0 if index == 0 else 10.0
+    for index, (arc, lead) in leads.items():
+        for point in char.SCREEN:
+            figures[(index, point)][arc]["transition"] = 20.0 * (1 + lead)
     return states, figures
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_added_states_fill_the_room_largest_lead_first(order):
-    # Four arcs and edges leave room for four states; state 0 takes one, so three leads fit.
+    # Equal delays keep state 0 for every arc, which leaves room for three transition leads.
     shares = [0.06, 0.05, 0.04, 0.03] if order else [0.03, 0.04, 0.05, 0.06]
-    places = [(("Y", "rise"), (0, 0)), (("Y", "rise"), (0, 4)), (("Y", "fall"), (4, 0)), (("Z", "rise"), (0, 0))]
-    leads = {state: (*places[state - 1], shares[state - 1]) for state in (1, 2, 3, 4)}
+    arcs = [("Y", "rise"), ("Y", "fall"), ("Z", "rise"), ("Z", "fall")]
+    leads = {state: (arcs[state - 1], shares[state - 1]) for state in (1, 2, 3, 4)}
     states, figures = five_states_of_two_outputs(leads)
     chosen, left_out = char.choose(states, figures)
     smallest = 4 if order else 1
-    running = {index for indexes in chosen.values() for index in indexes}
-    assert running == {0, 1, 2, 3, 4} - {smallest}
-    assert [miss["state"] for miss in left_out] == [smallest]
+    assert all(indexes == sorted({0, 1, 2, 3, 4} - {smallest}) for indexes in chosen.values())
+    assert {miss["state"] for miss in left_out} == {smallest}
+    assert len(left_out) == len(char.table_points())
     assert left_out[0]["lead"] == pytest.approx(0.03, rel=1e-9, abs=0)
 
 
@@ -170,7 +182,28 @@ def test_a_pin_with_no_more_states_than_arc_edges_runs_every_state():
     two = STATES[:2]
     chosen, left_out = char.choose(two, screened([[10, 10, 10, 100], [10, 10, 10, 90]]))
     assert left_out == []
-    assert chosen == {("Y", "rise"): [0, 1], ("Y", "fall"): [0, 1]}
+    assert chosen == {point: [0, 1] for point in char.table_points()}
+
+
+WIDE = Cell(ports=tuple((p, "input") for p in "ABCD") + (("Y", "output"), ("Z", "output")), draw=None,
+            function={"Y": "A ^ B ^ C ^ D", "Z": "(A & B) | C"})
+
+
+def test_every_point_of_a_wide_cell_holds_no_more_states_than_its_arcs():
+    # Figures that differ by state and point in a fixed pseudo-random way
+    states = char.sensitising(WIDE, "A")
+    arcs = char.arcs_of(states)
+    figures = {}
+    for index, point in itertools.product(range(len(states)), char.SCREEN):
+        figures[(index, point)] = {arc: {"delay": (7 * index + 3 * sum(point) + 5 * n) % 11 + 1.0,
+                                         "transition": (5 * index + 2 * point[0] + 3 * n) % 13 + 1.0}
+                                   for n, arc in enumerate(arcs)}
+    chosen, _ = char.choose(states, figures)
+    assert len(states) > len(arcs)
+    assert all(0 < len(indexes) <= len(arcs) for indexes in chosen.values())
+    for point, indexes in chosen.items():
+        for arc, candidates in arcs.items():
+            assert set(indexes) & set(candidates)
 
 
 # The slower state of each edge has the shorter transition and the lower energy, and the
@@ -204,7 +237,7 @@ def test_assembly_keeps_the_slowest_state_of_each_edge(library, order):
             charges = (0.6e-15, 1.2e-15)
         screened[(index, point)] = {"charge_rise": charges[0], "charge_fall": charges[1]}
     result = {"job": char.Job("mux2i_tg_2", "tt", "A"), "states": states,
-              "chosen": {("Y", "rise"): [0, 1], ("Y", "fall"): [0, 1]}, "tables": tables,
+              "chosen": {point: [0, 1] for point in char.table_points()}, "tables": tables,
               "screened": screened}
 
     entry = char.assemble("mux2i_tg_2", mux, 1.0, [result])
@@ -313,13 +346,13 @@ SLEW, LOAD = char.SLEWS[1], 5e-15
 
 
 def printed_point(**changes):
-    # A span of 1,230 ps at 16 ps and 5 fF (three ramps of 26.7 ps, 1 ns and 150 ps) and a
-    # leak of 2 uA, which draws 2.46 fC a span. The rise of A draws 1 fC more, and its fall
+    # A span of 1,730 ps at 16 ps and 5 fF (three ramps of 26.7 ps, 1.5 ns and 150 ps) and a
+    # leak of 2 uA, which draws 3.46 fC a span. The rise of A draws 1 fC more, and its fall
     # 4 fC more than the two loads' 2 x 9 fC.
     figures = {"d1_Y1": 11e-12, "s1_Y1": 12e-12, "d1_Y2": 13e-12, "s1_Y2": 14e-12,
-               "q1": -3.46e-15, "c1": 1e-15, "l1": -2e-6, "v1_Y1": 0.0, "v1_Y2": 0.0,
+               "q1": -4.46e-15, "c1": 1e-15, "l1": -2e-6, "v1_Y1": 0.0, "v1_Y2": 0.0,
                "d2_Y1": 21e-12, "s2_Y1": 22e-12, "d2_Y2": 23e-12, "s2_Y2": 24e-12,
-               "q2": -24.46e-15, "c2": -2e-15, "l2": -2e-6, "v2_Y1": 1.8, "v2_Y2": 1.8,
+               "q2": -25.46e-15, "c2": -2e-15, "l2": -2e-6, "v2_Y1": 1.8, "v2_Y2": 1.8,
                "supply": -2e-6}
     figures.update(changes)
     return char.measure_point(char.Bench(Printed(figures), TWO, "A", 1.8), 0, {}, BOTH_FALL, SLEW, LOAD)
@@ -327,24 +360,24 @@ def printed_point(**changes):
 
 def test_point_figures_against_a_hand_calculation():
     times = char.timing(SLEW, LOAD)
-    assert times["g2"] - times["t1"] == pytest.approx(1230e-12, rel=1e-9, abs=0)
-    assert times["stop"] - times["t2"] == pytest.approx(1230e-12, rel=1e-9, abs=0)
+    assert times["g2"] - times["t1"] == pytest.approx(1730e-12, rel=1e-9, abs=0)
+    assert times["stop"] - times["t2"] == pytest.approx(1730e-12, rel=1e-9, abs=0)
     point = printed_point()
-    # 1 fC x 1.8 V and 4 fC x 1.8 V, each shared by the two outputs
+    # 1 fC x 1.8 V and 4 fC x 1.8 V, whole on each of the two outputs
     for out in ("Y1", "Y2"):
-        assert point[(out, "fall")]["energy"] == pytest.approx(0.9e-15, rel=1e-9, abs=0)
-        assert point[(out, "rise")]["energy"] == pytest.approx(3.6e-15, rel=1e-9, abs=0)
+        assert point[(out, "fall")]["energy"] == pytest.approx(1.8e-15, rel=1e-9, abs=0)
+        assert point[(out, "rise")]["energy"] == pytest.approx(7.2e-15, rel=1e-9, abs=0)
     assert point[("Y2", "fall")]["delay"] == 13e-12 and point[("Y2", "rise")]["transition"] == 24e-12
     assert point["charge_rise"] == 1e-15 and point["charge_fall"] == 2e-15
 
 
 def test_leakage_comes_from_the_operating_point_and_not_the_window_end():
-    # The tail averages 3 uA where the operating point gives 2 uA; the tail carries
-    # 1 uA x 123 ps = 123 aC, more than 1 % of the edge's charge, so the point is unsettled.
+    # The tail averages 3 uA where the operating point gives 2 uA. The tail carries
+    # 1 uA x 173 ps = 173 aC, more than 1 % of the edge's charge, so the point is unsettled.
     with pytest.raises(char.CharError, match="not settled"):
         printed_point(l1=-3e-6)
     point = printed_point(l1=-2.0001e-6)
-    assert point[("Y1", "fall")]["energy"] == pytest.approx(0.9e-15, rel=1e-9, abs=0)
+    assert point[("Y1", "fall")]["energy"] == pytest.approx(1.8e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name", ["d1_Y1", "s1_Y2", "d2_Y2", "s2_Y1"])
@@ -365,7 +398,7 @@ class Recorded(char.Session):
         return text
 
 
-def test_two_outputs_share_the_energy_of_their_edge(tmp_path):
+def test_two_outputs_each_carry_the_whole_energy_of_their_edge(tmp_path):
     corner = spice.corners()["tt"]
     vdd = corner.vdd
     deck = char.job_deck(TWO, "two_inv", CASES / "two_inverters.spice", corner, "A")
@@ -385,7 +418,7 @@ def test_two_outputs_share_the_energy_of_their_edge(tmp_path):
               "rise": -run["q2"] * vdd + leak_low * vdd * (times["stop"] - times["t2"]) - 2 * LOAD * vdd ** 2}
     for edge, energy in supply.items():
         assert point[(("Y1", edge))]["energy"] == point[("Y2", edge)]["energy"]
-        assert point[("Y1", edge)]["energy"] * 2 == pytest.approx(energy, rel=1e-9, abs=0)
+        assert point[("Y1", edge)]["energy"] == pytest.approx(energy, rel=1e-9, abs=0)
 
     # Rising outputs draw their inner 1 fF and 3 fF times VDD^2 and falling ones nothing.
     # ngspice's meas integ reads the charge of these edges 0.2 % short, which leaves the
