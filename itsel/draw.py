@@ -181,3 +181,24 @@ class CellLayout:
     def site_centers(self):
         count = round(self.width / self.template.site_width)
         return [snap(self.template.site_width * (i + 0.5)) for i in range(count)]
+
+
+# SHARED ROUTING
+def grid_column(cell, x):
+    """The li1 grid column nearest to x."""
+    pitch, offset = cell.template.li_grid[0], cell.template.li_offset[0]
+    return round(offset + pitch * round((x - offset) / pitch), 6)
+
+
+def grid_pin(cell, net, x, bottom, top):
+    """Pin over a contact's li1, widened to take in the nearest li1 grid column."""
+    grid = grid_column(cell, x)
+    half = cell.rules.li_width / 2
+    cell.pin(net, min(x, grid) - half, bottom, max(x, grid) + half, top)
+
+
+def wire(cell, net, left, bottom, right, top):
+    """met1 wire from one mcon centre to another, the mux pair's width."""
+    half = cell.rules.m1_width / 2 + 0.015
+    cell.rect("m1", min(left, right) - half, min(bottom, top) - half,
+              max(left, right) + half, max(bottom, top) + half, net)

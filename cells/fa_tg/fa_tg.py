@@ -1,6 +1,6 @@
 """Transmission-gate full adder: an XOR mux and two select muxes in the mux pair's style."""
 
-from itsel.draw import CellLayout
+from itsel.draw import CellLayout, grid_column, grid_pin, wire
 from itsel.gds import cell_width
 from itsel.library import Cell
 
@@ -66,26 +66,6 @@ def columns():
         x = round(x + step, 6)
         found[name] = x
     return found
-
-
-def grid_column(cell, x):
-    """The li1 grid column nearest to x."""
-    pitch, offset = cell.template.li_grid[0], cell.template.li_offset[0]
-    return round(offset + pitch * round((x - offset) / pitch), 6)
-
-
-def grid_pin(cell, net, x, bottom, top):
-    """Pin over a contact's li1, widened to take in the nearest li1 grid column."""
-    grid = grid_column(cell, x)
-    half = cell.rules.li_width / 2
-    cell.pin(net, min(x, grid) - half, bottom, max(x, grid) + half, top)
-
-
-def wire(cell, net, left, bottom, right, top):
-    """met1 wire from one mcon centre to another, the mux pair's width."""
-    half = cell.rules.m1_width / 2 + 0.015
-    cell.rect("m1", min(left, right) - half, min(bottom, top) - half,
-              max(left, right) + half, max(bottom, top) + half, net)
 
 
 def draw():
