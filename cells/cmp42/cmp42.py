@@ -1,4 +1,4 @@
-"""Transmission-gate 4:2 compressor: the full adder's muxes behind two XOR muxes and a third."""
+"""Transmission-gate 4:2 compressor: three XOR muxes and three select muxes in the full adder's style."""
 
 from itsel.draw import CellLayout, grid_column, grid_pin, wire
 from itsel.gds import cell_width
@@ -19,8 +19,8 @@ FUNCTION = {
 }
 
 # COLUMNS
-# Name and step from the previous column, in nine diffusion strips. The left half is the
-# full adder's, with T in place of P. A step of 0.52 is a diffusion break, and pass gates
+# Name and step from the previous column, in nine diffusion strips. From SUM to the X1N
+# inverter the columns are the full adder's, with T in place of P. A step of 0.52 is a diffusion break, and pass gates
 # keep 0.23 to their output and 0.46 to their data contacts. The R pad sits on L left of
 # its gate, and the 0.43 step keeps its li1 clear of the n contact below it. The 0.655
 # break puts the X3 pad and the pins beyond it on the li1 grid.
@@ -155,7 +155,8 @@ def draw():
 
     # SELECT COMPLEMENTS IN MET1
     # Each complement leaves its inverter's output on U and runs along U over its pass
-    # gates, dropping to the pads on L.
+    # gates, dropping to the pads on L. One TN inverter serves both T muxes, and the QN
+    # inverter sits between its two muxes and feeds them in both directions.
     for pad in pads.values():
         cell.mcon(*pad)
     for net, source in COMPLEMENTS.items():
