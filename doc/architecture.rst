@@ -67,7 +67,12 @@ The plan's count of 3,000 transients a corner at 0.2 to 0.6 s each is 20 to 60
 core-minutes for tt and ss together, not 10 to 30. Side states are now chosen as
 follows, and the budget is set from that rule.
 
-- Every sensitising side state of a related pin runs at the four corners of the table.
+- Every sensitising side state of a related pin runs at the smallest slew and load.
+  States whose delays and transitions there lie within 1% of the smaller on every arc form
+  a class, and only the class's first state runs the other three corners of the table,
+  the others taking its figures there. In cmp42_2, states that differ only in X3 and X4
+  with the same X3 ^ X4 form such classes, which cut the screen of X1 at tt from 64
+  transients to 40.
 - A pin with no more sensitising states than output arcs and edges (each pin of the mux
   pair, for example) runs every state in full, so its tables hold the slowest state at
   every point.
@@ -88,8 +93,8 @@ and, since one state is often the slowest for several arcs at a point, runs fewe
 transients than the ceiling.
 
 For cmp42_2 every side state of every pin sensitises SUM, so the screen alone is
-5 x 16 x 4 = 320 transients. In the worst case each output arc and edge picks a state of
-its own, and each such state adds a table of 21 new points, which gives cmp42_2 866
+5 x 16 x 4 = 320 transients at most. In the worst case each of the 21 points that the
+screen leaves runs one state for each output arc and edge, which gives cmp42_2 866
 transients a corner and the planned library 1,916 (the test of the count works these
 out from the planned cells' functions). The budget is 900 transients a corner for
 cmp42_2 and 2,000 for the whole library, 4,000 for tt and ss. At the plan's upper
@@ -155,13 +160,24 @@ The window after each edge is twice the ramp, 1.5 ns and 30 ps per fF of load. T
 mirror adder's SUM takes up to 0.55 ns after A falls at ss at the smallest slew and
 load, so a margin of 0.5 ns failed its measure there. In an earlier run that did not
 land, a margin of 1 ns sent many of cmp42_2's points to a window twice as long, and a
-retry counts twice against the budget. The largest time step is given
-apart from the print step: with the print step as its largest step, ngspice kept a 5 ps
-ramp's 1 ps steps over the whole window and the adder's transients ran four times as
-long. The largest step follows the load per unit of drive, 2.2 ps per fF, from 3 ps at
-the smallest loads to 10 ps. A flat 10 ps kept delays within 0.3 ps of a 1 ps run but
-read ha_2's 25 ps output slews 1.3 to 1.8 ps long at the two smallest loads, and 3 ps
-reads them within 0.14 ps (ha_2, tt, eight points of the A pin).
+retry counts twice against the budget.
+
+The time step is set by ngspice's truncation error, with chgtol at 1e-18 C and trtol at
+0.5, and the largest step is 50 ps. At ngspice's default chgtol of 10 fC the truncation
+error ignored every charge that a small output holds, so the step never shrank at an
+output edge, and a largest step of 3 ps at the smallest loads had to hold the whole
+window. A flat 10 ps had read ha_2's 25 ps output slews 1.3 to 1.8 ps long. With the
+truncation error following the edges, the quiet stretches before the output moves and
+after it settles take 50 ps steps, and the smallest point of ha_2, fa_mirror_2 and
+cmp42_2 stays within 1% or 0.2 ps of a run whose largest step is 0.5 ps (the test of the
+smallest point). trtol at 1 read the slews up to 1.4% long. The change roughly halves the
+time of a mirror adder transient, and the windows' length now costs little, so the margin
+stays at 1.5 ns.
+
+Every value that changes from one point to the next (the pin's ramp, the side inputs,
+the loads and the switch sources) is set by `alter`, not by `alterparam`, because
+`alterparam` needs a `reset`, which parses the whole deck again. That took about 0.5 s of
+each cmp42_2 transient and left the figures unchanged to the printed digit.
 
 The budget counts every transient that was run, a retry by its window's multiple, and
 the characteriser fails after the run when a cell or the library is past its budget.
@@ -250,8 +266,8 @@ that change several inputs. The kit has no 4:2 compressor, so two of its fa_2, e
 with resistance, are wired as one: the first takes X2, X3 and X4 and gives COUT, and the
 second takes X1, the first's sum and CIN and gives SUM and CARRY.
 
-signoff's logic check samples the vectors of a wide cell. cmp42_2's entry gives it its
-own sequence, a Gray code through all 32 vectors, so every vector is judged there too.
+signoff's logic check samples the vectors only of cells far wider than cmp42_2, so it runs
+its own walk through every vector of cmp42_2, and the adder bench applies all 32 as well.
 
 Elmore walk
 -----------

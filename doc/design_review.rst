@@ -294,6 +294,20 @@ Found in our own runs
      - tests/test_history.py (a slow stage that settles in the second window and one that
        never does, the bounds just inside and just past); tests/test_char.py (leakage
        from the operating point, a tail just past the bound)
+   * - O6
+     - cmp42_2's first full characterisation took 5.5 to 5.9 s a transient (tt and ss,
+       five jobs at once on a loaded machine) and 174 to 189 transients a pin, which puts
+       cmp42_2 alone near an hour on 2 cores. ngspice spent 57% of a transient in KLU's
+       factorisation of the 884-resistor netlist and took a 3 ps step through every
+       quiet stretch of the window, and each transient's `reset` took another 0.5 s.
+     - high
+     - The step follows ngspice's truncation error with chgtol at 1e-18 C and trtol at
+       0.5, up to 50 ps. Values change by `alter` with no `reset`. States alike within 1%
+       at the first screened corner share the other three (Characterisation budget and
+       side states).
+     - tests/test_char.py (the smallest point of ha_2, fa_mirror_2 and cmp42_2 against a
+       0.5 ps run; classes just inside and just past the share); the CI step times in
+       each landing's notes
 
 Review of the characteriser's input history and settling
 --------------------------------------------------------
@@ -413,3 +427,77 @@ energy move 1% or less over five orders) and the energy of glitches sound.
        1.35. The kit's body pins are on the measured supply.
      - tests/test_adder_study.py (fa_mirror_2 from its extraction); tests/test_adder_bench.py
        (the half-adder case, and the body pins mapped to the supply)
+
+Review of the compressor and the characteriser's point choice
+-------------------------------------------------------------
+
+The choice of side states at each table point, the shared pool of both corners, the whole
+edge energy on every output and the compressor's bench went through the same review. The
+reviewer ran cmp42_2 at schematic level over every side state at every table point for X1
+and X2 at tt and X3 at ss, 1,200 points in all, and from its RC extraction for one state
+of X2 over the whole table. Over 336 point and arc pairs the table's delay was never more
+than 1.24% below the slowest of the 16 states (X2, SUM fall at (1, 3), 291.4 ps against
+295.1 ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - From its RC netlist one state of cmp42_2's X2 averaged 4.07 s a transient at tt and
+       3.67 s at ss, so its 866 planned transients a corner come to about 119
+       core-minutes, against 60 minutes for the whole of CI on 2 cores. The count budget
+       does not bound time, because a cmp42_2 transient costs about ten of the mux pair's.
+     - high
+     - The time step, `alter` and class changes of O6. A budget in seconds was not taken,
+       because the project sets its limits by count. CI's step times are given in each
+       landing's notes.
+     - as O6
+   * - X2
+     - The fa_mirror_2 test of two outputs that switch together still asserted that their
+       energies add up to the edge's, and failed at exactly twice.
+     - high
+     - Each output must equal the edge's supply energy, and the sum is asserted as the
+       double count that it is.
+     - tests/test_fa_mirror.py
+   * - X3
+     - OpenSTA's internal power charges each output the related pin's energy at that
+       output's own toggle rate, so an edge that moves three outputs of cmp42_2 is counted
+       three times, 1.5 times on average for the adders and 1.8 times for cmp42_2 (read in
+       OpenSTA's power code and computed).
+     - low
+     - Stated in the architecture notes. No figure of the study comes from OpenSTA's power
+       report.
+     - open: no test of report_power was written
+   * - X4
+     - The Gray-code sequence given to signoff's logic check for cmp42_2 rested on a false
+       premise. signoff samples only cells far wider, runs its own walk through every
+       vector of cmp42_2, and the Gray code covers 31 of the 160 single-input moves.
+     - low
+     - The sequence is dropped. The swap of CIN and X4 changes COUT in 8 of the 32 vectors
+       and is caught by signoff's own walk.
+     - the cmp42_swap fault in signoff/itsel.toml
+   * - X5
+     - At points the screen did not run, the transition can fall short of the slowest
+       state, because the delay leaders fill the room: X1 SUM rise at (4, 1), tt,
+       schematic level, reads 23.1 ps where another state gives 27.3 ps (-15.5%), and X2
+       -10.5% at (2, 1). Eleven such leads were left out and printed.
+     - low
+     - The notes now say that the transition is the slowest of the states run. signoff's
+       arcs check takes the slew of any state. Room for these leads would take cmp42_2
+       past its 900 transients.
+     - open: printed by the characteriser and counted in build/char
+   * - X6
+     - The 1.5 ns margin buys count, not time. X1 at ss with RC retried 6 of 64 light
+       points at 1.0 ns and none at 1.5 ns, while fa_tg_2's transients took 13 to 37%
+       longer at 1.5 ns.
+     - low
+     - With the quiet stretches at 50 ps steps the margin costs little, so it stays at
+       1.5 ns.
+     - none beyond the settling tests of tests/test_history.py
+

@@ -472,7 +472,6 @@ def report(results, command):
     for cell, items in results["logic"].items():
         lines.append(f"- {cell}: " + "; ".join(items))
     lines.append("")
-
     lines += ["Not run", "-------", ""]
     lines += [f"- {cell}: {reason} (signoff/pending)." for cell, reason in not_built().items()]
     lines += ["- The ff and temperature corners (`make pvt`).", ""]

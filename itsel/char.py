@@ -31,16 +31,18 @@ LOAD_STEPS = (0.25e-15, 0.75e-15, 2.25e-15, 6.75e-15, 20e-15)   # times the driv
 SCREEN = ((0, 0), (0, 4), (4, 0), (4, 4))
 TOP = (4, 4)
 DISAGREE = 0.02                                      # another screened corner's slowest state must lead by this
+ALIKE = 0.01                                         # states this close at the first corner share the others
 RAMP_SHARE = 0.6                                     # 20 to 80 % of a straight 0 to 100 % ramp
-WINDOW_MARGIN = 1.5e-9                               # after twice the ramp; 1 ns sent many cmp42_2 points to a retry
+WINDOW_MARGIN = 1.5e-9                               # after twice the ramp
 
-# The largest step is given apart from the print step, because ngspice otherwise takes the
-# print step as its largest, which held a 5 ps ramp's 1 ps steps over a whole window and
-# made the mirror adder's transients four times as long. It follows the load per unit of
-# drive, because 10 ps steps read a 25 ps output slew 1.4 ps long at the smallest loads.
-MAX_STEP = 10e-12
-MIN_STEP = 3e-12
-STEP_PER_FF = 2.2e-12                                # per fF of load a unit of drive
+# TIME STEP
+# ngspice's truncation error ignores a charge below chgtol, 10 fC by default, which is
+# more than a 0.5 fF output ever holds, so the step never shrank at an output edge and a
+# largest step of 3 ps had to hold the whole window. With chgtol at 1e-18 C and trtol at
+# 1 the truncation error follows the edges, and the largest step only bounds the quiet
+# stretches.
+TRUNCATION = ".option chgtol=1e-18 trtol=0.5"
+LARGEST_STEP = 50e-12
 
 # HISTORY AND SETTLING
 SET_TIME = 50e-12                                    # switches set the inner nets this long
@@ -277,32 +279,34 @@ def dut(cell, name, netlist):
 
 
 def job_deck(cell, name, netlist, corner, pin, set_nodes=()):
-    """The circuit of one job: the related pin and side inputs as parameters, a load on each output.
+    """The circuit of one job: the related pin, side inputs and a load on each output.
 
     Each node in set_nodes gets a switch to a source of its own, closed before each edge.
+    Every value that changes from point to point is set by alter commands, which need no
+    reset, because a reset parses the whole deck again and cost a third of a second a
+    transient.
     """
     vdd = corner.vdd
-    lines = [f"* {name} {pin} at {corner.name}", spice.header(corner),
+    lines = [f"* {name} {pin} at {corner.name}", spice.header(corner), TRUNCATION,
              f".include {Path(netlist).resolve()}",
-             ".param full=100p t1=100p t2=1n cload=1f f1=50p g2=0.9n f2=0.95n vlow=0 closed=0",
-             *(f".param v_{p.lower()}=0" for p in cell.inputs if p != pin),
              f"Vdd vdd 0 {vdd}",
-             f"Vpin {pin.lower()} 0 pwl(0 {{vlow}} {{t1}} {{vlow}} {{t1+full}} {vdd} {{t2}} {vdd} "
-             "{t2+full} 0)",
-             *(f"V{p.lower()} {p.lower()} 0 dc {{v_{p.lower()}*{vdd}}}" for p in cell.inputs if p != pin),
+             f"Vpin {pin.lower()} 0 pwl(0 0 1 0)",
+             *(f"V{p.lower()} {p.lower()} 0 dc 0" for p in cell.inputs if p != pin),
              dut(cell, name, netlist),
-             *(f"Cload_{o.lower()} {o.lower()} 0 {{cload}}" for o in cell.outputs)]
+             *(f"Cload_{o.lower()} {o.lower()} 0 1f" for o in cell.outputs)]
     if set_nodes:
-        lines += ["Vclose close 0 pwl(0 {closed} {f1} {closed} {f1+1p} 0 {g2} 0 {g2+1p} {closed} "
-                  "{f2} {closed} {f2+1p} 0)",
+        lines += ["Vclose close 0 pwl(0 0 1 0)",
                   f".model set_switch sw vt=0.5 vh=0 ron={SET_OHMS:g} roff={1 / spice.GMIN:g}"]
     for index, node in enumerate(set_nodes):
-        lines += [f".param first_{index}=0 second_{index}=0",
-                  f"Vset{index} set{index} 0 pwl(0 {{first_{index}}} {{g2}} {{first_{index}}} "
-                  f"{{g2+1p}} {{second_{index}}})",
+        lines += [f"Vset{index} set{index} 0 pwl(0 0 1 0)",
                   f"Sset{index} xdut.{node} set{index} close 0 set_switch"]
     lines += [".end", ""]
     return "\n".join(lines)
+
+
+def pwl(name, points):
+    """An alter command that gives a PWL source its corners, as (time, value) pairs."""
+    return f"alter @{name}[pwl] = [ " + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + " ]"
 
 
 def window(slew, load):
@@ -326,17 +330,22 @@ class Bench:
     def vector(self, state, level):
         return {**state, self.pin: level}
 
+    def side_lines(self, state):
+        return [f"alter v{p.lower()} dc = {v * self.vdd:g}" for p, v in state.items()]
+
     def operating_point(self, state, level):
         """Supply current, negative as SPICE gives it, and inner node voltages of one vector."""
         key = tuple(sorted(self.vector(state, level).items()))
         if key not in self.points:
             names = ["supply"] + [f"node_{index}" for index in range(len(self.set_nodes))]
-            lines = [f"alterparam v_{p.lower()}={v}" for p, v in state.items()]
-            lines += [f"alterparam vlow={level * self.vdd:g}", "alterparam closed=0", "reset", "op",
-                      "let supply = i(vdd)", spice.echo("supply")]
+            lines = self.side_lines(state)
+            lines += [pwl("vpin", [(0, level * self.vdd), (1, level * self.vdd)])]
+            if self.set_nodes:
+                lines.append(pwl("vclose", [(0, 0), (1, 0)]))
+            lines += ["delete all", "op", "let supply = i(vdd)", spice.echo("supply")]
             for index, node in enumerate(self.set_nodes):
                 lines += [f"let node_{index} = v(xdut.{node})", spice.echo(f"node_{index}")]
-            lines += ["destroy all", "alterparam vlow=0"]
+            lines += ["destroy all"]
             values = spice.figures(self.session.command(lines), names)
             self.points[key] = (values["supply"], [values[n] for n in names[1:]])
         return self.points[key]
@@ -344,21 +353,24 @@ class Bench:
     def leak(self, state, level):
         return self.operating_point(state, level)[0]
 
-    def set_lines(self, state):
-        """alterparam lines that set every inner node to its operating point before each edge."""
+    def set_lines(self, state, times):
+        """alter lines that close the switches before each edge, each to its node's operating point."""
         if not self.set_nodes:
             return []
         first, second = self.operating_point(state, 0)[1], self.operating_point(state, 1)[1]
-        lines = ["alterparam closed=1"]
+        f1, g2, f2 = times["f1"], times["g2"], times["f2"]
+        step = 1e-12
+        lines = [pwl("vclose", [(0, 1), (f1, 1), (f1 + step, 0), (g2, 0), (g2 + step, 1), (f2, 1),
+                                (f2 + step, 0)])]
         for index in range(len(self.set_nodes)):
-            lines += [f"alterparam first_{index}={first[index]:.6g}",
-                      f"alterparam second_{index}={second[index]:.6g}"]
+            lines.append(pwl(f"vset{index}", [(0, first[index]), (g2, first[index]),
+                                              (g2 + step, second[index])]))
         return lines
 
 
 def largest_step(load, drive=1):
-    """ngspice's largest time step at a load, as the output slew it expects allows."""
-    return min(MAX_STEP, max(MIN_STEP, STEP_PER_FF * load * 1e15 / drive))
+    """ngspice's largest time step; the truncation error sets the step at every edge."""
+    return LARGEST_STEP
 
 
 def timing(slew, load, scale=1):
@@ -378,11 +390,12 @@ def point_commands(bench, index, state, slew, load, scale=1):
     cell, pin = bench.cell, bench.pin
     times = timing(slew, load, scale)
     largest = largest_step(load, bench.drive)
-    lines = [f"alterparam {name}={times[name]:.6g}" for name in ("full", "t1", "t2", "f1", "g2", "f2")]
-    lines += [f"alterparam cload={load:.6g}", "alterparam vlow=0"]
-    lines += [f"alterparam v_{p.lower()}={v}" for p, v in state.items()]
-    lines += bench.set_lines(state)
-    lines += ["reset", "save " + " ".join([f"v({pin.lower()})"] + [f"v({o.lower()})" for o in cell.outputs]
+    vdd, full, t1, t2 = bench.vdd, times["full"], times["t1"], times["t2"]
+    lines = bench.side_lines(state)
+    lines += [pwl("vpin", [(0, 0), (t1, 0), (t1 + full, vdd), (t2, vdd), (t2 + full, 0)])]
+    lines += [f"alter cload_{o.lower()} = {load:.6g}" for o in cell.outputs]
+    lines += bench.set_lines(state, times)
+    lines += ["delete all", "save " + " ".join([f"v({pin.lower()})"] + [f"v({o.lower()})" for o in cell.outputs]
                                             + ["i(vdd)", "i(vpin)"]),
               f"tran {max(1e-12, min(times['full'] / 10, largest)):.4g} {times['stop']:.6g} 0 {largest:.4g}"]
     names = []
@@ -518,10 +531,18 @@ def run_job(job):
     slews, table_loads = SLEWS, loads(job.cell)
     try:
         screened = {}
+        first, *others = SCREEN
         for index, (state, edges) in enumerate(states):
-            for point in SCREEN:
-                screened[(index, point)] = measure_point(bench, index, state, edges,
-                                                         slews[point[0]], table_loads[point[1]])
+            screened[(index, first)] = measure_point(bench, index, state, edges, slews[first[0]],
+                                                     table_loads[first[1]])
+        groups = classes({index: screened[(index, first)] for index in range(len(states))})
+        for group in groups:
+            state, edges = states[group[0]]
+            for point in others:
+                screened[(group[0], point)] = measure_point(bench, group[0], state, edges, slews[point[0]],
+                                                            table_loads[point[1]])
+                for member in group[1:]:
+                    screened[(member, point)] = screened[(group[0], point)]
         chosen, left_out = choose(states, screened)
         if left_out:
             largest = max(left_out, key=lambda miss: miss["lead"])
@@ -537,10 +558,37 @@ def run_job(job):
         bench.session.close()
     seconds = time.monotonic() - started
     count = bench.session.transients
-    print(f"char {job.corner} {job.cell} {job.pin}: {count} transients, "
-          f"{seconds:.1f} s, {seconds / max(count, 1):.2f} s each", flush=True)
+    print(f"char {job.corner} {job.cell} {job.pin}: {count} transients, {len(groups)} classes of "
+          f"{len(states)} states, {seconds:.1f} s, {seconds / max(count, 1):.2f} s each", flush=True)
     return {"job": job, "states": states, "chosen": chosen, "tables": tables, "screened": screened,
-            "transients": count, "seconds": seconds, "left_out": left_out}
+            "transients": count, "seconds": seconds, "left_out": left_out, "classes": groups}
+
+
+def alike(first, second):
+    """Two states' figures at one point: the same arcs, every delay and transition within ALIKE of the smaller."""
+    arcs = [key for key in first if isinstance(key, tuple)]
+    if set(arcs) != {key for key in second if isinstance(key, tuple)}:
+        return False
+    return all(abs(first[arc][key] - second[arc][key]) <= ALIKE * min(first[arc][key], second[arc][key])
+               for arc in arcs for key in ("delay", "transition"))
+
+
+def classes(figures):
+    """States grouped by their figures at the first screened corner, each led by its first state.
+
+    Only a class's first state runs the other screened corners, and the others take its
+    figures there. In cmp42_2, states that differ only in X3 and X4 with the same X3 ^ X4
+    lay within 1.1% of each other at the large-slew corner as well (pins X1 and X2 at tt).
+    """
+    groups = []
+    for index in sorted(figures):
+        for group in groups:
+            if alike(figures[index], figures[group[0]]):
+                group.append(index)
+                break
+        else:
+            groups.append([index])
+    return groups
 
 
 def arcs_of(states):

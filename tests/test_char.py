@@ -144,6 +144,26 @@ def test_a_lead_just_past_the_margin_adds_a_state_and_one_within_does_not(order)
         assert chosen[(2, 2)] == ([0, slower] if added else [0])
 
 
+def figures_of(delay, transition, arcs=(("Y", "rise"), ("Y", "fall"))):
+    return {arc: {"delay": delay, "transition": transition} for arc in arcs}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_states_within_the_share_form_a_class_and_one_just_past_does_not(order):
+    for delay, transition, joined in ((100 * (1 + char.ALIKE) - 0.001, 50, True),
+                                      (100 * (1 + char.ALIKE) + 0.001, 50, False),
+                                      (100, 50 * (1 + char.ALIKE) + 0.001, False)):
+        pair = [figures_of(100, 50), figures_of(delay, transition)]
+        if order:
+            pair.reverse()
+        assert char.classes(dict(enumerate(pair))) == ([[0, 1]] if joined else [[0], [1]])
+
+
+def test_states_that_move_different_arcs_never_share_a_class():
+    figures = {0: figures_of(100, 50), 1: figures_of(100, 50, (("Y", "rise"), ("Y", "fall"), ("Z", "rise")))}
+    assert char.classes(figures) == [[0], [1]]
+
+
 def five_states_of_two_outputs(leads):
     """Five states that move Y and Z, so a pin has four arcs and edges and room for four states.
 
@@ -479,22 +499,22 @@ def test_memory_stays_flat_over_fifty_transients(library, tmp_path):
     assert sizes[1] < sizes[0] * 1.1, f"ngspice grew from {sizes[0]} kB to {sizes[1]} kB"
 
 
-def test_settings_hold_across_a_reset(library, tmp_path):
-    # gmin and the temperature sit in the deck, because options sent through the pipe
-    # are lost at the reset that every alterparam needs.
+def test_settings_hold_across_alters(library, tmp_path):
+    # gmin, the temperature and the truncation settings sit in the deck, and alter
+    # commands between runs must leave them in place.
     cell = library["mux2i_tg_2"]
     corner = spice.corners()["ss"]
     deck = char.job_deck(cell, "mux2i_tg_2", netlist("mux2i_tg_2"), corner, "A")
-    session = char.Session(deck, tmp_path, "reset")
+    session = char.Session(deck, tmp_path, "alters")
     try:
-        probe = ["alterparam v_b=0", "alterparam v_s=0", "reset", "op", "let leak = -i(vdd)",
-                 spice.echo("leak")]
+        probe = ["alter vb dc = 0", "alter vs dc = 0", "delete all", "op", "let leak = -i(vdd)",
+                 spice.echo("leak"), "destroy all"]
         first = spice.figures(session.command(probe), ["leak"])["leak"]
-        second = spice.figures(session.command(["alterparam cload=2f"] + probe), ["leak"])["leak"]
+        second = spice.figures(session.command(["alter cload_y = 2f"] + probe), ["leak"])["leak"]
     finally:
         session.close()
     assert second == pytest.approx(first, rel=1e-6, abs=0)
-    assert f"gmin={spice.GMIN:g}" in deck and f".temp {corner.temp:g}" in deck
+    assert f"gmin={spice.GMIN:g}" in deck and f".temp {corner.temp:g}" in deck and char.TRUNCATION in deck
 
 
 def test_characterisation_reads_the_rc_netlist():
@@ -544,13 +564,14 @@ def test_only_the_kit_models_eta0_notice_passes_the_output_check(line, passes):
 
 
 # TIME STEP
-@pytest.mark.parametrize("load, drive, step", [(0.5e-15, 2, 3e-12), (4.5e-15, 2, 4.95e-12), (13.5e-15, 2, 10e-12),
-                                               (9e-15, 4, 4.95e-12)])
-def test_largest_step_follows_the_load_per_unit_of_drive(load, drive, step):
-    assert char.largest_step(load, drive) == pytest.approx(step, rel=1e-9, abs=0)
+def test_the_truncation_settings_are_in_every_job_deck(library, tmp_path):
+    deck = char.job_deck(library["ha_2"], "ha_2", netlist("ha_2"), spice.corners()["tt"], "A")
+    assert char.TRUNCATION in deck.splitlines()
+    assert char.largest_step(0.25e-15) == char.largest_step(40e-15) == char.LARGEST_STEP
 
 
-@pytest.mark.parametrize("name, corner_name", [("ha_2", "tt"), ("fa_mirror_2", "tt"), ("fa_mirror_2", "ss")])
+@pytest.mark.parametrize("name, corner_name", [("ha_2", "tt"), ("fa_mirror_2", "tt"), ("fa_mirror_2", "ss"),
+                                              ("cmp42_2", "ss")])
 def test_the_smallest_point_agrees_with_a_finely_stepped_run(library, tmp_path, monkeypatch, name, corner_name):
     # Within 1 % or 0.2 ps of a run whose largest step is 0.5 ps, in delay and in slew.
     cell = library[name]

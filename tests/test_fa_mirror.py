@@ -36,7 +36,7 @@ class Recorded(char.Session):
         return text
 
 
-def test_outputs_that_switch_together_share_the_supply_energy_of_their_edge(library, tmp_path):
+def test_outputs_that_switch_together_each_carry_the_supply_energy_of_their_edge(library, tmp_path):
     # A rising with B low and CIN high takes SUM down and COUT up, and A falling the reverse.
     cell = library["fa_mirror_2"]
     corner = spice.corners()["tt"]
@@ -63,7 +63,10 @@ def test_outputs_that_switch_together_share_the_supply_energy_of_their_edge(libr
     # Each edge raises one output, so one load's C V^2 comes off each.
     rise = -run["q1"] * vdd + bench.leak(state, 1) * vdd * (times["g2"] - times["t1"]) - load * vdd ** 2
     fall = -run["q2"] * vdd + bench.leak(state, 0) * vdd * (times["stop"] - times["t2"]) - load * vdd ** 2
-    assert point[("SUM", "fall")]["energy"] + point[("COUT", "rise")]["energy"] == pytest.approx(rise, rel=1e-9, abs=0)
-    assert point[("SUM", "rise")]["energy"] + point[("COUT", "fall")]["energy"] == pytest.approx(fall, rel=1e-9, abs=0)
-    assert point[("SUM", "fall")]["energy"] == point[("COUT", "rise")]["energy"]
+    for out, edge in (("SUM", "fall"), ("COUT", "rise")):
+        assert point[(out, edge)]["energy"] == pytest.approx(rise, rel=1e-9, abs=0)
+    for out, edge in (("SUM", "rise"), ("COUT", "fall")):
+        assert point[(out, edge)]["energy"] == pytest.approx(fall, rel=1e-9, abs=0)
+    # A reader that sums the two outputs counts each edge twice.
+    assert point[("SUM", "fall")]["energy"] + point[("COUT", "rise")]["energy"] == pytest.approx(2 * rise, rel=1e-9, abs=0)
     assert rise > 0 and fall > 0

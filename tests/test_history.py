@@ -31,7 +31,7 @@ def test_every_inner_node_starts_at_the_operating_point_of_its_vector(tmp_path):
     try:
         _, voltages = bench.operating_point({"A": 1, "B": 0}, 1)
         found = dict(zip(bench.set_nodes, voltages))
-        lines = bench.set_lines({"A": 1, "B": 0})
+        lines = bench.set_lines({"A": 1, "B": 0}, char.timing(char.SLEWS[0], 1e-15))
     finally:
         bench.session.close()
     assert set(bench.set_nodes) == {"n1n", "n1p", "n2n", "n2p", "sn"}
@@ -39,7 +39,10 @@ def test_every_inner_node_starts_at_the_operating_point_of_its_vector(tmp_path):
     assert 0.2 < found["n1p"] < 0.6
     assert found["n2p"] > 1.75 and found["sn"] < 0.05
     index = bench.set_nodes.index("n1p")
-    assert f"alterparam second_{index}={found['n1p']:.6g}" in lines and "alterparam closed=1" in lines
+    # The switch source holds the start vector's voltage until the second edge's setting time
+    source = next(line for line in lines if line.startswith(f"alter @vset{index}[pwl]"))
+    assert source.split()[-2] == f"{found['n1p']:.6g}"
+    assert lines[0].startswith("alter @vclose[pwl] = [ 0 1 ")
 
 
 def test_node_of_a_net_prefers_its_own_name_and_else_a_piece():

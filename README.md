@@ -14,6 +14,7 @@ the kit's cells (sky130_fd_sc_hd). Every view is rebuilt from source at every la
 | ha_2 | SUM = A ^ B, COUT = A & B | A B SUM COUT | 5.06 x 5.78 | NAND2, OAI21 for XNOR, two output inverters |
 | fa_mirror_2 | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | A B CIN SUM COUT | 7.36 x 5.78 | mirror adder, 24 core devices and two output inverters |
 | fa_tg_2 | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | A B CIN SUM COUT | 10.58 x 5.78 | transmission-gate XOR and two select muxes, 26 devices |
+| cmp42_2 | SUM = X1 ^ X2 ^ X3 ^ X4 ^ CIN, CARRY = maj(X1, X2 ^ X3 ^ X4, CIN), COUT = maj(X2, X3, X4) | X1 X2 X3 X4 CIN SUM CARRY COUT | 19.32 x 5.78 | 4:2 compressor, three transmission-gate XORs and three select muxes, 46 devices |
 | tap | none | | 0.46 x 5.78 | the library's tap cell and endcap |
 
 Every cell also has VDD and VSS. The mux pair is drawn from one source,
@@ -45,6 +46,14 @@ cell needs five diffusion strips, and the four breaks and the pass gates' spacin
 width at 23 sites. AN, CINN, YS, YC, A and CIN run between strips on met1 tracks over
 the p diffusion, and P and PN2 on tracks over the n diffusion.
 
+cmp42_2 (cells/cmp42/cmp42.py) holds 46 devices at the mux pair's widths, 42 sites wide.
+Transmission-gate XORs give Q = X3 ^ X4 and R = X1 ^ X2, an inverter restores R, and a
+third XOR gives T = Q ^ R. Muxes built like the mux pair give YS = T ? CIN : CINN,
+YC = T ? CINN : X1N and YO = Q ? X2N : X4N, and the output inverters give SUM, CARRY and
+COUT. No path passes more than two pass gates between restoring stages. COUT does not
+depend on CIN. From the SUM inverter to the X1N inverter the cell follows fa_tg_2's
+arrangement, and the X3N and X4N inverters, the Q XOR and the COUT mux follow.
+
 The compressor and the row cells for the routed block follow in later landings,
 and signoff/pending lists every part that is not built yet.
 
@@ -59,7 +68,7 @@ PDKMaster technology wherever it holds them.
 | site | itsel_tall, 0.46 um by 5.78 um, CLASS CORE, SYMMETRY Y |
 | rails | met1 0.48 um over li1 0.34 um, both centred on the cell edge, mcon at every site |
 | taps | continuous ptap under VSS and ntap under VDD in every cell |
-| signal pins | li1; Y and every pin of ha_2, fa_mirror_2 and fa_tg_2 cover a point of the kit's li1 grid, while S, A and B of the mux pair miss it by 0.21 to 0.23 um (listed on signoff/pending) |
+| signal pins | li1; Y and every pin of ha_2, fa_mirror_2, fa_tg_2 and cmp42_2 cover a point of the kit's li1 grid, while S, A and B of the mux pair miss it by 0.21 to 0.23 um (listed on signoff/pending) |
 | devices | nfet_01v8 and pfet_01v8, L = 0.15 um |
 
 The height is the fewest tracks from 15 to 18 at which the mux's split select column
@@ -79,14 +88,18 @@ session serves one cell, corner and related pin, loads the models once and runs 
 transient a table point, in which the pin rises and then falls. Before each edge every
 inner net is set by a switch to its voltage at the operating point of the edge's start
 vector, and each window must have settled (outputs within 1% of their rails, the supply
-back at leakage) or it runs again twice as long. A pin with no more side states than output arcs and edges runs every
-state over the full 5 by 5 table. Otherwise the side states are screened at the four
-corners of the table, and the slowest one for each output arc and edge runs the full
-table. Delay and energy come from the slowest state at each point and the transition
-from the state with the slowest transition. Slews run from 5 to 500 ps (20 to 80 %) and
-loads from 0.25 to 20 fF times the drive. The library is budgeted by count at 2,000
-transients a corner (900 for cmp42_2). The characteriser refuses a plan past it and
-fails a run that went past it.
+back at leakage) or it runs again twice as long. ngspice's step follows its truncation
+error (chgtol 1e-18 C, trtol 0.5) up to 50 ps. A pin with no more side states than output
+arcs and edges runs every state over the full 5 by 5 table. Otherwise every side state
+runs at the smallest slew and load, states that agree there within 1% share the other
+three corners of the table, which one state of each class runs, and each of the other 21
+points runs the states that those four corners predict slowest for each output arc and
+edge. Delay and energy come from the slowest of the states run at each point, and the
+transition from the slowest transition among them. Every output that an edge moves carries the edge's
+whole energy. Slews run from 5 to 500 ps (20 to 80 %) and loads from 0.25 to 20 fF times
+the drive. The library is budgeted by count at 2,000 transients a corner (900 for
+cmp42_2). The characteriser refuses a plan past it and fails a run that went past it.
+Both corners share one pool of ngspice jobs, longest first.
 itsel/liberty.py writes one Liberty file a corner into lib/, and the Verilog models in
 verilog/ take their specify delays from the centre of the tt tables.
 
@@ -104,7 +117,9 @@ cell, ours and the kit's, is simulated from the RC netlist that `signoff extract
 and fa_tg_2 and the kit's ha_1, ha_2, fa_1 and fa_2, and writes doc/adder_study.rst: the
 worst delay from each input to each output, CIN to COUT apart, the energy of each of the
 56 transitions between input vectors (12 for a half adder), leakage, area and devices, and
-the full adder to tape out at each corner, computed from those figures.
+the full adder to tape out at each corner, computed from those figures. Its compressor
+section runs cmp42_2 beside two of the kit's fa_2 wired as a 4:2 compressor, walking each
+of cmp42_2's 160 single-input transitions and then 64 vectors drawn with seed 1.
 
 ## Use
 
