@@ -79,12 +79,13 @@ follows, and the budget is set from that rule.
 - Otherwise each of the 21 points that the screen did not run takes its states from a
   prediction. A state's delay and transition at a point are predicted bilinearly, in the
   table's indexes, from its four screened corners. For each output arc and edge the point
-  runs the state with the slowest predicted delay, and then, largest lead first, a state
-  whose predicted delay or transition leads every one kept for that arc by more than 2%,
-  while the point holds no more states than the pin has output arcs and edges. An arc
-  can then hold its rising delay from one state and its falling delay from another, and
-  no `when` is written. A lead that finds no room is counted and printed with the
-  largest one, and kept in the results.
+  runs the state with the slowest predicted delay. An arc can then hold its rising delay
+  from one state and its falling delay from another, and no `when` is written. A state
+  whose predicted transition leads every one run for that arc by more than 2% is not run
+  but counted, printed with the largest lead and kept in the results. Running those
+  leads filled cmp42_2's points to one state for each arc and edge and took its
+  characterisation past CI's hour on 2 cores, and signoff's arcs check takes the slew of
+  any state.
 
 A choice made once for a whole table ran the top corner's slowest state at the small
 slews too, where another state is slowest, and paid a full table for each state that a
@@ -162,17 +163,19 @@ load, so a margin of 0.5 ns failed its measure there. In an earlier run that did
 land, a margin of 1 ns sent many of cmp42_2's points to a window twice as long, and a
 retry counts twice against the budget.
 
-The time step is set by ngspice's truncation error, with chgtol at 1e-18 C and trtol at
-0.5, and the largest step is 50 ps. At ngspice's default chgtol of 10 fC the truncation
-error ignored every charge that a small output holds, so the step never shrank at an
-output edge, and a largest step of 3 ps at the smallest loads had to hold the whole
-window. A flat 10 ps had read ha_2's 25 ps output slews 1.3 to 1.8 ps long. With the
-truncation error following the edges, the quiet stretches before the output moves and
-after it settles take 50 ps steps, and the smallest point of ha_2, fa_mirror_2 and
-cmp42_2 stays within 1% or 0.2 ps of a run whose largest step is 0.5 ps (the test of the
-smallest point). trtol at 1 read the slews up to 1.4% long. The change roughly halves the
-time of a mirror adder transient, and the windows' length now costs little, so the margin
-stays at 1.5 ns.
+The time step is set by ngspice's truncation error, with chgtol at 0.1 fC (1e-16 C) and
+trtol at 0.25, and the largest step is 50 ps. At ngspice's default chgtol of 10 fC the
+truncation error ignored every charge that a small output holds (0.45 fC at 0.25 fF and
+1.8 V), so the step never shrank at an output edge, and a largest step of 3 ps at the
+smallest loads had to hold the whole window. A flat 10 ps had read ha_2's 25 ps output
+slews 1.3 to 1.8 ps long. With the truncation error following the edges, the quiet
+stretches before the output moves and after it settles take 50 ps steps, and the smallest
+point of ha_2, fa_mirror_2 and cmp42_2 stays within 1% or 0.2 ps of a run whose largest
+step is 0.5 ps (the test of the smallest point). trtol at 1 read the slews up to 1.4%
+long. Against chgtol at 1e-18 C and trtol at 0.5, which follows every parasitic node, the
+setting took 31% less time on cmp42_2's CIN job and fa_mirror_2's A job at tt (94 and 100
+transients, one core each). The windows' length now costs little, so the margin stays at
+1.5 ns.
 
 Every value that changes from one point to the next (the pin's ramp, the side inputs,
 the loads and the switch sources) is set by `alter`, not by `alterparam`, because

@@ -301,8 +301,8 @@ Found in our own runs
        factorisation of the 884-resistor netlist and took a 3 ps step through every
        quiet stretch of the window, and each transient's `reset` took another 0.5 s.
      - high
-     - The step follows ngspice's truncation error with chgtol at 1e-18 C and trtol at
-       0.5, up to 50 ps. Values change by `alter` with no `reset`. States alike within 1%
+     - The step follows ngspice's truncation error with chgtol at 1e-16 C and trtol at
+       0.25, up to 50 ps. Values change by `alter` with no `reset`. States alike within 1%
        at the first screened corner share the other three (Characterisation budget and
        side states).
      - tests/test_char.py (the smallest point of ha_2, fa_mirror_2 and cmp42_2 against a
@@ -489,9 +489,11 @@ than 1.24% below the slowest of the 16 states (X2, SUM fall at (1, 3), 291.4 ps 
        -10.5% at (2, 1). Eleven such leads were left out and printed.
      - low
      - The notes now say that the transition is the slowest of the states run. signoff's
-       arcs check takes the slew of any state. Room for these leads would take cmp42_2
-       past its 900 transients.
-     - open: printed by the characteriser and counted in build/char
+       arcs check takes the slew of any state. These leads are no longer run at all for a
+       pin with more states than arcs, because running them took cmp42_2's
+       characterisation past CI's hour (O6), so the shortfall can be larger than the
+       reviewer saw.
+     - open: every such lead is printed by the characteriser and kept in build/char
    * - X6
      - The 1.5 ns margin buys count, not time. X1 at ss with RC retried 6 of 64 light
        points at 1.0 ns and none at 1.5 ns, while fa_tg_2's transients took 13 to 37%

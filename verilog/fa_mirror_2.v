@@ -10,11 +10,11 @@ module fa_mirror_2 (A, B, CIN, SUM, COUT);
   assign COUT = (A & B) | (A & CIN) | (B & CIN);
   // cell_rise and cell_fall at entry [2][2], the third slew and the third load
   specify
-    (A => SUM) = (0.422745, 0.358974);
-    (B => SUM) = (0.409675, 0.347042);
-    (CIN => SUM) = (0.385438, 0.330645);
-    (A => COUT) = (0.143119, 0.304583);
-    (B => COUT) = (0.140774, 0.294019);
-    (CIN => COUT) = (0.13437, 0.268133);
+    (A => SUM) = (0.422804, 0.358862);
+    (B => SUM) = (0.409714, 0.346926);
+    (CIN => SUM) = (0.3855, 0.330618);
+    (A => COUT) = (0.143148, 0.304559);
+    (B => COUT) = (0.140787, 0.294034);
+    (CIN => COUT) = (0.134385, 0.268052);
   endspecify
 endmodule

@@ -10,11 +10,11 @@ module fa_tg_2 (A, B, CIN, SUM, COUT);
   assign COUT = (A & B) | (A & CIN) | (B & CIN);
   // cell_rise and cell_fall at entry [2][2], the third slew and the third load
   specify
-    (A => SUM) = (0.317686, 0.335443);
-    (B => SUM) = (0.257079, 0.273984);
-    (CIN => SUM) = (0.131055, 0.156052);
-    (A => COUT) = (0.294951, 0.303227);
-    (B => COUT) = (0.272243, 0.260154);
-    (CIN => COUT) = (0.13747, 0.164986);
+    (A => SUM) = (0.317673, 0.335417);
+    (B => SUM) = (0.25709, 0.273913);
+    (CIN => SUM) = (0.131073, 0.156031);
+    (A => COUT) = (0.294898, 0.303407);
+    (B => COUT) = (0.272206, 0.260125);
+    (CIN => COUT) = (0.137469, 0.164948);
   endspecify
 endmodule

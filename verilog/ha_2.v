@@ -9,9 +9,9 @@ module ha_2 (A, B, SUM, COUT);
   assign COUT = A & B;
   // cell_rise and cell_fall at entry [2][2], the third slew and the third load
   specify
-    (A => SUM) = (0.232482, 0.23343);
-    (B => SUM) = (0.237613, 0.218954);
-    (A => COUT) = (0.122119, 0.153942);
-    (B => COUT) = (0.118669, 0.145416);
+    (A => SUM) = (0.232486, 0.23336);
+    (B => SUM) = (0.237642, 0.218975);
+    (A => COUT) = (0.122125, 0.153927);
+    (B => COUT) = (0.118687, 0.145433);
   endspecify
 endmodule

@@ -8,8 +8,8 @@ module mux2i_tg_2 (A, B, S, Y);
   assign Y = !((S & A) | (!S & B));
   // cell_rise and cell_fall at entry [2][2], the third slew and the third load
   specify
-    (A => Y) = (0.0863184, 0.0586981);
-    (B => Y) = (0.0855814, 0.05921);
-    (S => Y) = (0.0735341, 0.0780691);
+    (A => Y) = (0.086343, 0.058708);
+    (B => Y) = (0.0855959, 0.0592201);
+    (S => Y) = (0.073538, 0.0780784);
   endspecify
 endmodule

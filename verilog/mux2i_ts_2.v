@@ -8,8 +8,8 @@ module mux2i_ts_2 (A, B, S, Y);
   assign Y = !((S & A) | (!S & B));
   // cell_rise and cell_fall at entry [2][2], the third slew and the third load
   specify
-    (A => Y) = (0.112078, 0.0599566);
-    (B => Y) = (0.11303, 0.0611821);
-    (S => Y) = (0.116001, 0.097073);
+    (A => Y) = (0.112057, 0.0599599);
+    (B => Y) = (0.113012, 0.0611791);
+    (S => Y) = (0.116051, 0.097096);
   endspecify
 endmodule

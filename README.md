@@ -89,12 +89,12 @@ transient a table point, in which the pin rises and then falls. Before each edge
 inner net is set by a switch to its voltage at the operating point of the edge's start
 vector, and each window must have settled (outputs within 1% of their rails, the supply
 back at leakage) or it runs again twice as long. ngspice's step follows its truncation
-error (chgtol 1e-18 C, trtol 0.5) up to 50 ps. A pin with no more side states than output
+error (chgtol 1e-16 C, trtol 0.25) up to 50 ps. A pin with no more side states than output
 arcs and edges runs every state over the full 5 by 5 table. Otherwise every side state
 runs at the smallest slew and load, states that agree there within 1% share the other
 three corners of the table, which one state of each class runs, and each of the other 21
-points runs the states that those four corners predict slowest for each output arc and
-edge. Delay and energy come from the slowest of the states run at each point, and the
+points runs the state that those four corners predict slowest in delay for each output arc
+and edge. Delay and energy come from the slowest of the states run at each point, and the
 transition from the slowest transition among them. Every output that an edge moves carries the edge's
 whole energy. Slews run from 5 to 500 ps (20 to 80 %) and loads from 0.25 to 20 fF times
 the drive. The library is budgeted by count at 2,000 transients a corner (900 for
