@@ -8,6 +8,7 @@ from .gds import LAYERS
 from .template import TEMPLATE
 
 ROUTING = ("li1", "met1")
+CONDUCTORS = ("diff", "poly", "licon", "li1", "mcon", "met1")
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 
@@ -69,6 +70,18 @@ def _components(boxes, vias):
     return list(groups.values())
 
 
+def _label_points(layout, cell):
+    points = {}
+    for layer in ROUTING:
+        index = layout.find_layer(*LAYERS[f"{layer}.label"])
+        if index is None:
+            continue
+        for shape in cell.each_shape(index):
+            if shape.is_text():
+                points.setdefault(shape.text.string, []).append((layer, shape.text.trans.disp))
+    return points
+
+
 def abstract(gds, name, ports):
     """Pins and obstructions of one cell; ports maps each signal pin to its direction."""
     layout, cell = read_gds(gds, name)
@@ -89,11 +102,7 @@ def abstract(gds, name, ports):
             boxes.append((layer, shape.box))
     vias = [s.box for s in _shapes(layout, cell, "mcon")]
 
-    labels = {}
-    for layer in ROUTING:
-        for shape in _shapes(layout, cell, f"{layer}.label", required=False):
-            if shape.is_text():
-                labels.setdefault(shape.text.string, []).append((layer, shape.text.trans.disp))
+    labels = _label_points(layout, cell)
     wanted = set(ports) | set(SUPPLY_USE)
     missing = wanted - set(labels)
     if missing:
@@ -123,8 +132,72 @@ def abstract(gds, name, ports):
     return width, height, pins, obstructions, scale
 
 
+def antenna(gds, name, ports):
+    """Gate and diffusion area in um^2 that each signal pin reaches through the drawn layers."""
+    layout, cell = read_gds(gds, name)
+    extraction = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+
+    # CONNECTIVITY
+    # Absent layers are created empty, because make_layer given no index reads the
+    # layout's first layer.
+    layers = {n: extraction.make_layer(layout.layer(*LAYERS[n]), n) for n in CONDUCTORS}
+    gates = layers["poly"] & layers["diff"]
+    islands = layers["diff"] - layers["poly"]
+    extraction.register(islands, "islands")
+    stack = [islands, layers["poly"], layers["licon"], layers["li1"], layers["mcon"], layers["met1"]]
+    for region in stack:
+        extraction.connect(region)
+    extraction.connect(islands, layers["licon"])
+    for lower, upper in zip(stack[1:], stack[2:]):
+        extraction.connect(lower, upper)
+    extraction.extract_netlist()
+
+    # NET OF EACH LABEL
+    owners, nets = {}, {}
+    for text, points in _label_points(layout, cell).items():
+        for layer, point in points:
+            net = extraction.probe_net(layers[layer], point)
+            if net is None:
+                raise LefError(f"{name}: label {text} is on no {layer} shape")
+            owners.setdefault(net.cluster_id, set()).add(text)
+            if text in ports:
+                nets.setdefault(text, {})[net.cluster_id] = net
+    for texts in owners.values():
+        if len(texts) > 1:
+            raise LefError(f"{name}: {', '.join(sorted(texts))} are shorted")
+
+    # AREAS
+    unit = layout.dbu ** 2
+    areas = {}
+    for pin, direction in ports.items():
+        found = list(nets.get(pin, {}).values())
+        if not found:
+            raise LefError(f"{name}: no label for {pin}")
+        if len(found) > 1:
+            raise LefError(f"{name}: labels of {pin} sit on {len(found)} unconnected shapes")
+        net = found[0]
+        gate = (gates & extraction.shapes_of_net(net, layers["poly"], True)).area() * unit
+        diffusion = extraction.shapes_of_net(net, islands, True).area() * unit
+        if direction == "output" and not diffusion:
+            raise LefError(f"{name}: output {pin} reaches no diffusion")
+        if not gate and not diffusion:
+            raise LefError(f"{name}: pin {pin} reaches no gate or diffusion")
+        areas[pin] = (round(gate, 6), round(diffusion, 6))
+    return areas
+
+
+def _antenna_lines(gate, diffusion):
+    lines = []
+    if gate:
+        lines.append(f"    ANTENNAGATEAREA {gate:.6f} ;")
+    if diffusion:
+        lines.append(f"    ANTENNADIFFAREA {diffusion:.6f} ;")
+    return lines
+
+
 def macro(gds, name, ports, cell_class="CORE"):
     width, height, pins, obstructions, scale = abstract(gds, name, ports)
+    areas = antenna(gds, name, ports)
     lines = [
         "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
         f"MACRO {name}",
@@ -142,6 +215,7 @@ def macro(gds, name, ports, cell_class="CORE"):
                       "    SHAPE ABUTMENT ;"]
         else:
             lines += [f"  PIN {net}", f"    DIRECTION {DIRECTIONS[ports[net]]} ;", "    USE SIGNAL ;"]
+            lines += _antenna_lines(*areas[net])
         lines.append("    PORT")
         lines += _geometry(pins[net], scale, "      ")
         lines += ["    END", f"  END {net}"]

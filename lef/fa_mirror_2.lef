@@ -11,6 +11,7 @@ MACRO fa_mirror_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.008000 ;
     PORT
       LAYER li1 ;
         RECT 0.790 2.805 6.570 2.975 ;
@@ -19,6 +20,7 @@ MACRO fa_mirror_2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.008000 ;
     PORT
       LAYER li1 ;
         RECT 1.210 1.785 6.150 1.955 ;
@@ -27,6 +29,7 @@ MACRO fa_mirror_2
   PIN CIN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.756000 ;
     PORT
       LAYER li1 ;
         RECT 1.690 1.445 5.670 1.615 ;
@@ -35,6 +38,7 @@ MACRO fa_mirror_2
   PIN SUM
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.874500 ;
     PORT
       LAYER li1 ;
         RECT 7.015 0.395 7.215 1.735 ;
@@ -48,6 +52,7 @@ MACRO fa_mirror_2
   PIN COUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.874500 ;
     PORT
       LAYER li1 ;
         RECT 0.145 0.395 0.345 1.735 ;

@@ -11,6 +11,8 @@ MACRO fa_tg_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.495000 ;
+    ANTENNADIFFAREA 1.683000 ;
     PORT
       LAYER li1 ;
         RECT 7.435 0.395 7.605 5.380 ;
@@ -27,6 +29,7 @@ MACRO fa_tg_2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.990000 ;
     PORT
       LAYER li1 ;
         RECT 8.425 2.100 8.595 2.780 ;
@@ -35,6 +38,8 @@ MACRO fa_tg_2
   PIN CIN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.495000 ;
+    ANTENNADIFFAREA 1.683000 ;
     PORT
       LAYER li1 ;
         RECT 0.995 2.720 1.165 3.060 ;
@@ -50,6 +55,7 @@ MACRO fa_tg_2
   PIN SUM
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.924000 ;
     PORT
       LAYER li1 ;
         RECT 0.145 0.415 0.175 1.715 ;
@@ -59,6 +65,7 @@ MACRO fa_tg_2
   PIN COUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.924000 ;
     PORT
       LAYER li1 ;
         RECT 10.210 0.395 10.380 5.380 ;

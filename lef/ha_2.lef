@@ -11,6 +11,7 @@ MACRO ha_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.504000 ;
     PORT
       LAYER li1 ;
         RECT 1.060 2.040 1.230 2.125 ;
@@ -22,6 +23,7 @@ MACRO ha_2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.504000 ;
     PORT
       LAYER li1 ;
         RECT 1.490 2.720 1.660 2.805 ;
@@ -33,6 +35,7 @@ MACRO ha_2
   PIN SUM
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.874500 ;
     PORT
       LAYER li1 ;
         RECT 4.285 2.800 4.590 2.980 ;
@@ -42,6 +45,7 @@ MACRO ha_2
   PIN COUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.874500 ;
     PORT
       LAYER li1 ;
         RECT 0.300 0.395 0.470 5.380 ;

@@ -11,6 +11,7 @@ MACRO mux2i_ts_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.495000 ;
     PORT
       LAYER li1 ;
         RECT 1.295 1.820 1.465 3.060 ;
@@ -19,6 +20,7 @@ MACRO mux2i_ts_2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.495000 ;
     PORT
       LAYER li1 ;
         RECT 3.595 2.100 3.765 2.780 ;
@@ -27,6 +29,7 @@ MACRO mux2i_ts_2
   PIN S
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.990000 ;
     PORT
       LAYER li1 ;
         RECT 0.815 2.100 0.985 2.780 ;
@@ -35,6 +38,7 @@ MACRO mux2i_ts_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.023000 ;
     PORT
       LAYER li1 ;
         RECT 2.445 0.395 2.615 5.380 ;

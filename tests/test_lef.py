@@ -44,11 +44,12 @@ def test_signal_pin_at_the_edge_passes_and_one_grid_step_past_fails(tmp_path, li
     drawing.pins[0].box = (drawing.width - 0.1, 2.0, drawing.width + past, 2.5)
     drawing.rect("li", *drawing.pins[0].box, drawing.pins[0].net)
     gds = write_gds(drawing, tmp_path / "mux2i_tg_2.gds")
+    # The moved S pin reaches no gate, so only the abstract is read and not the antenna areas.
     if past:
         with pytest.raises(lef.LefError, match="pin S has li1 .* outside the cell"):
-            lef.macro(gds, "mux2i_tg_2", MUX_PORTS)
+            lef.abstract(gds, "mux2i_tg_2", MUX_PORTS)
     else:
-        lef.macro(gds, "mux2i_tg_2", MUX_PORTS)
+        lef.abstract(gds, "mux2i_tg_2", MUX_PORTS)
 
 
 def stretch_rail(net, units):

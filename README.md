@@ -71,6 +71,18 @@ mux needs, and a mux column with mixed widths came out with diffusion, li1 and p
 spacing errors. The GDS writer (itsel/gds.py) adds what PDKMaster's sky130 technology
 lacks: the tap layer, npc over poly contacts and the met1 rails.
 
+## Abstracts
+
+itsel/lef.py writes each cell's LEF from the built GDS, so pins and obstructions follow
+the layout. It traces every signal pin through met1, mcon, li1, licon, poly and
+diffusion with KLayout's netlist extractor, and writes the gate area (poly over
+diffusion) that the pin reaches as ANTENNAGATEAREA and the source and drain diffusion
+that it reaches as ANTENNADIFFAREA. Both are written in the kit's form, with no LAYER.
+An input that also drives a pass gate's diffusion (A and CIN of fa_tg_2) carries both
+figures. The writer fails on a pin that reaches neither, an output that reaches no
+diffusion, a label on no shape, and pins joined through poly or diffusion, so no zero
+area is ever written.
+
 ## Characterisation
 
 itsel/char.py characterises every cell on the netlist that `signoff extract` writes, at
