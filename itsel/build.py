@@ -11,6 +11,7 @@ from .library import ROOT, cells
 from .views import verilog
 
 BUILD = ROOT / "build"
+LEF_CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}   # every other kind is CORE
 
 
 def build_layout(names, library):
@@ -24,7 +25,7 @@ def build_layout(names, library):
             raise ValueError(f"{cell.source} draws {drawing.name} for {name}")
         gds = write_gds(drawing, BUILD / "gds" / f"{name}.gds")
         ports = dict(cell.ports)
-        cell_class = "CORE WELLTAP" if cell.kind == "tap" else "CORE"
+        cell_class = LEF_CLASSES.get(cell.kind, "CORE")
         lef.write(gds, name, ports, BUILD / "lef" / f"{name}.lef", cell_class)
         print(f"layout {name}: {drawing.width:.2f} x {drawing.template.height:.2f} um")
 

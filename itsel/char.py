@@ -620,7 +620,7 @@ def assemble(name, cell, area, results):
     """
     entry = {"area": area, "kind": cell.kind, "ports": [list(p) for p in cell.ports],
              "function": dict(cell.function), "pins": {}, "arcs": [], "leakage": {"states": []}}
-    if cell.function:
+    if cell.inputs:
         entry["loads"] = list(loads(name))
         entry["max_capacitance"] = {out: loads(name)[-1] for out in cell.outputs}
         entry["max_transition"] = SLEWS[-1]

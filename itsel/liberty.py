@@ -12,6 +12,9 @@ TRANSITIONS = ("rise_transition", "fall_transition")
 DELAY_TEMPLATE = "delay_5x5"
 ENERGY_TEMPLATE = "energy_5x5"
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+KINDS = ("logic", "tie", "tap", "fill")
+PHYSICAL = ("tap", "fill")                           # no signal pins, in Liberty for their area
+CONSTANTS = ("0", "1")
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
 
 # UNITS
@@ -71,7 +74,12 @@ def table(arc, key, where):
 
 # FUNCTIONS
 def check_expression(expression, inputs):
-    """The expression uses only the cell's inputs and the operators ! & | ^ and parentheses."""
+    """The expression uses only the cell's inputs and the operators ! & | ^ and parentheses.
+
+    A constant 0 or 1 is read only as a whole expression, which is a tie cell's function.
+    """
+    if expression.strip() in CONSTANTS:
+        return set()
     position, depth, names = 0, 0, set()
     text = expression.rstrip()
     while position < len(text):
@@ -130,7 +138,7 @@ def check_cell(name, cell):
     """Reads one cell of the results and raises ValueError on anything missing or out of range."""
     where = f"cell {name}"
     kind = field(cell, "kind", where)
-    if kind not in ("logic", "tap"):
+    if kind not in KINDS:
         raise ValueError(f"{where}: unknown kind {kind!r}")
     ports = field(cell, "ports", where)
     if not isinstance(ports, list) or not all(isinstance(p, list) and len(p) == 2 for p in ports):
@@ -147,6 +155,18 @@ def check_cell(name, cell):
     outputs = [p for p, d in ports if d == "output"]
     function = field(cell, "function", where)
     arcs = field(cell, "arcs", where)
+
+    # CELLS WITHOUT ARCS
+    if kind in PHYSICAL and (ports or function or arcs or cell.get("pins")):
+        raise ValueError(f"{where}: a {kind} cell has no signal pins, function or arcs")
+    if kind == "tie":
+        if inputs or not outputs or arcs or cell.get("pins"):
+            raise ValueError(f"{where}: a tie cell has outputs and no inputs, pins or arcs")
+        if not isinstance(function, dict) or set(function) != set(outputs):
+            raise ValueError(f"{where}: function {function!r} does not cover exactly the outputs {outputs}")
+        for output in outputs:
+            if function[output] not in CONSTANTS:
+                raise ValueError(f"{where}: tie output {output} must be 0 or 1, not {function[output]!r}")
     checked = {
         "kind": kind,
         "area": positive(field(cell, "area", where), f"{where} area"),
@@ -154,10 +174,10 @@ def check_cell(name, cell):
         "outputs": outputs,
         "leakage": check_leakage(cell, inputs, where),
     }
-
-    if kind == "tap":
-        if ports or function or arcs or cell.get("pins"):
-            raise ValueError(f"{where}: a tap cell has no signal pins, function or arcs")
+    if kind in PHYSICAL:
+        return checked
+    if kind == "tie":
+        checked["function"] = function
         return checked
 
     # LOGIC CELL
@@ -325,7 +345,7 @@ def write_header(lines, results, name):
 
 def write_cell(lines, name, cell, slews):
     lines += ["", f'  cell ("{name}") {{', f"    area : {text(cell['area'])};"]
-    if cell["kind"] == "tap":
+    if cell["kind"] in PHYSICAL:
         lines += ["    dont_touch : true;", "    dont_use : true;"]
 
     # LEAKAGE
@@ -342,7 +362,16 @@ def write_cell(lines, name, cell, slews):
     for pin, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
         lines += [f'    pg_pin ("{pin}") {{', f'      pg_type : "{kind}";',
                   f'      voltage_name : "{pin}";', "    }"]
-    if cell["kind"] == "tap":
+    if cell["kind"] in PHYSICAL:
+        lines.append("  }")
+        return
+
+    # CONSTANT OUTPUTS
+    if cell["kind"] == "tie":
+        for pin in cell["outputs"]:
+            lines += [f'    pin ("{pin}") {{', '      direction : "output";',
+                      f'      function : "{cell["function"][pin]}";', '      related_power_pin : "VDD";',
+                      '      related_ground_pin : "VSS";', "    }"]
         lines.append("  }")
         return
 

@@ -14,7 +14,7 @@ class Cell:
     ports: tuple                                     # (name, direction) in schematic order
     draw: object
     function: dict = field(default_factory=dict)     # output -> expression in ! & | ^ and parentheses
-    kind: str = "logic"                              # logic, tap or fill
+    kind: str = "logic"                              # logic, tie, tap or fill
     source: str = ""                                 # family source, set when loaded
 
     @property

@@ -1,6 +1,6 @@
 """Functional Verilog from the function each family declares."""
 
-from .liberty import NS, SIZE, check_cell, check_expression, field
+from .liberty import CONSTANTS, NS, SIZE, check_cell, check_expression, field
 
 
 def verilog(name, cell, generator, results=None):
@@ -18,6 +18,8 @@ def verilog(name, cell, generator, results=None):
         lines.append(f"  {direction} {port};")
     for output, expression in cell.function.items():
         check_expression(expression, cell.inputs)
+        if expression.strip() in CONSTANTS:
+            expression = f"1'b{expression.strip()}"
         lines.append(f"  assign {output} = {expression};")
     if set(cell.function) != set(cell.outputs):
         raise ValueError(f"{name}: function and output ports differ")

@@ -57,6 +57,12 @@ def test_planned_library_fits_the_transient_budget():
     assert sum(PLANNED.values()) == 1916 <= char.LIBRARY_BUDGET
 
 
+def test_row_cells_plan_one_table_each_and_the_tie_none(library):
+    counts = char.check_budget(library)
+    assert {name: counts[name] for name in ("inv_4", "buf_8", "tiehl")} == {"inv_4": 25, "buf_8": 25, "tiehl": 0}
+    assert "fill_1" not in counts and "tap" not in counts
+
+
 @pytest.mark.parametrize("over", [0, 1])
 def test_a_cell_at_its_budget_passes_and_one_past_fails(monkeypatch, over):
     monkeypatch.setattr(char, "CELL_BUDGETS", {"cmp42_2": PLANNED["cmp42_2"] - over})

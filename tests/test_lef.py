@@ -152,7 +152,7 @@ def contact_points(rect, size=0.17):
     return grid_points((left + half, bottom + half, right - half, top - half))
 
 
-LOGIC_CELLS = ("mux2i_tg_2", "mux2i_ts_2", "ha_2", "fa_mirror_2", "fa_tg_2")
+LOGIC_CELLS = ("mux2i_tg_2", "mux2i_ts_2", "ha_2", "fa_mirror_2", "fa_tg_2", "inv_4", "buf_8", "tiehl")
 
 
 @pytest.mark.parametrize("cell", [pytest.param(name, marks=pending_miss(f"miss:pins:{name}"))

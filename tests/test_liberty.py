@@ -295,6 +295,72 @@ def test_tap(results):
     assert [g.kind for g in tap.groups] == ["pg_pin", "pg_pin"]
 
 
+# TIE AND FILL
+def with_row_cells(results):
+    results["cells"]["tiehl"] = {"area": 7.9764, "kind": "tie", "ports": [["HI", "output"], ["LO", "output"]],
+                                 "function": {"HI": "1", "LO": "0"}, "pins": {}, "arcs": [],
+                                 "leakage": {"states": [[{}, 3e-11]]}}
+    results["cells"]["fill_2"] = {"area": 5.3176, "kind": "fill", "ports": [], "function": {}, "pins": {},
+                                  "arcs": [], "leakage": {"states": [[{}, 0.0]]}}
+    return results
+
+
+def tie(results):
+    return results["cells"]["tiehl"]
+
+
+def test_tie(results):
+    cell = cell_group(with_row_cells(results), "tiehl")
+    assert cell.attributes["area"] == "7.9764"
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(0.03)
+    assert "dont_use" not in cell.attributes and "dont_touch" not in cell.attributes
+    assert [g.args[0] for g in cell.all("pin")] == ["HI", "LO"]
+    for pin, function in (("HI", "1"), ("LO", "0")):
+        attributes = cell.find("pin", pin).attributes
+        assert attributes == {"direction": "output", "function": function,
+                              "related_power_pin": "VDD", "related_ground_pin": "VSS"}
+        assert cell.find("pin", pin).groups == []
+    assert cell.all("leakage_power") == []
+
+
+def test_fill(results):
+    cell = cell_group(with_row_cells(results), "fill_2")
+    assert cell.attributes["dont_touch"] == "true" and cell.attributes["dont_use"] == "true"
+    assert cell.attributes["area"] == "5.3176"
+    assert float(cell.attributes["cell_leakage_power"]) == 0
+    assert [g.kind for g in cell.groups] == ["pg_pin", "pg_pin"]
+
+
+ROW_BAD = {
+    "tie with an input": (lambda r: tie(r)["ports"].append(["A", "input"]), "outputs and no inputs"),
+    "tie without outputs": (lambda r: tie(r).__setitem__("ports", []), "outputs and no inputs"),
+    "tie with arcs": (lambda r: tie(r).__setitem__("arcs", copy.deepcopy(mux(r)["arcs"])), "no inputs, pins or arcs"),
+    "tie with a pin": (lambda r: tie(r)["pins"].__setitem__("HI", {"capacitance": 1e-15}), "no inputs, pins or arcs"),
+    "tie function logic": (lambda r: tie(r)["function"].__setitem__("LO", "!HI"), "must be 0 or 1"),
+    "tie function garbled": (lambda r: tie(r)["function"].__setitem__("HI", "2"), "must be 0 or 1"),
+    "tie function number": (lambda r: tie(r)["function"].__setitem__("HI", 1), "must be 0 or 1"),
+    "tie function short": (lambda r: tie(r)["function"].pop("LO"), "exactly the outputs"),
+    "tie function missing": (lambda r: tie(r).pop("function"), "function is missing"),
+    "tie leakage missing": (lambda r: tie(r)["leakage"].__setitem__("states", []), "1 leakage states are missing"),
+    "tie leakage garbled": (lambda r: tie(r)["leakage"]["states"][0].__setitem__(1, "3e-11"), "not a number"),
+    "tie area missing": (lambda r: tie(r).pop("area"), "area is missing"),
+    "fill with a port": (lambda r: r["cells"]["fill_2"]["ports"].append(["Y", "output"]), "a fill cell has no signal pins"),
+    "fill with a function": (lambda r: r["cells"]["fill_2"].__setitem__("function", {"Y": "1"}),
+                             "a fill cell has no signal pins"),
+    "fill area zero": (lambda r: r["cells"]["fill_2"].__setitem__("area", 0), "must be above 0"),
+    "fill leakage missing": (lambda r: r["cells"]["fill_2"].pop("leakage"), "leakage is missing"),
+    "kind misspelt": (lambda r: tie(r).__setitem__("kind", "ties"), "unknown kind 'ties'"),
+}
+
+
+@pytest.mark.parametrize("case", ROW_BAD)
+def test_bad_tie_and_fill_results_fail(results, case):
+    change, message = ROW_BAD[case]
+    change(with_row_cells(results))
+    with pytest.raises(ValueError, match=re.escape(message)):
+        liberty(results)
+
+
 def test_limits_just_inside_pass(results):
     cell = results["cells"][MUX]
     cell["leakage"]["states"][0][1] = 0.0
@@ -361,7 +427,8 @@ BAD = {
     "max capacitance missing": (lambda r: mux(r).__setitem__("max_capacitance", {}), "max_capacitance"),
     "max transition missing": (lambda r: mux(r).pop("max_transition"), "max_transition is missing"),
     "area inf": (lambda r: mux(r).__setitem__("area", math.inf), "not finite"),
-    "kind unknown": (lambda r: mux(r).__setitem__("kind", "fill"), "unknown kind"),
+    "kind unknown": (lambda r: mux(r).__setitem__("kind", "filler"), "unknown kind"),
+    "logic as fill": (lambda r: mux(r).__setitem__("kind", "fill"), "a fill cell has no signal pins"),
     "direction unknown": (lambda r: mux(r)["ports"][3].__setitem__(1, "inout"), "unknown direction"),
     "tap with arcs": (lambda r: r["cells"]["tap"].__setitem__("arcs", copy.deepcopy(mux(r)["arcs"])), "no signal pins"),
     "no cells": (lambda r: r.__setitem__("cells", {}), "no cells"),

@@ -115,3 +115,51 @@ def test_bad_results_fail_in_verilog(change, message):
 def test_results_without_cells_fail():
     with pytest.raises(ValueError, match="no cells"):
         verilog("mux2i_tg_2", mux_cell(), "x", {"library": "itsel"})
+
+
+# TIE AND FILL
+TIE = Cell(ports=(("HI", "output"), ("LO", "output")), draw=None, function={"HI": "1", "LO": "0"}, kind="tie")
+
+
+def tie_results():
+    results = mux_results()
+    results["cells"]["tiehl"] = {"area": 7.9764, "kind": "tie", "ports": [["HI", "output"], ["LO", "output"]],
+                                 "function": {"HI": "1", "LO": "0"}, "pins": {}, "arcs": [],
+                                 "leakage": {"states": [[{}, 3e-11]]}}
+    return results
+
+
+def test_tie_module_assigns_constants_and_has_no_specify():
+    text = verilog("tiehl", TIE, "cells/tie/tie.py", tie_results())
+    assert "module tiehl (HI, LO);" in text
+    assert "  assign HI = 1'b1;" in text and "  assign LO = 1'b0;" in text
+    assert "specify" not in text
+
+
+def test_fill_module_is_empty():
+    text = verilog("fill_4", Cell(ports=(), draw=None, kind="fill"), "cells/fill/fill.py", mux_results())
+    assert "module fill_4 ();" in text and "assign" not in text and "specify" not in text
+
+
+@pytest.mark.parametrize("expression, names", [("1", set()), (" 0 ", set()), ("!A", {"A"})])
+def test_a_constant_is_read_only_as_a_whole_expression(expression, names):
+    assert check_expression(expression, ["A"]) == names
+
+
+@pytest.mark.parametrize("expression", ["A & 1", "!1", "(0)", "2", "10"])
+def test_a_constant_inside_an_expression_fails(expression):
+    with pytest.raises(ValueError):
+        check_expression(expression, ["A"])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda cell: cell["function"].__setitem__("HI", "0"), "differ from the family"),
+    (lambda cell: cell["ports"].reverse(), "differ from the family"),
+    (lambda cell: cell.__setitem__("arcs", [{"related_pin": "HI", "pin": "LO"}]), "no inputs, pins or arcs"),
+    (lambda cell: cell.pop("leakage"), "leakage is missing"),
+])
+def test_bad_tie_results_fail_in_verilog(change, message):
+    results = tie_results()
+    change(results["cells"]["tiehl"])
+    with pytest.raises(ValueError, match=message):
+        verilog("tiehl", TIE, "x", results)

@@ -14,7 +14,11 @@ the kit's cells (sky130_fd_sc_hd). Every view is rebuilt from source at every la
 | ha_2 | SUM = A ^ B, COUT = A & B | A B SUM COUT | 5.06 x 5.78 | NAND2, OAI21 for XNOR, two output inverters |
 | fa_mirror_2 | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | A B CIN SUM COUT | 7.36 x 5.78 | mirror adder, 24 core devices and two output inverters |
 | fa_tg_2 | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | A B CIN SUM COUT | 10.58 x 5.78 | transmission-gate XOR and two select muxes, 26 devices |
+| inv_4 | Y = !A | A Y | 1.38 x 5.78 | row inverter, two fingers |
+| buf_8 | X = A | A X | 3.22 x 5.78 | select buffer, two fingers and then four |
+| tiehl | HI = 1, LO = 0 | HI LO | 1.38 x 5.78 | each output through a device that the other output gates |
 | tap | none | | 0.46 x 5.78 | the library's tap cell and endcap |
+| fill_1, fill_2, fill_4 | none | | 0.46, 0.92 and 1.84 x 5.78 | fillers |
 
 Every cell also has VDD and VSS. The mux pair is drawn from one source,
 cells/mux2i/mux2i.py, and the two cells differ only in the licons and li1 that join the
@@ -45,8 +49,24 @@ cell needs five diffusion strips, and the four breaks and the pass gates' spacin
 width at 23 sites. AN, CINN, YS, YC, A and CIN run between strips on met1 tracks over
 the p diffusion, and P and PN2 on tracks over the n diffusion.
 
-The compressor and the row cells for the routed block follow in later landings,
-and signoff/pending lists every part that is not built yet.
+The row cells serve the routed block. inv_4 and buf_8 (cells/inv/inv.py) are inverter
+fingers of the data path's widths on one diffusion strip, two for inv_4 and two and four
+for the stages of buf_8. The first stage of buf_8 was sized with A driven by a drive-2
+inverter and X loaded as the block's select net, five S pins of mux2i_tg_2 and about
+20 fF of wire (70 fF). Two fingers gave the lowest delay from the driver's input to X at
+tt and ss, because a larger first stage slows the edge at A by more than it gains after
+it. The sweep and its conditions are given in the source. The first stage's output
+reaches the pad of the second in met1 over the output straps.
+
+tiehl (cells/tie/tie.py) holds one pfet from VDD to HI, gated by LO, and one nfet from
+VSS to LO, gated by HI, so no pin is a rail. The nfet takes the left half of the n row
+and the pfet the right half of the p row, so each gate runs into the band between the
+rows beside the other device. The fillers (cells/fill/fill.py) hold only the template's
+rails, wells and taps. Their LEF class is CORE SPACER, and in Liberty they carry area
+and leakage only, as the tap does.
+
+The compressor follows in a later landing, and signoff/pending lists every part that is
+not built yet.
 
 ## Template
 
@@ -59,7 +79,7 @@ PDKMaster technology wherever it holds them.
 | site | itsel_tall, 0.46 um by 5.78 um, CLASS CORE, SYMMETRY Y |
 | rails | met1 0.48 um over li1 0.34 um, both centred on the cell edge, mcon at every site |
 | taps | continuous ptap under VSS and ntap under VDD in every cell |
-| signal pins | li1; Y and every pin of ha_2, fa_mirror_2 and fa_tg_2 cover a point of the kit's li1 grid, while S, A and B of the mux pair miss it by 0.21 to 0.23 um (listed on signoff/pending) |
+| signal pins | li1; Y and every pin of the other logic, row and tie cells cover a point of the kit's li1 grid, while S, A and B of the mux pair miss it by 0.21 to 0.23 um (listed on signoff/pending) |
 | devices | nfet_01v8 and pfet_01v8, L = 0.15 um |
 
 The height is the fewest tracks from 15 to 18 at which the mux's split select column
