@@ -72,13 +72,18 @@ def draw(name):
                   gates[-1] + r.gate_length / 2, mid + r.poly_width / 2, source)
         outputs[output] = columns[2::4]
         if stage == 0:
-            cell.poly_pad(columns[0], mid, source, reach=gates[0])
-            cell.pin(source, PIN_LEFT, mid - t.track, columns[0] + half_li, mid + t.track)
+            # The pad keeps its npc half of npc.2 away from the cell's side.
+            pad = max(columns[0], r.licon / 2 + r.npc_enclosure + r.npc_space / 2)
+            cell.poly_pad(pad, mid, source, reach=gates[0])
+            cell.pin(source, PIN_LEFT, mid - t.track, pad + half_li, mid + t.track)
         else:
             # The pad sits on the stage's middle supply column, clear of its output straps,
             # and the previous stage's output reaches it in met1 over the straps between.
-            pad = columns[len(columns) // 2]
-            cell.poly_pad(pad, mid, source)
+            # Its poly takes in both neighbouring gates, which would otherwise leave a notch.
+            middle = len(columns) // 2
+            pad = columns[middle]
+            cell.poly_pad(pad, mid, source, reach=columns[middle - 1])
+            cell.poly_pad(pad, mid, source, reach=columns[middle + 1])
             drain = outputs[source][0]
             cell.mcon(drain, mid, source)
             cell.mcon(pad, mid, source)

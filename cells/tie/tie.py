@@ -48,13 +48,14 @@ def draw():
     hi_bottom, _ = cell.sd_contact(x[2], t.pdiff_bottom, t.pdiff_top, "HI")
 
     # OUTPUTS
-    # Each drain contact reaches the other device's pad in li1, LO on row L and HI on row U.
-    cell.rect("li", x[2] - half_li, lo_top, x[2] + half_li, low + half_li, "LO")
-    cell.li_track(low, x[2], x[3], "LO")
-    cell.rect("li", x[2] - half_li, high - half_li, x[2] + half_li, hi_bottom, "HI")
-    cell.li_track(high, x[1], x[2], "HI")
-    cell.pin("LO", x[2] - half_li, t.ndiff_top - 0.1, x[2] + half_li, low + half_li)
-    cell.pin("HI", x[2] - half_li, high - half_li, x[2] + half_li, t.pdiff_bottom + 0.1)
+    # Each drain contact reaches the other device's pad in li1, LO on row L and HI on row U,
+    # through a block as tall as the pad's landing, so that no notch is left beside it.
+    cell.rect("li", x[2] - half_li, lo_top, x[2] + half_li, low, "LO")
+    cell.rect("li", x[2] - half_li, low - r.li_width, x[3] + half_li, low + r.li_width, "LO")
+    cell.rect("li", x[2] - half_li, high, x[2] + half_li, hi_bottom, "HI")
+    cell.rect("li", x[1] - half_li, high - r.li_width, x[2] + half_li, high + r.li_width, "HI")
+    cell.pin("LO", x[2] - half_li, t.ndiff_top - 0.1, x[2] + half_li, low + r.li_width)
+    cell.pin("HI", x[2] - half_li, high - r.li_width, x[2] + half_li, t.pdiff_bottom + 0.1)
     return cell
 
 
