@@ -62,8 +62,7 @@ tiehl (cells/tie/tie.py) holds one pfet from VDD to HI, gated by LO, and one nfe
 VSS to LO, gated by HI, so no pin is a rail. The nfet takes the left half of the n row
 and the pfet the right half of the p row, so each gate runs into the band between the
 rows beside the other device. The fillers (cells/fill/fill.py) hold only the template's
-rails, wells and taps. Their LEF class is CORE SPACER, and in Liberty they carry area
-and leakage only, as the tap does.
+rails, wells and taps. Their LEF class is CORE SPACER.
 
 The compressor follows in a later landing, and signoff/pending lists every part that is
 not built yet.
@@ -109,6 +108,10 @@ transients a corner (900 for cmp42_2). The characteriser refuses a plan past it 
 fails a run that went past it.
 itsel/liberty.py writes one Liberty file a corner into lib/, and the Verilog models in
 verilog/ take their specify delays from the centre of the tt tables.
+
+tiehl has no inputs, so it is characterised for leakage only, and its Liberty cell gives
+HI the function "1" and LO "0" with no timing. The tap and the fillers carry their area
+and leakage, marked dont_use and dont_touch.
 
 ## Study
 
