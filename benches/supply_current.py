@@ -1,8 +1,10 @@
 """Supply current and rail capacitance of a cell with no logic, every other port held low.
 
-The capacitance is the charge that a 1 ns ramp of VDD draws, over the swing. A missing
-or shorted rail shows in one figure or the other, where the current alone reads zero
-for any cell without devices.
+The current is taken at the DC operating point with VDD at its full value, and the
+capacitance is the charge that a 1 ns ramp of VDD draws, over the swing. A missing or
+shorted rail shows in one figure or the other, where the current alone reads zero for
+any cell without devices. The current is not read at the end of the transient, where
+the integration leaves a capacitor current of about 1e-19 A in a cell with no device.
 """
 
 import argparse
@@ -17,7 +19,7 @@ FIGURES = ("supply_na", "rail_cap_ff")
 
 def deck(header, netlist, cell, ports, vdd):
     nodes = " ".join(p.lower() for p in ports)
-    sources = [f"Vsupply vdd 0 pwl(0 0 1n {vdd})"]
+    sources = [f"Vsupply vdd 0 dc {vdd} pwl(0 0 1n {vdd})"]
     sources += [f"V{p.lower()} {p.lower()} 0 0" for p in ports if p != "VDD"]
     return "\n".join([
         f"* {cell} supply current",
@@ -27,10 +29,12 @@ def deck(header, netlist, cell, ports, vdd):
         f"Xcell {nodes} {cell}",
         ".control",
         "tran 10p 3n",
-        "let supply_na = abs(i(Vsupply)[length(i(Vsupply)) - 1]) * 1e9",
         "meas tran charge integ i(Vsupply) from=0 to=2n",
         f"let rail_cap_ff = -charge / {vdd} * 1e15",
-        *(spice.echo(name) for name in FIGURES),
+        spice.echo("rail_cap_ff"),
+        "op",
+        "let supply_na = abs(i(Vsupply)) * 1e9",
+        spice.echo("supply_na"),
         ".endc",
         ".end",
         "",
