@@ -15,7 +15,11 @@ the kit's cells (sky130_fd_sc_hd). Every view is rebuilt from source at every la
 | fa_mirror_2 | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | A B CIN SUM COUT | 7.36 x 5.78 | mirror adder, 24 core devices and two output inverters |
 | fa_tg_2 | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | A B CIN SUM COUT | 10.58 x 5.78 | transmission-gate XOR and two select muxes, 26 devices |
 | cmp42_2 | SUM = X1 ^ X2 ^ X3 ^ X4 ^ CIN, CARRY = maj(X1, X2 ^ X3 ^ X4, CIN), COUT = maj(X2, X3, X4) | X1 X2 X3 X4 CIN SUM CARRY COUT | 19.32 x 5.78 | 4:2 compressor, three transmission-gate XORs and three select muxes, 46 devices |
+| inv_4 | Y = !A | A Y | 1.38 x 5.78 | row inverter, two fingers |
+| buf_8 | X = A | A X | 3.22 x 5.78 | select buffer, two fingers and then four |
+| tiehl | HI = 1, LO = 0 | HI LO | 1.38 x 5.78 | each output through a device that the other output gates |
 | tap | none | | 0.46 x 5.78 | the library's tap cell and endcap |
+| fill_1, fill_2, fill_4 | none | | 0.46, 0.92 and 1.84 x 5.78 | fillers |
 
 Every cell also has VDD and VSS. The mux pair is drawn from one source,
 cells/mux2i/mux2i.py, and the two cells differ only in the licons and li1 that join the
@@ -53,9 +57,23 @@ YC = T ? CINN : X1N and YO = Q ? X2N : X4N, and the output inverters give SUM, C
 COUT. No path passes more than two pass gates between restoring stages. COUT does not
 depend on CIN. From the SUM inverter to the X1N inverter the cell follows fa_tg_2's
 arrangement, and the X3N and X4N inverters, the Q XOR and the COUT mux follow.
+The row cells serve the routed block. inv_4 and buf_8 (cells/inv/inv.py) are inverter
+fingers of the data path's widths on one diffusion strip, two for inv_4 and two and four
+for the stages of buf_8. The first stage of buf_8 was sized with A driven by a drive-2
+inverter and X loaded as the block's select net, five S pins of mux2i_tg_2 and about
+20 fF of wire (70 fF). Two fingers gave the lowest delay from the driver's input to X at
+tt and ss, because a larger first stage slows the edge at A by more than it gains after
+it. The sweep and its conditions are given in the source. The first stage's output
+reaches the pad of the second in met1 over the output straps.
 
-The compressor and the row cells for the routed block follow in later landings,
-and signoff/pending lists every part that is not built yet.
+tiehl (cells/tie/tie.py) holds one pfet from VDD to HI, gated by LO, and one nfet from
+VSS to LO, gated by HI, so no pin is a rail. The nfet takes the left half of the n row
+and the pfet the right half of the p row, so each gate runs into the band between the
+rows beside the other device. The fillers (cells/fill/fill.py) hold only the template's
+rails, wells and taps. Their LEF class is CORE SPACER.
+
+The routed block follows in a later landing, and signoff/pending lists every part that is
+not built yet.
 
 ## Template
 
@@ -68,7 +86,7 @@ PDKMaster technology wherever it holds them.
 | site | itsel_tall, 0.46 um by 5.78 um, CLASS CORE, SYMMETRY Y |
 | rails | met1 0.48 um over li1 0.34 um, both centred on the cell edge, mcon at every site |
 | taps | continuous ptap under VSS and ntap under VDD in every cell |
-| signal pins | li1; Y and every pin of ha_2, fa_mirror_2, fa_tg_2 and cmp42_2 cover a point of the kit's li1 grid, while S, A and B of the mux pair miss it by 0.21 to 0.23 um (listed on signoff/pending) |
+| signal pins | li1; Y and every pin of the other logic, row and tie cells cover a point of the kit's li1 grid, while S, A and B of the mux pair miss it by 0.21 to 0.23 um (listed on signoff/pending) |
 | devices | nfet_01v8 and pfet_01v8, L = 0.15 um |
 
 The height is the fewest tracks from 15 to 18 at which the mux's split select column
@@ -114,6 +132,10 @@ cmp42_2). The characteriser refuses a plan past it and fails a run that went pas
 Both corners share one pool of ngspice jobs, longest first.
 itsel/liberty.py writes one Liberty file a corner into lib/, and the Verilog models in
 verilog/ take their specify delays from the centre of the tt tables.
+
+tiehl has no inputs, so it is characterised for leakage only, and its Liberty cell gives
+HI the function "1" and LO "0" with no timing. The tap and the fillers carry their area
+and leakage, marked dont_use and dont_touch.
 
 ## Study
 
