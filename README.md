@@ -54,8 +54,8 @@ COUT. No path passes more than two pass gates between restoring stages. COUT doe
 depend on CIN. From the SUM inverter to the X1N inverter the cell follows fa_tg_2's
 arrangement, and the X3N and X4N inverters, the Q XOR and the COUT mux follow.
 
-The compressor and the row cells for the routed block follow in later landings,
-and signoff/pending lists every part that is not built yet.
+The row cells for the routed block follow in a later landing, and signoff/pending lists
+every part that is not built yet.
 
 ## Template
 
