@@ -546,9 +546,9 @@ def run_job(job):
         chosen, left_out = choose(states, screened)
         if left_out:
             largest = max(left_out, key=lambda miss: miss["lead"])
-            print(f"char {job.corner} {job.cell} {job.pin}: {len(left_out)} predicted leads found no room "
-                  f"in the budget, the largest {largest['state']} on {'/'.join(largest['arc'])} "
-                  f"{largest['figure']} by {largest['lead']:.1%} at {largest['point']}", flush=True)
+            print(f"char {job.corner} {job.cell} {job.pin}: {len(left_out)} predicted transition leads not run, "
+                  f"the largest state {largest['state']} on {'/'.join(largest['arc'])} by {largest['lead']:.1%} "
+                  f"at {largest['point']}", flush=True)
         tables = dict(screened)
         for (i, j), indexes in sorted(chosen.items()):
             for index in indexes:
