@@ -55,6 +55,14 @@ def logic_items(report_path=REPORT):
     return found
 
 
+def sampling_notes(report_path=REPORT):
+    """signoff's logic notes that speak of sampling, which would mean that some vectors were left out."""
+    checks = json.loads(Path(report_path).read_text()).get("checks", {})
+    if "logic" not in checks:
+        raise RuntimeError(f"{report_path} has no logic check")
+    return [note for note in checks["logic"].get("notes", []) if "sampl" in note.lower()]
+
+
 # KIT COMPRESSOR
 # The first fa_2 takes X2, X3 and X4 and gives COUT and a partial sum, and the second
 # takes X1, that sum and CIN and gives SUM and CARRY, which is cmp42_2's function.
@@ -176,7 +184,7 @@ def carry_delays(path, corner, folder):
 
 def run(corner_names):
     all_corners = spice.corners()
-    results = {"revision": study.revision(), "logic": logic_items(), "corners": {}}
+    results = {"revision": study.revision(), "logic": logic_items(), "sampling": sampling_notes(), "corners": {}}
     for name in corner_names:
         corner = all_corners[name]
         folder = BUILD / name
@@ -472,6 +480,13 @@ def report(results, command):
     for cell, items in results["logic"].items():
         lines.append(f"- {cell}: " + "; ".join(items))
     lines.append("")
+    if results["sampling"]:
+        lines += ["signoff's logic check noted that it sampled: " + "; ".join(results["sampling"]) + ". The adder "
+                  "bench's walk is therefore what shows that every vector of cmp42_2 was applied.", ""]
+    else:
+        lines += ["signoff's logic check noted no sampling, and it samples only cells far wider than cmp42_2, so "
+                  "its steps passed through every vector of cmp42_2 as well as the adder bench's walk did. Its "
+                  "report still gives counts, not the vectors.", ""]
     lines += ["Not run", "-------", ""]
     lines += [f"- {cell}: {reason} (signoff/pending)." for cell, reason in not_built().items()]
     lines += ["- The ff and temperature corners (`make pvt`).", ""]

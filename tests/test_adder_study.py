@@ -222,3 +222,13 @@ def test_compressor_rows_and_gains_put_each_figure_in_place(monkeypatch, order):
     assert text.startswith("At tt, cmp42_2's worst delays are SUM 400 ps against 500 ps (-20%), "
                            "CARRY 200 ps against 300 ps (-33%), COUT 160 ps against 250 ps (-36%).")
     assert "-50% mean energy" in text and "+25% area" in text
+
+
+def test_a_sampling_note_of_the_logic_check_is_read(tmp_path):
+    assert adder_study.sampling_notes(CASES / "report_logic.json") == []
+    report = tmp_path / "report.json"
+    report.write_text('{"checks": {"logic": {"items": [], "notes": ["cmp42_2: 64 of 1024 vectors sampled"]}}}')
+    assert adder_study.sampling_notes(report) == ["cmp42_2: 64 of 1024 vectors sampled"]
+    report.write_text('{"checks": {}}')
+    with pytest.raises(RuntimeError, match="no logic check"):
+        adder_study.sampling_notes(report)
