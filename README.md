@@ -57,6 +57,7 @@ YC = T ? CINN : X1N and YO = Q ? X2N : X4N, and the output inverters give SUM, C
 COUT. No path passes more than two pass gates between restoring stages. COUT does not
 depend on CIN. From the SUM inverter to the X1N inverter the cell follows fa_tg_2's
 arrangement, and the X3N and X4N inverters, the Q XOR and the COUT mux follow.
+
 The row cells serve the routed block. inv_4 and buf_8 (cells/inv/inv.py) are inverter
 fingers of the data path's widths on one diffusion strip, two for inv_4 and two and four
 for the stages of buf_8. The first stage of buf_8 was sized with A driven by a drive-2
