@@ -272,6 +272,32 @@ second takes X1, the first's sum and CIN and gives SUM and CARRY.
 signoff's logic check samples the vectors only of cells far wider than cmp42_2, so it runs
 its own walk through every vector of cmp42_2, and the adder bench applies all 32 as well.
 
+Row cells and antenna data
+--------------------------
+
+The routed block needs inv_4, buf_8, tiehl and fillers of one, two and four sites beside
+the study's cells. inv_4 and buf_8 are fingers of the data path's widths (nfet 1.3 um,
+pfet 2.0 um), two for inv_4, two and four for buf_8's stages, which is the drive
+convention in the tall template. buf_8's first stage has two fingers, the lowest delay
+from the driving inverter's input to X at the block's select load in a schematic sweep.
+tiehl gives each output through the channel of a device that the other output gates, at
+the template's widths.
+
+Cells now have a kind: logic, tie, tap or fill. A tie cell has outputs and no inputs, its
+Liberty function is 0 or 1, it has leakage and no arcs, and the characteriser gives it
+no transients. A tap or filler is in Liberty for its area only, marked dont_use, and in
+Verilog as an empty module. Their LEF class is CORE WELLTAP for the tap and CORE SPACER
+for the fillers. The supply-current bench reads the current at the DC operating point, so
+a cell with no device reads no current and a short between the rails still does.
+
+The LEF writer traces each signal pin through met1, mcon, li1, licon, poly and diffusion
+with KLayout's netlist extractor and writes the gate area (poly over diffusion) that an
+input reaches as ANTENNAGATEAREA and the diffusion that an output reaches as
+ANTENNADIFFAREA, in the kit's form without a LAYER. An input that also reaches a pass
+gate's diffusion carries both. A pin that reaches neither, an output with no diffusion,
+a label on no shape and two pins joined through poly or diffusion stop the writer, so no
+zero is ever written.
+
 Elmore walk
 -----------
 
