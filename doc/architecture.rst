@@ -81,9 +81,10 @@ follows, and the budget is set from that rule.
   table's indexes, from its four screened corners. For each output arc and edge the point
   runs the state with the slowest predicted delay. An arc can then hold its rising delay
   from one state and its falling delay from another, and no `when` is written. A state
-  whose predicted transition leads every one run for that arc by more than 2% is not run
-  but counted, printed with the largest lead and kept in the results. Running those
-  leads filled cmp42_2's points to one state for each arc and edge and took its
+  whose predicted transition leads every one run for that arc by more than 5% runs as
+  well, largest lead first, while the point holds no more states than the pin has arcs
+  and edges. A lead past 2% that is not run is counted, printed with the largest one and
+  kept in the results. Running every lead past 2% filled cmp42_2's points and took its
   characterisation past CI's hour on 2 cores, and signoff's arcs check takes the slew of
   any state.
 

@@ -489,11 +489,13 @@ than 1.24% below the slowest of the 16 states (X2, SUM fall at (1, 3), 291.4 ps 
        -10.5% at (2, 1). Eleven such leads were left out and printed.
      - low
      - The notes now say that the transition is the slowest of the states run. signoff's
-       arcs check takes the slew of any state. These leads are no longer run at all for a
-       pin with more states than arcs, because running them took cmp42_2's
-       characterisation past CI's hour (O6), so the shortfall can be larger than the
-       reviewer saw.
-     - open: every such lead is printed by the characteriser and kept in build/char
+       arcs check takes the slew of any state. Running every lead past 2% took cmp42_2's
+       characterisation past CI's hour (O6). A lead past 5% runs while the point has
+       room, after the characterisation for the compressor's landing left out a predicted
+       lead of 43.7% (X1 to CARRY rise at (3, 0), ss).
+     - tests/test_char.py (a lead just past and just short of 5% and of 2%, and leads that
+       fill the room largest first); the leads still left out are printed and kept in
+       build/char
    * - X6
      - The 1.5 ns margin buys count, not time. X1 at ss with RC retried 6 of 64 light
        points at 1.0 ns and none at 1.5 ns, while fa_tg_2's transients took 13 to 37%

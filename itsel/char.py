@@ -32,6 +32,7 @@ SCREEN = ((0, 0), (0, 4), (4, 0), (4, 4))
 TOP = (4, 4)
 DISAGREE = 0.02                                      # another screened corner's slowest state must lead by this
 ALIKE = 0.01                                         # states this close at the first corner share the others
+RUN_LEAD = 0.05                                      # a wide pin's transition lead past this is run
 RAMP_SHARE = 0.6                                     # 20 to 80 % of a straight 0 to 100 % ramp
 WINDOW_MARGIN = 1.5e-9                               # after twice the ramp
 
@@ -624,8 +625,10 @@ def choose(states, screened):
     A pin with no more sensitising states than output arcs and edges runs every state at
     every point. Otherwise each point runs, for each arc and edge, the state whose delay
     the screened corners predict slowest there. A state whose predicted transition leads
-    every one run for that arc by more than the margin is not run, because cmp42_2's
-    points would then fill their room and take CI past its hour, and is returned instead.
+    every one run for that arc by more than RUN_LEAD is run as well, largest lead first,
+    while the point holds no more states than the pin has arcs and edges. Leads past the
+    margin but not past RUN_LEAD, and those that find no room, are returned instead:
+    running every lead past the margin took cmp42_2's characterisation past CI's hour.
     """
     arcs = arcs_of(states)
     points = table_points()
@@ -642,11 +645,19 @@ def choose(states, screened):
             slowest = max(candidates, key=lambda index: (guess(index, arc, "delay"), -index))
             if slowest not in running:
                 running.append(slowest)
+        leads = []
         for arc, candidates in arcs.items():
             leader = max(candidates, key=lambda index: (guess(index, arc, "transition"), -index))
             kept = max(guess(index, arc, "transition") for index in running if index in candidates)
             lead = guess(leader, arc, "transition") / kept - 1
             if leader not in running and lead > DISAGREE:
+                leads.append((lead, arc, leader))
+        for lead, arc, leader in sorted(leads, key=lambda item: (-item[0], item[2])):
+            if leader in running:
+                continue
+            if lead > RUN_LEAD and len(running) < len(arcs):
+                running.append(leader)
+            else:
                 left_out.append({"arc": list(arc), "state": leader, "figure": "transition",
                                  "point": list(point), "lead": lead})
         chosen[point] = sorted(running)

@@ -138,16 +138,18 @@ def test_a_state_slowest_near_one_corner_is_run_there_and_not_far_from_it():
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_a_transition_lead_just_past_the_margin_is_listed_and_not_run(order):
+def test_transition_leads_past_the_margin_are_listed_and_past_the_run_lead_are_run(order):
     # At (2, 2) every corner weighs a quarter, so a state that leads by the same share at
     # every corner leads by it there.
     slower = 1 + order
-    for share, listed in ((char.DISAGREE + 0.001, True), (char.DISAGREE - 0.001, False)):
+    cases = ((char.RUN_LEAD + 0.001, [0, slower], False), (char.RUN_LEAD - 0.001, [0], True),
+             (char.DISAGREE + 0.001, [0], True), (char.DISAGREE - 0.001, [0], False))
+    for share, run, listed in cases:
         delays = [[10, 10, 10, 10], [9, 9, 9, 9], [9, 9, 9, 9]]
         slopes = [[50] * 4, [40] * 4, [40] * 4]
         slopes[slower] = [50 * (1 + share)] * 4
         chosen, left_out = char.choose(STATES, screened(delays, slopes))
-        assert chosen[(2, 2)] == [0]
+        assert chosen[(2, 2)] == run, share
         found = [miss for miss in left_out if miss["point"] == [2, 2]]
         if listed:
             assert found == [{"arc": ["Y", "rise"], "state": slower, "figure": "transition", "point": [2, 2],
@@ -196,18 +198,18 @@ def five_states_of_two_outputs(leads):
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_every_transition_lead_of_a_wide_pin_is_listed_at_every_point(order):
-    # Equal delays keep state 0 for every arc, and each other state leads one arc's transition.
-    shares = [0.06, 0.05, 0.04, 0.03] if order else [0.03, 0.04, 0.05, 0.06]
+def test_run_leads_fill_the_room_largest_first_and_the_rest_are_listed(order):
+    # Equal delays keep state 0 for every arc, which leaves room for three of four leads.
+    shares = [0.09, 0.08, 0.07, 0.06] if order else [0.06, 0.07, 0.08, 0.09]
     arcs = [("Y", "rise"), ("Y", "fall"), ("Z", "rise"), ("Z", "fall")]
     leads = {state: (arcs[state - 1], shares[state - 1]) for state in (1, 2, 3, 4)}
     states, figures = five_states_of_two_outputs(leads)
     chosen, left_out = char.choose(states, figures)
-    assert all(indexes == [0] for indexes in chosen.values())
-    assert len(left_out) == 4 * len(char.table_points())
-    for miss in left_out:
-        assert miss["lead"] == pytest.approx(shares[miss["state"] - 1], rel=1e-9, abs=0)
-        assert tuple(miss["arc"]) == arcs[miss["state"] - 1]
+    smallest = 4 if order else 1
+    assert all(indexes == sorted({0, 1, 2, 3, 4} - {smallest}) for indexes in chosen.values())
+    assert {miss["state"] for miss in left_out} == {smallest}
+    assert len(left_out) == len(char.table_points())
+    assert left_out[0]["lead"] == pytest.approx(0.06, rel=1e-9, abs=0)
 
 
 def test_a_pin_with_no_more_states_than_arc_edges_runs_every_state():

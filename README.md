@@ -125,7 +125,7 @@ arcs and edges runs every state over the full 5 by 5 table. Otherwise every side
 runs at the smallest slew and load, states that agree there within 1% share the other
 three corners of the table, which one state of each class runs, and each of the other 21
 points runs the state that those four corners predict slowest in delay for each output arc
-and edge. Delay and energy come from the slowest of the states run at each point, and the
+and edge, and a state whose predicted transition leads by more than 5% where there is room. Delay and energy come from the slowest of the states run at each point, and the
 transition from the slowest transition among them. Every output that an edge moves carries the edge's
 whole energy. Slews run from 5 to 500 ps (20 to 80 %) and loads from 0.25 to 20 fF times
 the drive. The library is budgeted by count at 2,000 transients a corner (900 for
