@@ -1,3 +1,3 @@
-* Filler of 1 site1: rails, wells and taps, no device
+* Filler of 1 site: rails, wells and taps, no device
 .SUBCKT fill_1 VDD VSS
-.ENDS fill_
+.ENDS fill_1
