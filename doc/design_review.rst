@@ -505,3 +505,54 @@ than 1.24% below the slowest of the 16 states (X2, SUM fall at (1, 3), 291.4 ps 
        1.5 ns.
      - none beyond the settling tests of tests/test_history.py
 
+Review of the row cells and antenna data
+----------------------------------------
+
+The row cells, the cell kinds and the antenna areas in the LEF went through the same
+review. The reviewer checked the antenna areas of fa_mirror_2, cmp42_2, inv_4 and buf_8
+by hand from the drawn islands, ran OpenROAD's tap and filler insertion and antenna check
+and Yosys's hilomap on our views, and ran tiehl, the fillers and the supply-current bench
+in ngspice. The antenna areas, the LEF classes, the tie cell in the flow, buf_8's first
+stage (the S pin reads 10.06 fF at tt, so 70 fF is the select load) and the bench's
+reading of shorts and leaks held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - tiehl has a state with both devices off (HI low, LO high), from which it recovers
+       only through leakage: with 5 fF on each output HI reached 90% after 8.5 us at tt,
+       1.3 us at ss and 1.65 ms at -40 C (ngspice on the extracted cell). Power-up with
+       real loads was clean at tt, ss and -40 C. signoff's logic check starts settled and
+       cannot see it.
+     - low
+     - None yet. A topology without the both-off state, or a start-up bench with a stated
+       limit, is left for a later landing.
+     - open
+   * - R2
+     - tiehl's Liberty leakage, 3.4e-8 nW at tt and 3.3e-8 nW at ss, is below the solver's
+       floor: both devices are on with no voltage across them, and signoff does not judge
+       a cell without arcs.
+     - low
+     - None. The figure is written as measured and is zero for any use.
+     - open
+   * - R3
+     - Nothing in CI reads the antenna areas yet: signoff's drc leaves antenna rules out
+       and its routed check judges DRC and LVS.
+     - low
+     - The block's flow runs OpenROAD's antenna check after detailed routing when the
+       block is built.
+     - open: the block's landing
+   * - R4
+     - fill_1's schematic said "site1" and ended with `.ENDS fill_`, and the committed LEF
+       of inv_4, buf_8, tiehl and cmp42_2 had no antenna lines.
+     - low
+     - Both corrected, and the views rebuilt.
+     - signoff's rebuilt and lvs checks
+
