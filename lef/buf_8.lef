@@ -11,6 +11,7 @@ MACRO buf_8
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.990000 ;
     PORT
       LAYER li1 ;
         RECT 0.145 2.100 0.405 2.780 ;
@@ -19,6 +20,7 @@ MACRO buf_8
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.848000 ;
     PORT
       LAYER li1 ;
         RECT 1.445 2.805 2.635 2.975 ;

@@ -11,6 +11,8 @@ MACRO cmp42_2
   PIN X1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.495000 ;
+    ANTENNADIFFAREA 1.683000 ;
     PORT
       LAYER li1 ;
         RECT 6.975 0.395 7.145 5.380 ;
@@ -27,6 +29,7 @@ MACRO cmp42_2
   PIN X2
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.990000 ;
     PORT
       LAYER li1 ;
         RECT 7.965 2.100 8.135 2.780 ;
@@ -35,6 +38,7 @@ MACRO cmp42_2
   PIN X3
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.990000 ;
     PORT
       LAYER li1 ;
         RECT 17.165 2.100 17.335 2.780 ;
@@ -43,6 +47,8 @@ MACRO cmp42_2
   PIN X4
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.495000 ;
+    ANTENNADIFFAREA 1.683000 ;
     PORT
       LAYER li1 ;
         RECT 16.185 0.395 16.355 5.380 ;
@@ -59,6 +65,8 @@ MACRO cmp42_2
   PIN CIN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.495000 ;
+    ANTENNADIFFAREA 1.683000 ;
     PORT
       LAYER li1 ;
         RECT 0.995 2.720 1.165 3.060 ;
@@ -74,6 +82,7 @@ MACRO cmp42_2
   PIN SUM
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.924000 ;
     PORT
       LAYER li1 ;
         RECT 0.145 0.415 0.175 1.715 ;
@@ -83,6 +92,7 @@ MACRO cmp42_2
   PIN CARRY
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.924000 ;
     PORT
       LAYER li1 ;
         RECT 9.305 0.395 9.475 5.380 ;
@@ -92,6 +102,7 @@ MACRO cmp42_2
   PIN COUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.924000 ;
     PORT
       LAYER li1 ;
         RECT 18.960 0.395 19.130 5.380 ;

@@ -11,6 +11,7 @@ MACRO inv_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.990000 ;
     PORT
       LAYER li1 ;
         RECT 0.145 2.100 0.405 2.780 ;
@@ -19,6 +20,7 @@ MACRO inv_4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.924000 ;
     PORT
       LAYER li1 ;
         RECT 0.605 0.395 0.775 5.380 ;

@@ -11,6 +11,8 @@ MACRO tiehl
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.195000 ;
+    ANTENNADIFFAREA 0.530000 ;
     PORT
       LAYER li1 ;
         RECT 0.390 2.720 0.775 3.060 ;
@@ -20,6 +22,8 @@ MACRO tiehl
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.300000 ;
+    ANTENNADIFFAREA 0.344500 ;
     PORT
       LAYER li1 ;
         RECT 0.605 0.395 0.775 1.820 ;

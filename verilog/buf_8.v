@@ -6,6 +6,6 @@ module buf_8 (A, X);
   assign X = A;
   // cell_rise and cell_fall at entry [2][2], the third slew and the third load
   specify
-    (A => X) = (0.083513, 0.0976498);
+    (A => X) = (0.0835256, 0.0976467);
   endspecify
 endmodule

@@ -6,6 +6,6 @@ module inv_4 (A, Y);
   assign Y = !A;
   // cell_rise and cell_fall at entry [2][2], the third slew and the third load
   specify
-    (A => Y) = (0.0481185, 0.0340919);
+    (A => Y) = (0.0481118, 0.0341052);
   endspecify
 endmodule
