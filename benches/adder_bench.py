@@ -40,9 +40,12 @@ class Adder:
 
 
 # SEQUENCE
-def walk(count):
-    """Vectors 0 .. count - 1 in an order that passes every ordered pair of different ones once."""
-    unused = {v: [w for w in range(count) if w != v] for v in range(count)}
+def euler(unused):
+    """A closed walk from vector 0 that takes every move in unused once (Hierholzer's walk).
+
+    unused gives each vector the vectors that it moves to, and every vector must have as
+    many moves in as out.
+    """
     stack, order = [0], []
     while stack:
         vector = stack[-1]
@@ -51,22 +54,16 @@ def walk(count):
         else:
             order.append(stack.pop())
     return order[::-1]
+
+
+def walk(count):
+    """Vectors 0 .. count - 1 in an order that passes every ordered pair of different ones once."""
+    return euler({v: [w for w in range(count) if w != v] for v in range(count)})
 
 
 def cube_walk(width):
-    """Vectors of width bits in an order that passes every single-bit change, both ways, once.
-
-    Every vector has as many changes in as out, so Hierholzer's walk closes on vector 0.
-    """
-    unused = {v: [v ^ (1 << bit) for bit in range(width)] for v in range(2 ** width)}
-    stack, order = [0], []
-    while stack:
-        vector = stack[-1]
-        if unused[vector]:
-            stack.append(unused[vector].pop(0))
-        else:
-            order.append(stack.pop())
-    return order[::-1]
+    """Vectors of width bits in an order that passes every single-bit change, both ways, once."""
+    return euler({v: [v ^ (1 << bit) for bit in range(width)] for v in range(2 ** width)})
 
 
 def sample(start, width, count=SAMPLED, seed=SEED):

@@ -509,8 +509,8 @@ Review of the row cells and antenna data
 ----------------------------------------
 
 The row cells, the cell kinds and the antenna areas in the LEF went through the same
-review. The reviewer checked the antenna areas of fa_mirror_2, cmp42_2, inv_4 and buf_8
-by hand from the drawn islands, ran OpenROAD's tap and filler insertion and antenna check
+review. The reviewer compared the antenna areas of fa_mirror_2, cmp42_2, inv_4 and buf_8
+with hand calculations from the drawn islands, ran OpenROAD's tap and filler insertion and antenna check
 and Yosys's hilomap on our views, and ran tiehl, the fillers and the supply-current bench
 in ngspice. The antenna areas, the LEF classes, the tie cell in the flow, buf_8's first
 stage (the S pin reads 10.06 fF at tt, so 70 fF is the select load) and the bench's

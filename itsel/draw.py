@@ -202,3 +202,43 @@ def wire(cell, net, left, bottom, right, top):
     half = cell.rules.m1_width / 2 + 0.015
     cell.rect("m1", min(left, right) - half, min(bottom, top) - half,
               max(left, right) + half, max(bottom, top) + half, net)
+
+
+def draw_columns(cell, x, strips, signals, rails, full_gates, pass_gates, selects, pad_offset):
+    """Diffusion strips, contacts, supply columns and gates of a cell drawn in named columns.
+
+    A pass gate whose nfet takes a select net has its nfet gate up to the middle row and
+    its pfet gate from the upper pad row, with the complement's pad left of the gate at
+    the upper row. The other pass gates mirror that at the lower row. Returns each pass
+    gate's pad as (x, y, net).
+    """
+    low, mid, high = cell.template.rows()
+    bottom, top = cell.nfet_gate_bottom, cell.pfet_gate_top
+
+    # DIFFUSION
+    for first, last in strips:
+        cell.diffusion(x[first], x[last])
+
+    # CONTACTS
+    for name, net in signals.items():
+        cell.signal_contacts(x[name], net)
+    for name in rails:
+        cell.supply_contact(x[name], "n")
+        cell.supply_contact(x[name], "p")
+
+    # GATES
+    for name, net in full_gates.items():
+        cell.gate(x[name], bottom, top, net)
+    pads = {}
+    for name, (n_net, p_net) in pass_gates.items():
+        if n_net in selects:
+            cell.gate(x[name], bottom, mid, n_net)
+            cell.gate(x[name], high, top, p_net)
+            pads[name] = (x[name] - pad_offset, high, p_net)
+        else:
+            cell.gate(x[name], bottom, low, n_net)
+            cell.gate(x[name], mid, top, p_net)
+            pads[name] = (x[name] + pad_offset, low, n_net)
+        cell.poly_pad(*pads[name], reach=x[name])
+    return pads
+

@@ -1,6 +1,6 @@
 """Transmission-gate full adder: an XOR mux and two select muxes in the mux pair's style."""
 
-from itsel.draw import CellLayout, grid_column, grid_pin, wire
+from itsel.draw import CellLayout, draw_columns, grid_column, grid_pin, wire
 from itsel.gds import cell_width
 from itsel.library import Cell
 
@@ -75,34 +75,9 @@ def draw():
     x = columns()
     cell.frame(cell_width(x["cout"] + EDGE))
     low, mid, high = t.rows()
-    bottom, top = cell.nfet_gate_bottom, cell.pfet_gate_top
     half_li = r.li_width / 2
 
-    # DIFFUSION
-    for first, last in STRIPS:
-        cell.diffusion(x[first], x[last])
-
-    # CONTACTS
-    for name, net in SIGNALS.items():
-        cell.signal_contacts(x[name], net)
-    for name in RAILS:
-        cell.supply_contact(x[name], "n")
-        cell.supply_contact(x[name], "p")
-
-    # GATES
-    for name, net in FULL_GATES.items():
-        cell.gate(x[name], bottom, top, net)
-    pads = {}
-    for name, (n_net, p_net) in PASS_GATES.items():
-        if n_net in SELECTS:
-            cell.gate(x[name], bottom, mid, n_net)
-            cell.gate(x[name], high, top, p_net)
-            pads[name] = (x[name] - PAD_OFFSET, high, p_net)
-        else:
-            cell.gate(x[name], bottom, low, n_net)
-            cell.gate(x[name], mid, top, p_net)
-            pads[name] = (x[name] + PAD_OFFSET, low, n_net)
-        cell.poly_pad(*pads[name], reach=x[name])
+    pads = draw_columns(cell, x, STRIPS, SIGNALS, RAILS, FULL_GATES, PASS_GATES, SELECTS, PAD_OFFSET)
 
     # SELECT ROWS
     # P runs in poly along M from both select inverters to the four P gates of the muxes,
