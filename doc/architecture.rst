@@ -138,12 +138,10 @@ energy split among the outputs failed signoff's arcs check on cmp42_2's COUT fro
 ss. A tool that sums internal power over every output that switches counts such an edge
 once for each output. A non-unate arc
 (S to Y of the mux) can take its slowest delay and its slowest transition from
-different states. Where side states are pruned, each output arc and edge runs the state
-that is slowest at the top corner, and a state whose screened delay or transition
-leads every chosen one by more than 2% at a screened corner is added, largest lead
-first, while the pin holds no more full tables than it has output arcs and edges. That
-is the count that the budget plans, so the plan is a ceiling for the tables. A lead
-that finds no room is printed and kept in the results. No `when` is written.
+different states. Where side states are pruned, each point runs the states that the
+screened corners predict slowest, as the budget section gives, and never more than the
+pin has output arcs and edges. That is the count that the budget plans, so the plan is
+a ceiling for the tables. No `when` is written.
 
 The window after each edge must have settled before the point is taken. Every output
 must lie within 1% of VDD of its rail, and the last tenth of the window may carry, above

@@ -29,7 +29,6 @@ EXTRACTED = ROOT / "build" / "extracted"
 SLEWS = (5e-12, 16e-12, 50e-12, 160e-12, 500e-12)  # 20 to 80 %
 LOAD_STEPS = (0.25e-15, 0.75e-15, 2.25e-15, 6.75e-15, 20e-15)   # times the drive
 SCREEN = ((0, 0), (0, 4), (4, 0), (4, 4))
-TOP = (4, 4)
 DISAGREE = 0.02                                      # another screened corner's slowest state must lead by this
 ALIKE = 0.01                                         # states this close at the first corner share the others
 RUN_LEAD = 0.05                                      # a wide pin's transition lead past this is run
