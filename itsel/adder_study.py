@@ -256,7 +256,7 @@ def wire_cost(result, capacitance_only):
 def summary_rows(entry):
     rows = []
     for cell, result in entry["cells"].items():
-        energies = [t["energy"] for t in result["transitions"]]
+        mean, largest = energies(result)
         leakage = sum(result["leakage"].values()) / len(result["leakage"])
         carry = result["delays"].get("CIN-COUT")
         sum_delay, sum_arc, sum_edge = worst(result, ("SUM",))
@@ -268,8 +268,8 @@ def summary_rows(entry):
             f"{sum_delay * 1e12:.1f} ({sum_arc}, {sum_edge})",
             f"{cout_delay * 1e12:.1f} ({cout_arc}, {cout_edge})",
             f"{wire_cost(result, entry['capacitance_only'][cell]) * 100:+.1f}",
-            f"{sum(energies) / len(energies) * 1e15:.2f}",
-            f"{max(energies) * 1e15:.2f}",
+            f"{mean * 1e15:.2f}",
+            f"{largest * 1e15:.2f}",
             f"{leakage * 1e9:.3f}",
             f"{area(cell):.2f}",
             str(device_count(cell)),
@@ -282,10 +282,9 @@ def verdict(name, entry):
     figures = {}
     for cell in RIVALS:
         result = entry["cells"][cell]
-        energies = [transition["energy"] for transition in result["transitions"]]
         figures[cell] = {"carry": result["delays"]["CIN-COUT"]["delay"],
                          "sum": worst(result, ("SUM",))[0],
-                         "energy": sum(energies) / len(energies), "area": area(cell)}
+                         "energy": energies(result)[0], "area": area(cell)}
     mirror, gates = (figures[cell] for cell in RIVALS)
     if abs(gates["carry"] - mirror["carry"]) <= TIE * min(gates["carry"], mirror["carry"]):
         winner = min(RIVALS, key=lambda cell: figures[cell]["energy"])

@@ -325,7 +325,6 @@ class Bench:
     vdd: float
     set_nodes: tuple = ()                            # nodes with switches, in the deck's order
     points: dict = field(default_factory=dict)       # input vector as a tuple -> (supply, voltages)
-    drive: int = 1
 
     def vector(self, state, level):
         return {**state, self.pin: level}
@@ -368,11 +367,6 @@ class Bench:
         return lines
 
 
-def largest_step(load, drive=1):
-    """ngspice's largest time step; the truncation error sets the step at every edge."""
-    return LARGEST_STEP
-
-
 def timing(slew, load, scale=1):
     """Times of one transient: switches open, first edge, hold again, second edge, stop."""
     full = slew / RAMP_SHARE
@@ -389,7 +383,7 @@ def point_commands(bench, index, state, slew, load, scale=1):
     """Commands of one transient and its settling figures, with the names that they print."""
     cell, pin = bench.cell, bench.pin
     times = timing(slew, load, scale)
-    largest = largest_step(load, bench.drive)
+    largest = LARGEST_STEP
     vdd, full, t1, t2 = bench.vdd, times["full"], times["t1"], times["t2"]
     lines = bench.side_lines(state)
     lines += [pwl("vpin", [(0, 0), (t1, 0), (t1 + full, vdd), (t2, vdd), (t2 + full, 0)])]
@@ -505,7 +499,7 @@ def open_bench(cell, name, netlist, corner, pin, folder):
         raise CharError(f"{netlist} holds no resistor, so it is not the RC extraction")
     set_nodes = tuple(node_of(circuit, net) for net in inner_nets(circuit))
     session = Session(job_deck(cell, name, netlist, corner, pin, set_nodes), folder, "job")
-    return Bench(session, cell, pin, corner.vdd, set_nodes, drive=drive(name)), sensitising(cell, pin)
+    return Bench(session, cell, pin, corner.vdd, set_nodes), sensitising(cell, pin)
 
 
 # JOBS

@@ -581,7 +581,10 @@ def test_only_the_kit_models_eta0_notice_passes_the_output_check(line, passes):
 def test_the_truncation_settings_are_in_every_job_deck(library, tmp_path):
     deck = char.job_deck(library["ha_2"], "ha_2", netlist("ha_2"), spice.corners()["tt"], "A")
     assert char.TRUNCATION in deck.splitlines()
-    assert char.largest_step(0.25e-15) == char.largest_step(40e-15) == char.LARGEST_STEP
+    bench = char.Bench(None, library["ha_2"], "A", 1.8)
+    for load in (0.25e-15, 40e-15):
+        lines, _, _ = char.point_commands(bench, 0, {"B": 0}, char.SLEWS[0], load)
+        assert next(line for line in lines if line.startswith("tran ")).split()[-1] == f"{char.LARGEST_STEP:.4g}"
 
 
 @pytest.mark.parametrize("name, corner_name", [("ha_2", "tt"), ("fa_mirror_2", "tt"), ("fa_mirror_2", "ss"),
@@ -594,7 +597,7 @@ def test_the_smallest_point_agrees_with_a_finely_stepped_run(library, tmp_path, 
     found = []
     for run, step in (("plain", None), ("fine", 0.5e-12)):
         if step:
-            monkeypatch.setattr(char, "largest_step", lambda load, drive=1: step)
+            monkeypatch.setattr(char, "LARGEST_STEP", step)
         bench, states = char.open_bench(cell, name, netlist(name), corner, pin, tmp_path / run)
         try:
             state, edges = states[-1]
