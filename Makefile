@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/itsel.toml
 
-.PHONY: all layout extract liberty verilog views signoff release study test clean
+.PHONY: all layout extract liberty verilog views signoff release study netlist proof test clean
 
 all: signoff
 
@@ -45,6 +45,13 @@ study: layout
 	signoff extract signoff/study.toml $(STUDY_KIT)
 	$(PYTHON) -m itsel.study
 	$(PYTHON) -m itsel.adder_study
+
+# The block's netlist is committed, so a generator change shows as a diff after this step.
+netlist:
+	$(PYTHON) block/adder4x8.py
+
+proof:
+	$(PYTHON) block/prove.py
 
 test:
 	$(PYTHON) -m pytest -q
