@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from itsel.library import cells                     # noqa: E402
+from itsel.library import cells                      # noqa: E402
 from itsel.views import verilog                      # noqa: E402
 
 NETLIST = ROOT / "block" / "adder4x8.v"

@@ -75,10 +75,20 @@ def test_netlist_adds_the_four_operands(library):
     assert wrong_sums(NETLIST, library) == []
 
 
-def test_second_driver_is_refused(library, tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    (".SUM(S[1])", ".SUM(S[2])", r"S\[2\] has 2 drivers"),
+    (".SUM(S[1])", ".SUM()", r"output S\[1\] is not driven"),
+    (".CIN(ripple[3])", ".CIN()", "input CIN of full_3 is open"),
+    (".CIN(ripple[3])", ".CI(ripple[3])", "full_3 connects"),
+    (".CIN(ripple[3])", ".CIN(ripple[7])", "not declared"),
+    (".A(sum[2])", ".A(ripple[3])", "loop"),
+    ("ha_2 half_1", "ha_1 half_1", "no logic or tie cell"),
+])
+def test_broken_netlists_are_refused(library, tmp_path, old, new, message):
     path = tmp_path / "adder4x8.v"
-    path.write_text(NETLIST.read_text().replace(".SUM(S[1])", ".SUM(S[2])"))
-    with pytest.raises(NetlistError, match=r"S\[2\] has 2 drivers"):
+    assert old in NETLIST.read_text()
+    path.write_text(NETLIST.read_text().replace(old, new))
+    with pytest.raises(NetlistError, match=message):
         wrong_sums(path, library)
 
 

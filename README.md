@@ -156,6 +156,49 @@ the full adder to tape out at each corner, computed from those figures. Its comp
 section runs cmp42_2 beside two of the kit's fa_2 wired as a 4:2 compressor, walking each
 of cmp42_2's 160 single-input transitions and then 64 vectors drawn with seed 1.
 
+## Block
+
+The block that the row cells serve is adder4x8, which adds four 8-bit operands
+(S[9:0] = A + B + C + D). block/adder4x8.py writes its structural netlist,
+block/adder4x8.v, which is committed and must not be edited by hand.
+
+- Eight cmp42_2 reduce A, B, C and D bit by bit to a sum word and a carry word. COUT of
+  each bit enters the next bit as CIN, and a tiehl holds the first CIN low. SUM of bit i
+  weighs 2^i, while CARRY and COUT of bit i weigh 2^(i+1), so CARRY of bit 7 and the last
+  COUT both enter bit 8.
+- Bit 0 is the first compressor's SUM. Bit 1 is an ha_2 and bits 2 to 4 are fa_mirror_2,
+  rippling a carry whose last value is the select.
+- Bits 5 to 9 are computed twice, by two chains of four fa_tg_2 whose carry-in a second
+  tiehl holds at 0 and at 1. The last full adder of each chain takes CARRY and COUT of
+  bit 7, and its carry out is bit 9.
+- buf_8 drives the select to five inverting muxes (mux2i_tg_2 for bits 5, 7 and 9,
+  mux2i_ts_2 for bits 6 and 8), and an inv_4 behind each restores the polarity.
+
+| Cell | Instances |
+| --- | --- |
+| cmp42_2 | 8 |
+| ha_2 | 1 |
+| fa_mirror_2 | 3 |
+| fa_tg_2 | 8 |
+| mux2i_tg_2 | 3 |
+| mux2i_ts_2 | 2 |
+| inv_4 | 5 |
+| buf_8 | 1 |
+| tiehl | 2 |
+
+The tap and the fillers are not in the netlist, because placement inserts them.
+
+`make proof` runs block/prove.py, which writes a model of every logic and tie cell from
+its family's function and has yosys prove the netlist equal to `assign S = A + B + C + D`.
+yosys checks that every net has exactly one driver, builds a miter of the flattened
+netlist and the reference, and proves with `sat -verify -prove-asserts` that no input
+vector tells them apart. Any other end fails with yosys's error and, for a wrong sum, the
+counterexample, and the log is kept in build/block/proof.log. The tests also evaluate the
+netlist in Python (itsel/netlist.py) over every combination of eight corner words, walking
+single bits and 4,000 random vectors (seed 14), and run the proof on a copy patched with
+tests/faults/adder4x8_swap.patch, which swaps two bits of C and must fail. `abc -liberty`
+is not used, because ABC's mapper stops on an assertion with our Liberty files.
+
 ## Use
 
 Two commands build and check everything:
@@ -163,7 +206,8 @@ Two commands build and check everything:
     make          # builds and characterises every cell into build/, then runs signoff run signoff/itsel.toml
     make test     # the project's own tests, after make
 
-`make views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and
+`make proof` proves the block's netlist, and `make netlist` writes it again after a
+change to its generator. `make views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and
 those committed views must equal the rebuilt ones. `make extract` writes the extracted
 netlists, `make liberty` characterises (ITSEL_JOBS sets the number of ngspice jobs at
 once, the default being the cores this process may use) and `make study` runs both studies.
