@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/itsel.toml
 
-.PHONY: all layout extract liberty verilog views signoff release study netlist proof test clean
+.PHONY: all layout extract liberty verilog views block signoff release study netlist proof test clean
 
 all: signoff
 
@@ -26,10 +26,15 @@ views: layout verilog
 	cp build/verilog/*.v verilog/
 	cp build/lib/*.lib lib/
 
-signoff: layout verilog
+# The four-operand adder through the OpenROAD flow scripts, on ITSEL_FLOW_THREADS threads
+# (2 unless set). It reads the committed typical Liberty, so it needs only the layout.
+block: layout
+	bash block/flow.sh
+
+signoff: layout verilog block
 	signoff run $(CONFIG)
 
-release: layout verilog
+release: layout verilog block
 	signoff run $(CONFIG) --release
 
 # Every cell is run from an RC and from a capacitance-only extraction. The capacitance-only

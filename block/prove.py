@@ -1,4 +1,8 @@
-"""Proves with yosys that block/adder4x8.v computes S = A + B + C + D."""
+"""Proves with yosys that block/adder4x8.v computes S = A + B + C + D.
+
+yosys reads the cells' functions from the library's typical-corner Liberty, so the proof
+is of the netlist with the functions that timing and the flow see.
+"""
 
 import argparse
 import re
@@ -9,12 +13,8 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from itsel.library import cells                      # noqa: E402
-from itsel.views import verilog                      # noqa: E402
-
 NETLIST = ROOT / "block" / "adder4x8.v"
+LIBERTY = ROOT / "lib" / "itsel__tt_025C_1v80.lib"
 LOG = ROOT / "build" / "block" / "proof.log"
 TOP = "adder4x8"
 PROVED = "SAT proof finished - no model found: SUCCESS!"
@@ -31,7 +31,7 @@ endmodule
 # The miter compares the flattened netlist with the reference, and sat proves that no
 # input vector sets its trigger. check -assert stops the run first on a net with two
 # drivers or none.
-SCRIPT = """read_verilog "{models}"
+SCRIPT = """read_liberty "{liberty}"
 read_verilog "{netlist}"
 hierarchy -check -top {top}
 check -assert
@@ -48,13 +48,7 @@ class ProofError(RuntimeError):
     pass
 
 
-def models(library):
-    """Verilog of every logic and tie cell, from the functions that the families declare."""
-    return "\n".join(verilog(name, cell, cell.source) for name, cell in sorted(library.items())
-                     if cell.kind in ("logic", "tie"))
-
-
-def prove(netlist, library=None, log=LOG):
+def prove(netlist, liberty=LIBERTY, log=LOG):
     """Runs the proof and returns the yosys log, or raises ProofError saying why it failed."""
     netlist = Path(netlist)
     yosys = shutil.which("yosys")
@@ -62,15 +56,16 @@ def prove(netlist, library=None, log=LOG):
         raise ProofError("yosys is not on PATH, so the proof cannot run")
     if not netlist.is_file():
         raise ProofError(f"netlist {netlist} does not exist (python block/adder4x8.py writes it)")
-    library = cells() if library is None else library
+    liberty = Path(liberty)
+    if not liberty.is_file():
+        raise ProofError(f"Liberty {liberty} does not exist")
     log = Path(log)
     log.parent.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
-        (folder / "cells.v").write_text(models(library))
         (folder / "reference.v").write_text(REFERENCE)
         (folder / "prove.ys").write_text(SCRIPT.format(
-            models=folder / "cells.v", netlist=netlist.resolve(), top=TOP,
+            liberty=liberty.resolve(), netlist=netlist.resolve(), top=TOP,
             reference=folder / "reference.v"))
         try:
             run = subprocess.run([yosys, "-s", str(folder / "prove.ys")], capture_output=True,
@@ -100,10 +95,11 @@ def reason(text, code):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python block/prove.py")
     parser.add_argument("netlist", nargs="?", default=str(NETLIST))
+    parser.add_argument("--liberty", default=str(LIBERTY))
     parser.add_argument("--log", default=str(LOG))
     args = parser.parse_args(argv)
     try:
-        prove(args.netlist, log=args.log)
+        prove(args.netlist, args.liberty, args.log)
     except ProofError as error:
         print(f"proof FAILED: {error}", file=sys.stderr)
         return 1

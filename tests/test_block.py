@@ -102,22 +102,39 @@ def test_garbled_and_missing_netlists_are_refused(tmp_path):
 
 
 # PROOF
-def test_proof_passes(library, tmp_path):
-    assert prove.PROVED in prove.prove(NETLIST, library, tmp_path / "proof.log")
+def test_proof_passes(tmp_path):
+    assert prove.PROVED in prove.prove(NETLIST, log=tmp_path / "proof.log")
 
 
 def test_swapped_operand_bits_fail_the_proof(library, tmp_path):
     path = patched_copy(tmp_path / "copy")
     assert wrong_sums(path, library)
     with pytest.raises(prove.ProofError, match="counterexample A="):
-        prove.prove(path, library, tmp_path / "proof.log")
+        prove.prove(path, log=tmp_path / "proof.log")
 
 
-def test_garbled_netlist_fails_the_proof(library, tmp_path):
+def test_garbled_netlist_fails_the_proof(tmp_path):
     path = tmp_path / "adder4x8.v"
     path.write_text(NETLIST.read_text()[:2000])
     with pytest.raises(prove.ProofError, match="syntax error"):
-        prove.prove(path, library, tmp_path / "proof.log")
+        prove.prove(path, log=tmp_path / "proof.log")
+
+
+def test_a_cell_function_changed_in_liberty_fails_the_proof(tmp_path):
+    # The proof takes its cell functions from Liberty: an inv_4 that buffers breaks bits 5 to 9.
+    text = prove.LIBERTY.read_text()
+    start = text.index('cell ("inv_4")')
+    old = 'function : "!A"'
+    assert old in text[start:start + 4000]
+    liberty = tmp_path / "itsel.lib"
+    liberty.write_text(text[:start] + text[start:].replace(old, 'function : "A"', 1))
+    with pytest.raises(prove.ProofError, match="counterexample"):
+        prove.prove(NETLIST, liberty, tmp_path / "proof.log")
+
+
+def test_missing_liberty_fails_the_proof(tmp_path):
+    with pytest.raises(prove.ProofError, match="Liberty .* does not exist"):
+        prove.prove(NETLIST, tmp_path / "none.lib", tmp_path / "proof.log")
 
 
 def test_missing_netlist_fails_the_proof_from_the_command_line(tmp_path):
@@ -130,4 +147,4 @@ def test_missing_netlist_fails_the_proof_from_the_command_line(tmp_path):
 def test_missing_yosys_fails_the_proof(library, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(prove.ProofError, match="yosys is not on PATH"):
-        prove.prove(NETLIST, library, tmp_path / "proof.log")
+        prove.prove(NETLIST, log=tmp_path / "proof.log")

@@ -1,0 +1,33 @@
+# The four-operand adder block for the OpenROAD flow scripts. `make block` runs the flow
+# with this file as DESIGN_CONFIG and PLATFORM_DIR set to the platform it lays out in
+# build/block/platform (the kit's sky130hd configuration with block/platform.mk at its end).
+
+ITSEL_BLOCK := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export DESIGN_NAME = adder4x8
+export DESIGN_NICKNAME = adder4x8
+export PLATFORM = sky130hd
+
+# The netlist goes in as written: no synthesis, no buffers, no resizing.
+export SYNTH_NETLIST_FILES = $(ITSEL_BLOCK)/adder4x8.v
+export SDC_FILE = $(ITSEL_BLOCK)/adder4x8.sdc
+export POST_SYNTH_TCL = $(ITSEL_BLOCK)/hooks/post_synth.tcl
+export PRE_PDN_TCL = $(ITSEL_BLOCK)/hooks/pre_pdn.tcl
+export POST_PDN_TCL = $(ITSEL_BLOCK)/hooks/post_pdn.tcl
+export DONT_BUFFER_PORTS = 1
+export GPL_TIMING_DRIVEN = 0
+export SKIP_REPAIR_TIE_FANOUT = 1
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP = 1
+export SKIP_GATE_CLONING = 1
+export SKIP_PIN_SWAP = 1
+export REMOVE_ABC_BUFFERS = 0
+
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.60
+
+# One seed, so that a run is repeatable.
+export OR_SEED = 1

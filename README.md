@@ -73,8 +73,8 @@ and the pfet the right half of the p row, so each gate runs into the band betwee
 rows beside the other device. The fillers (cells/fill/fill.py) hold only the template's
 rails, wells and taps. Their LEF class is CORE SPACER.
 
-The routed block follows in a later landing, and signoff/pending lists every part that is
-not built yet.
+The routed block is described under Block below, and signoff/pending lists every part
+that is not built yet.
 
 ## Template
 
@@ -188,16 +188,47 @@ block/adder4x8.v, which is committed and must not be edited by hand.
 
 The tap and the fillers are not in the netlist, because placement inserts them.
 
-`make proof` runs block/prove.py, which writes a model of every logic and tie cell from
-its family's function and has yosys prove the netlist equal to `assign S = A + B + C + D`.
-yosys checks that every net has exactly one driver, builds a miter of the flattened
-netlist and the reference, and proves with `sat -verify -prove-asserts` that no input
-vector tells them apart. Any other end fails with yosys's error and, for a wrong sum, the
-counterexample, and the log is kept in build/block/proof.log. The tests also evaluate the
-netlist in Python (itsel/netlist.py) over every combination of eight corner words, walking
-single bits and 4,000 random vectors (seed 14), and run the proof on a copy patched with
-tests/faults/adder4x8_swap.patch, which swaps two bits of C and must fail. `abc -liberty`
-is not used, because ABC's mapper stops on an assertion with our Liberty files.
+`make proof` runs block/prove.py: yosys reads the cells' functions from the typical
+Liberty (lib/itsel__tt_025C_1v80.lib) and the netlist, checks that every net has exactly
+one driver, builds a miter of the flattened netlist and `assign S = A + B + C + D`, and
+proves with `sat -verify -prove-asserts` that no input vector tells them apart. Any other
+end fails with yosys's error and, for a wrong sum, the counterexample, and the log is kept
+in build/block/proof.log. The tests also evaluate the netlist in Python (itsel/netlist.py)
+over every combination of eight corner words, walking single bits and 4,000 random
+vectors (seed 14), and run the proof on a copy patched with
+tests/faults/adder4x8_swap.patch, which swaps two bits of C and must fail; the same patch
+is the `[[fault]]` adder4x8_swap, which signoff plants and our proof must catch. `abc
+-liberty` is not used, because ABC's mapper stops on an assertion with our Liberty files.
+
+### Flow
+
+`make block` runs block/flow.sh. It lays out an OpenROAD flow scripts platform in
+build/block/platform: the kit's sky130hd config.mk, track, routing and KLayout files are
+copied there, and block/platform.mk, included at the end of config.mk, replaces the LEF,
+Liberty, GDS, site (itsel_tall), tap, tie, filler and power-grid settings with ours. The
+cells' LEF and GDS come from `make layout`, the Liberty from the committed typical corner,
+so the block can run before characterisation. Nothing of the kit's platform is committed.
+
+The netlist goes in as written (block/config.mk): SYNTH_NETLIST_FILES skips synthesis,
+block/hooks/post_synth.tcl sets dont_touch on every instance and signal net,
+DONT_BUFFER_PORTS = 1, GPL_TIMING_DRIVEN = 0, and the SKIP_ variables turn off tie fanout,
+CTS repair, incremental repair, last gasp, gate cloning and pin swap. The power grid's
+global_connect skips dont_touch instances, so block/hooks/pre_pdn.tcl takes the mark off
+and block/hooks/post_pdn.tcl puts it back. block/pdn.tcl draws met1 rails on the rows and
+the kit platform's met4 and met5 straps; block/tapcell.tcl places the tap every 14 um and
+at both ends of each row. The flow runs on ITSEL_FLOW_THREADS threads (2 unless set), with
+OR_SEED = 1.
+
+block/report.py then reads the flow's logs and results and writes build/block/report.txt:
+the instances, the cell area (summed from the netlist and the cells' LEF, and compared
+with the flow's figure), die and core, utilisation, the detailed router's DRC count, the
+antenna check after detailed routing, and the flow's time. It fails when the floorplan
+removed an instance or net or had timing to repair, when repair_design resized a cell or
+added a buffer, when the final netlist differs from block/adder4x8.v in an instance or a
+connection (taps and fillers aside, ties compared), or when a log section or figure is
+missing. signoff's routed check judges the block's DRC, LVS and its use of every row cell
+as now drawn (signoff/itsel.toml, [routed]); it does not judge antennas, so the flow's
+antenna check stands for that, and a violation goes on signoff/pending as a miss row.
 
 ## Use
 
@@ -206,8 +237,8 @@ Two commands build and check everything:
     make          # builds and characterises every cell into build/, then runs signoff run signoff/itsel.toml
     make test     # the project's own tests, after make
 
-`make proof` proves the block's netlist, and `make netlist` writes it again after a
-change to its generator. `make views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and
+`make block` places and routes the block, `make proof` proves the block's netlist, and
+`make netlist` writes it again after a change to its generator. `make views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and
 those committed views must equal the rebuilt ones. `make extract` writes the extracted
 netlists, `make liberty` characterises (ITSEL_JOBS sets the number of ngspice jobs at
 once, the default being the cores this process may use) and `make study` runs both studies.
