@@ -45,15 +45,24 @@ def ripple():
     return lines
 
 
+def shared(bit):
+    """The two operands of the chains' full adders at bit: (to B, to A through a buf_8)."""
+    # The last full adder takes CARRY and COUT of bit 7, which both weigh 2^8.
+    return ("carry[7]", "compress_cout[7]") if bit == 8 else (f"sum[{bit}]", f"carry[{bit - 1}]")
+
+
 def chain(label):
-    # The last full adder takes CARRY and COUT of bit 7, which both weigh 2^8, and its
-    # carry out is bit 9.
+    # Both chains read the two operands of each bit, so those nets carry two pins each.
+    # fa_tg_2's A is its heaviest input (35 fF at tt, against 10 fF on B and 20 fF on CIN):
+    # one operand goes to B (two pins, 20 fF), the other through a buf_8 to A (its CARRY or
+    # COUT then sees one buf_8 input), and the chain's own carry to CIN. Without the buf_8,
+    # the best assignment left 39.6 fF of pins on a net whose driver's tables end at 40 fF.
+    # The last full adder's carry out is bit 9.
     lines = []
     for bit in SELECT_BITS[:-1]:
-        operands = ("carry[7]", "compress_cout[7]") if bit == 8 else (f"sum[{bit}]", f"carry[{bit - 1}]")
         cin = f"cin_{label}" if bit == SELECT_BITS[0] else f"carry_{label}[{bit}]"
         cout = f"{label}[{bit + 1}]" if bit == 8 else f"carry_{label}[{bit + 1}]"
-        pins = [("A", operands[0]), ("B", operands[1]), ("CIN", cin),
+        pins = [("A", f"shared[{bit}]"), ("B", shared(bit)[0]), ("CIN", cin),
                 ("SUM", f"{label}[{bit}]"), ("COUT", cout)]
         lines.append(instance("fa_tg_2", f"{label}_{bit}", pins))
     return lines
@@ -62,6 +71,8 @@ def chain(label):
 def select():
     lines = ["", "  // CARRY SELECT",
              instance("tiehl", "tie_select", (("HI", "cin_one"), ("LO", "cin_zero")))]
+    lines += [instance("buf_8", f"share_{bit}", (("A", shared(bit)[1]), ("X", f"shared[{bit}]")))
+              for bit in SELECT_BITS[:-1]]
     lines += chain("zero") + chain("one")
     lines.append(instance("buf_8", "select_buffer", (("A", f"ripple[{SELECT_BITS[0]}]"), ("X", "select"))))
     for bit in SELECT_BITS:
@@ -88,6 +99,7 @@ def netlist():
         f"  wire [{WIDTH - 1}:0] compress_cout;                  // weight 2^(i+1)",
         f"  wire [{first}:{RIPPLE_BITS[0] + 1}] ripple;",
         "  wire cin_zero, cin_one, select;",
+        f"  wire [{last - 1}:{first}] shared;                         // an operand of both chains, buffered",
         f"  wire [{last - 1}:{first + 1}] carry_zero, carry_one;",
         f"  wire [{last}:{first}] zero, one, picked_n;",
         "",

@@ -13,6 +13,7 @@ module adder4x8 (A, B, C, D, S);
   wire [7:0] compress_cout;                  // weight 2^(i+1)
   wire [5:2] ripple;
   wire cin_zero, cin_one, select;
+  wire [8:5] shared;                         // an operand of both chains, buffered
   wire [8:6] carry_zero, carry_one;
   wire [9:5] zero, one, picked_n;
 
@@ -35,14 +36,18 @@ module adder4x8 (A, B, C, D, S);
 
   // CARRY SELECT
   tiehl tie_select (.HI(cin_one), .LO(cin_zero));
-  fa_tg_2 zero_5 (.A(sum[5]), .B(carry[4]), .CIN(cin_zero), .SUM(zero[5]), .COUT(carry_zero[6]));
-  fa_tg_2 zero_6 (.A(sum[6]), .B(carry[5]), .CIN(carry_zero[6]), .SUM(zero[6]), .COUT(carry_zero[7]));
-  fa_tg_2 zero_7 (.A(sum[7]), .B(carry[6]), .CIN(carry_zero[7]), .SUM(zero[7]), .COUT(carry_zero[8]));
-  fa_tg_2 zero_8 (.A(carry[7]), .B(compress_cout[7]), .CIN(carry_zero[8]), .SUM(zero[8]), .COUT(zero[9]));
-  fa_tg_2 one_5 (.A(sum[5]), .B(carry[4]), .CIN(cin_one), .SUM(one[5]), .COUT(carry_one[6]));
-  fa_tg_2 one_6 (.A(sum[6]), .B(carry[5]), .CIN(carry_one[6]), .SUM(one[6]), .COUT(carry_one[7]));
-  fa_tg_2 one_7 (.A(sum[7]), .B(carry[6]), .CIN(carry_one[7]), .SUM(one[7]), .COUT(carry_one[8]));
-  fa_tg_2 one_8 (.A(carry[7]), .B(compress_cout[7]), .CIN(carry_one[8]), .SUM(one[8]), .COUT(one[9]));
+  buf_8 share_5 (.A(carry[4]), .X(shared[5]));
+  buf_8 share_6 (.A(carry[5]), .X(shared[6]));
+  buf_8 share_7 (.A(carry[6]), .X(shared[7]));
+  buf_8 share_8 (.A(compress_cout[7]), .X(shared[8]));
+  fa_tg_2 zero_5 (.A(shared[5]), .B(sum[5]), .CIN(cin_zero), .SUM(zero[5]), .COUT(carry_zero[6]));
+  fa_tg_2 zero_6 (.A(shared[6]), .B(sum[6]), .CIN(carry_zero[6]), .SUM(zero[6]), .COUT(carry_zero[7]));
+  fa_tg_2 zero_7 (.A(shared[7]), .B(sum[7]), .CIN(carry_zero[7]), .SUM(zero[7]), .COUT(carry_zero[8]));
+  fa_tg_2 zero_8 (.A(shared[8]), .B(carry[7]), .CIN(carry_zero[8]), .SUM(zero[8]), .COUT(zero[9]));
+  fa_tg_2 one_5 (.A(shared[5]), .B(sum[5]), .CIN(cin_one), .SUM(one[5]), .COUT(carry_one[6]));
+  fa_tg_2 one_6 (.A(shared[6]), .B(sum[6]), .CIN(carry_one[6]), .SUM(one[6]), .COUT(carry_one[7]));
+  fa_tg_2 one_7 (.A(shared[7]), .B(sum[7]), .CIN(carry_one[7]), .SUM(one[7]), .COUT(carry_one[8]));
+  fa_tg_2 one_8 (.A(shared[8]), .B(carry[7]), .CIN(carry_one[8]), .SUM(one[8]), .COUT(one[9]));
   buf_8 select_buffer (.A(ripple[5]), .X(select));
   mux2i_tg_2 pick_5 (.A(one[5]), .B(zero[5]), .S(select), .Y(picked_n[5]));
   inv_4 restore_5 (.A(picked_n[5]), .Y(S[5]));

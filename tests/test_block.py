@@ -21,7 +21,7 @@ CORNERS = (0x00, 0x01, 0x55, 0x7f, 0x80, 0xaa, 0xfe, 0xff)
 RANDOM_VECTORS = 4000
 SEED = 14
 COUNTS = {"cmp42_2": 8, "ha_2": 1, "fa_mirror_2": 3, "fa_tg_2": 8, "mux2i_tg_2": 3,
-          "mux2i_ts_2": 2, "inv_4": 5, "buf_8": 1, "tiehl": 2}
+          "mux2i_ts_2": 2, "inv_4": 5, "buf_8": 5, "tiehl": 2}
 
 
 def vectors():

@@ -170,7 +170,11 @@ block/adder4x8.v, which is committed and must not be edited by hand.
   rippling a carry whose last value is the select.
 - Bits 5 to 9 are computed twice, by two chains of four fa_tg_2 whose carry-in a second
   tiehl holds at 0 and at 1. The last full adder of each chain takes CARRY and COUT of
-  bit 7, and its carry out is bit 9.
+  bit 7, and its carry out is bit 9. Each bit's two operands reach both chains: one on B
+  (10 fF a pin at tt), the other through a buf_8 on A (35 fF a pin), and the chain's own
+  carry goes to CIN. Unbuffered, the best assignment of the three nets to A, B and CIN put
+  39.6 fF of pins, and 43 to 46 fF with the routed wires, on CARRY and COUT outputs
+  whose tables and max_capacitance end at 40 fF.
 - buf_8 drives the select to five inverting muxes (mux2i_tg_2 for bits 5, 7 and 9,
   mux2i_ts_2 for bits 6 and 8), and an inv_4 behind each restores the polarity.
 
@@ -183,7 +187,7 @@ block/adder4x8.v, which is committed and must not be edited by hand.
 | mux2i_tg_2 | 3 |
 | mux2i_ts_2 | 2 |
 | inv_4 | 5 |
-| buf_8 | 1 |
+| buf_8 | 5 |
 | tiehl | 2 |
 
 The tap and the fillers are not in the netlist, because placement inserts them.
