@@ -1,7 +1,3 @@
-# The four-operand adder block for the OpenROAD flow scripts. `make block` runs the flow
-# with this file as DESIGN_CONFIG and PLATFORM_DIR set to the platform it lays out in
-# build/block/platform (the kit's sky130hd configuration with block/platform.mk at its end).
-
 ITSEL_BLOCK := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
 export DESIGN_NAME = adder4x8

@@ -1,7 +1,4 @@
 #!/usr/bin/env bash
-# `make block`: lays out an OpenROAD flow scripts platform in build/block/platform from the
-# kit's sky130hd configuration and block/platform.mk, runs the flow on block/adder4x8.v and
-# copies the final database and GDS to build/block. Needs `make layout` first.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 [ -n "${FLOW_HOME:-}" ] || { echo "block: FLOW_HOME must name the flow folder of the OpenROAD flow scripts" >&2; exit 1; }
@@ -23,7 +20,7 @@ for file in config.mk make_tracks.tcl fastroute.tcl setRC.tcl rcx_patterns.rules
 done
 printf '\n# ITSEL\ninclude %s/block/platform.mk\n' "$root" >> "$platform/config.mk"
 
-# One LEF for the flow: the site, then every cell's macro, without each file's header and end.
+# ONE LEF, SITE FIRST
 lefs="$root/build/lef/itsel_tall.lef"
 for cell in $cells; do lefs="$lefs $root/build/lef/$cell.lef"; done
 {

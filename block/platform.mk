@@ -1,18 +1,14 @@
-# Itsel's settings for the OpenROAD flow scripts platform that `make block` lays out in
-# build/block/platform. The kit's sky130hd config.mk is copied there at run time and this
-# file is included at its end, so every setting below replaces the kit's.
-
 ITSEL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 ITSEL_CELLS := mux2i_tg_2 mux2i_ts_2 ha_2 fa_mirror_2 fa_tg_2 cmp42_2 inv_4 buf_8 \
 	tiehl tap fill_1 fill_2 fill_4
 
-# The kit's technology LEF keeps the layers, vias and rules; the cells and the itsel_tall
-# site come from `make layout` (block/flow.sh joins their LEF into one file), the Liberty from the committed typical corner.
+# LIBRARY
 export TECH_LEF = $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 export SC_LEF = $(PLATFORM_DIR)/itsel.lef
 export LIB_FILES = $(ITSEL_ROOT)/lib/itsel__tt_025C_1v80.lib
 export GDS_FILES = $(foreach cell,$(ITSEL_CELLS),$(ITSEL_ROOT)/build/gds/$(cell).gds)
 
+# ROWS, TAPS, TIES AND FILLERS
 export PLACE_SITE = itsel_tall
 export TAP_CELL_NAME = tap
 export TAPCELL_TCL = $(ITSEL_ROOT)/block/tapcell.tcl
@@ -22,10 +18,13 @@ export TIELO_CELL_AND_PORT = tiehl LO
 export MIN_BUF_CELL_AND_PORTS = buf_8 A X
 export ABC_DRIVER_CELL = inv_4
 export DONT_USE_CELLS =
+
+# POWER GRID AND CHECKS
 export PDN_TCL = $(ITSEL_ROOT)/block/pdn.tcl
 export CDL_FILE =
 export REMOVE_CELLS_FOR_LEC = tap
-# Synthesis is skipped (SYNTH_NETLIST_FILES), but the flow's make rules still name these.
+
+# The flow's make rules name these even when synthesis is skipped.
 export LATCH_MAP_FILE = $(FLOW_HOME)/platforms/sky130hd/cells_latch_hd.v
 export CLKGATE_MAP_FILE = $(FLOW_HOME)/platforms/sky130hd/cells_clkgate_hd.v
 export ADDER_MAP_FILE = $(FLOW_HOME)/platforms/sky130hd/cells_adders_hd.v

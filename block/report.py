@@ -1,11 +1,4 @@
-"""Reads the block flow's results and logs in build/block and writes build/block/report.txt.
-
-It checks that the flow kept the netlist as written (floorplan removed nothing and found no
-timing to repair, repair_design resized and buffered nothing), and it reports the cell area
-from the netlist and the cells' LEF beside the flow's own figure, the die and core, the
-utilisation, the detailed router's DRC count and the antenna check after detailed routing.
-A missing file, section or figure, or a line that it cannot read, stops it with an error.
-"""
+"""Reads the block flow's logs and results back, and fails where the flow changed the netlist."""
 
 import argparse
 import json

@@ -297,6 +297,29 @@ gate's diffusion carries both. A pin that reaches neither, an output with no dif
 a label on no shape and two pins joined through poly or diffusion stop the writer, so no
 zero is ever written.
 
+Block
+-----
+
+The block's netlist keeps the plan's structure with one addition. In the carry-select
+part, both fa_tg_2 chains read each bit's two operands, so every operand net carries two
+pins, and fa_tg_2's A is its heaviest input (35 fF at tt, against 10 fF on B and 20 fF
+on CIN). With the chain's own carry on A, the best assignment of the three nets put
+39.6 fF of pins on a CARRY or COUT output whose tables, and so max_capacitance, end at
+40 fF, and the routed wires took it to 43 to 46 fF. A buf_8 now drives each bit's second
+operand to both chains' A (four buf_8, 74 um2), the first operand goes to both B pins,
+and the chain carry to CIN, which keeps every load of the block inside its driver's
+tables.
+
+The proof reads the cells' functions from the typical Liberty with yosys `read_liberty`,
+which is what timing and the flow see, instead of models written from the families.
+
+The flow's own figures are read back by block/report.py, which fails when the floorplan
+or repair_design changed the netlist or when the final netlist differs from the written
+one (taps and fillers aside, ties compared). The block uses the committed typical
+Liberty, so it runs right after the layout, before characterisation. The flow's antenna
+check after detailed routing stands for antennas, which signoff's routed check leaves
+out.
+
 Elmore walk
 -----------
 
