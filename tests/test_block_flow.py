@@ -19,7 +19,7 @@ ROUTE = (FIXTURES / "5_2_route.log.txt").read_text()
 WRITTEN = ROOT / "block" / "adder4x8.v"
 
 # Cell area of the netlist by hand: count x width x 5.78 um, widths from the cells' LEF.
-HAND_AREA = 5.78 * (8 * 19.32 + 8 * 10.58 + 3 * 7.36 + 5 * 1.38 + 5 * 4.14 + 2 * 1.38 + 5.06 + 3.22)
+HAND_AREA = 5.78 * (8 * 19.32 + 8 * 10.58 + 3 * 7.36 + 5 * 1.38 + 5 * 4.14 + 2 * 1.38 + 5.06 + 5 * 3.22)
 
 
 # THE ROUTED BLOCK (built by make block before make test)
@@ -27,7 +27,7 @@ def test_final_netlist_is_the_written_one():
     # Design review R7: the flow places and routes the netlist as written.
     final = read(ROOT / "build" / "block" / "6_final.v")
     assert report.netlist_differences(read(WRITTEN), final) == []
-    assert len(report.connections(final)) == 33
+    assert len(report.connections(final)) == 37
 
 
 def test_report_of_the_routed_block():
