@@ -31,10 +31,10 @@ views: layout verilog
 block: layout
 	bash block/flow.sh
 
-signoff: layout verilog block
+signoff: layout block verilog
 	signoff run $(CONFIG)
 
-release: layout verilog block
+release: layout block verilog
 	signoff run $(CONFIG) --release
 
 # Every cell is run from an RC and from a capacitance-only extraction. The capacitance-only

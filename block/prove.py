@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "block" / "adder4x8.v"
 LIBERTY = ROOT / "lib" / "itsel__tt_025C_1v80.lib"
-LOG = ROOT / "build" / "block" / "proof.log"
+LOG = ROOT / "build" / "proof" / "adder4x8.log"             # build/block is the flow's
 TOP = "adder4x8"
 PROVED = "SAT proof finished - no model found: SUCCESS!"
 TIMEOUT = 300                                        # s

@@ -69,7 +69,8 @@ Review of the plan
        adds 42 buf_8.
      - medium
      - Every instance dont_touch, DONT_BUFFER_PORTS = 1, GPL_TIMING_DRIVEN = 0.
-     - open: the netlist comparison of the routed block
+     - tests/test_block_flow.py (the final netlist against block/adder4x8.v, and a moved
+       pin, a resized cell, an added buffer and a missing instance found)
    * - R8
      - A 5.0 ns clock leaves about -0.8 ns of slack for the kit's cells at ss.
      - medium
@@ -546,9 +547,10 @@ reading of shorts and leaks held.
      - Nothing in CI reads the antenna areas yet: signoff's drc leaves antenna rules out
        and its routed check judges DRC and LVS.
      - low
-     - The block's flow runs OpenROAD's antenna check after detailed routing when the
-       block is built.
-     - open: the block's landing
+     - The block's flow runs OpenROAD's antenna check after detailed routing, and
+       block/report.py reads its counts.
+     - tests/test_block_flow.py (no antenna violation on the routed block; refusals of a
+       missing or garbled count)
    * - R4
      - fill_1's schematic said "site1" and ended with `.ENDS fill_`, and the committed LEF
        of inv_4, buf_8, tiehl and cmp42_2 had no antenna lines.
@@ -556,3 +558,58 @@ reading of shorts and leaks held.
      - Both corrected, and the views rebuilt.
      - signoff's rebuilt and lvs checks
 
+Review of the block
+-------------------
+
+The block's netlist, flow and flow report (Architecture changes, Block) went through the
+same review, with the requirements, the plan and the changes to work from. The reviewer
+routed the block twice on 2 threads and timed it with OpenSTA at tt and ss. Every load and
+slew lay inside its cell's tables with and without SPEF (the heaviest output 26.8 fF of
+40 fF, the worst slew 0.25 ns of 0.5 ns at ss), the power grid held every supply shape
+with 0.18 mV of drop, every cell lies within 2.3 um of its own tap strip, and the flow took
+117 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The commit that buffered the shared operands left the flow tests at 33 instances
+       and the old hand area (1733.54 against 1807.98 um2), so `make test` failed.
+     - high
+     - Tests expect 37 instances and five buf_8 in the hand area.
+     - tests/test_block_flow.py
+   * - B2
+     - Nothing read loads against max_capacitance: every net is dont_touch, so
+       repair_design skips an overloaded net and its zero row says nothing. The netlist
+       before the buffers routed with four max capacitance violations (72 to 74 fF on
+       40 fF outputs) and block/report.py wrote every "kept" line.
+     - high
+     - block/report.py fails on a nonzero or missing max capacitance or max slew count
+       in the flow's final report, and the timing run reports the worst pin of both
+       checks at tt and ss.
+     - tests/test_block_flow.py (counts of 4, 1 and a missing key refused)
+   * - B3
+     - The plan runs the block right after the layout, but `make` ran it after
+       characterisation, so a characterisation failure kept the routed block from CI.
+     - medium
+     - `signoff: layout block verilog`.
+     - tests/test_block_flow.py (`make -n signoff` lists the flow before the
+       characteriser)
+   * - B4
+     - block/flow.sh empties build/block, which held the proof's log.
+     - low
+     - The proof's log moved to build/proof/adder4x8.log.
+     - README and block/prove.py
+   * - B5
+     - The README said that the tap cell stands every 14 um; with `-distance 14` the
+       tap cells stand checkerboarded 27.6 um apart within a row.
+     - low
+     - The README says so, and that every cell carries its own tap strips, which is what
+       latch-up rests on.
+     - signoff's drc (row cells between taps) and routed checks

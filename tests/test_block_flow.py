@@ -1,7 +1,6 @@
-"""The block flow's report: the routed block in build/block, and the reader's refusals."""
-
 import json
 import re
+import subprocess
 
 import pytest
 
@@ -188,3 +187,34 @@ def test_cell_sizes_from_the_lef():
 def test_a_missing_flow_folder_fails_the_report(tmp_path):
     with pytest.raises(report.ReportError, match="cannot read"):
         report.summary(tmp_path)
+
+
+# LOADS AND SLEWS AT THE FLOW'S LAST STEP
+FINAL_REPORT = FIXTURES / "6_report.json"
+
+
+def test_fixture_final_report_has_no_electrical_violation():
+    assert report.electrical(FINAL_REPORT) == {"max_cap": 0, "max_slew": 0}
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("finish__timing__drv__max_cap", 4, "4 max capacitance and 0 max slew"),
+    ("finish__timing__drv__max_slew", 1, "0 max capacitance and 1 max slew"),
+    ("finish__timing__drv__max_cap", None, "no figure finish__timing__drv__max_cap"),
+])
+def test_overloaded_nets_and_a_missing_count_fail(tmp_path, key, value, message):
+    figures = json.loads(FINAL_REPORT.read_text())
+    if value is None:
+        del figures[key]
+    else:
+        figures[key] = value
+    path = tmp_path / "6_report.json"
+    path.write_text(json.dumps(figures))
+    with pytest.raises(report.ReportError, match=message):
+        report.electrical(path)
+
+
+def test_the_block_runs_before_characterisation():
+    plan = subprocess.run(["make", "-n", "signoff"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    assert "block/flow.sh" in plan and "itsel.char" in plan
+    assert plan.index("block/flow.sh") < plan.index("itsel.char")

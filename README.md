@@ -197,7 +197,7 @@ Liberty (lib/itsel__tt_025C_1v80.lib) and the netlist, checks that every net has
 one driver, builds a miter of the flattened netlist and `assign S = A + B + C + D`, and
 proves with `sat -verify -prove-asserts` that no input vector tells them apart. Any other
 end fails with yosys's error and, for a wrong sum, the counterexample, and the log is kept
-in build/block/proof.log. The tests also evaluate the netlist in Python (itsel/netlist.py)
+in build/proof/adder4x8.log. The tests also evaluate the netlist in Python (itsel/netlist.py)
 over every combination of eight corner words, walking single bits and 4,000 random
 vectors (seed 14), and run the proof on a copy patched with
 tests/faults/adder4x8_swap.patch, which swaps two bits of C and must fail; the same patch
@@ -219,9 +219,10 @@ DONT_BUFFER_PORTS = 1, GPL_TIMING_DRIVEN = 0, and the SKIP_ variables turn off t
 CTS repair, incremental repair, last gasp, gate cloning and pin swap. The power grid's
 global_connect skips dont_touch instances, so block/hooks/pre_pdn.tcl takes the mark off
 and block/hooks/post_pdn.tcl puts it back. block/pdn.tcl draws met1 rails on the rows and
-the kit platform's met4 and met5 straps; block/tapcell.tcl places the tap every 14 um and
-at both ends of each row. The flow runs on ITSEL_FLOW_THREADS threads (2 unless set), with
-OR_SEED = 1.
+the kit platform's met4 and met5 straps. Every cell carries its own continuous tap strips,
+and block/tapcell.tcl adds the tap cell at both ends of each row and, with the kit's
+`-distance 14`, checkerboarded about 27.6 um apart within a row. The flow runs on
+ITSEL_FLOW_THREADS threads (2 unless set), with OR_SEED = 1.
 
 block/report.py then reads the flow's logs and results and writes build/block/report.txt:
 the instances, the cell area (summed from the netlist and the cells' LEF, and compared
@@ -229,7 +230,9 @@ with the flow's figure), die and core, utilisation, the detailed router's DRC co
 antenna check after detailed routing, and the flow's time. It fails when the floorplan
 removed an instance or net or had timing to repair, when repair_design resized a cell or
 added a buffer, when the final netlist differs from block/adder4x8.v in an instance or a
-connection (taps and fillers aside, ties compared), or when a log section or figure is
+connection (taps and fillers aside, ties compared), when the flow's final report counts
+a max capacitance or max slew violation (every net is dont_touch, so repair_design leaves
+an overloaded net alone and only this count shows it), or when a log section or figure is
 missing. signoff's routed check judges the block's DRC, LVS and its use of every row cell
 as now drawn (signoff/itsel.toml, [routed]); it does not judge antennas, so the flow's
 antenna check stands for that, and a violation goes on signoff/pending as a miss row.
@@ -238,7 +241,7 @@ antenna check stands for that, and a violation goes on signoff/pending as a miss
 
 Two commands build and check everything:
 
-    make          # builds and characterises every cell into build/, then runs signoff run signoff/itsel.toml
+    make          # builds and characterises every cell, routes the block, runs signoff run signoff/itsel.toml
     make test     # the project's own tests, after make
 
 `make block` places and routes the block, `make proof` proves the block's netlist, and
