@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/itsel.toml
 
-.PHONY: all layout extract liberty verilog views block signoff release study netlist proof test clean
+.PHONY: all layout extract liberty verilog views block sta signoff release study netlist proof test clean
 
-all: signoff
+all: signoff sta
 
 layout:
 	$(PYTHON) -m itsel.build layout
@@ -30,6 +30,10 @@ views: layout verilog
 # (2 unless set). It reads the committed typical Liberty, so it needs only the layout.
 block: layout
 	bash block/flow.sh
+
+# OpenSTA at tt and ss on the routed block, with the flow's SPEF and with ideal wires.
+sta: block
+	$(PYTHON) block/sta.py
 
 signoff: layout block verilog
 	signoff run $(CONFIG)

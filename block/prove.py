@@ -30,8 +30,10 @@ endmodule
 
 # The miter compares the flattened netlist with the reference, and sat proves that no
 # input vector sets its trigger. check -assert stops the run first on a net with two
-# drivers or none.
-SCRIPT = """read_liberty "{liberty}"
+# drivers or none. read_liberty skips cells with an output of no function, because the
+# kit's clock gates (dlclkp, sdlclkp) give GCLK none. A netlist that uses a skipped cell
+# still fails, at hierarchy -check.
+SCRIPT = """read_liberty -ignore_miss_func "{liberty}"
 read_verilog "{netlist}"
 hierarchy -check -top {top}
 check -assert

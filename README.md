@@ -237,6 +237,27 @@ missing. signoff's routed check judges the block's DRC, LVS and its use of every
 as now drawn (signoff/itsel.toml, [routed]); it does not judge antennas, so the flow's
 antenna check stands for that, and a violation goes on signoff/pending as a miss row.
 
+### Timing
+
+`make sta` runs block/sta.py, which has OpenSTA (block/sta.tcl) read the final netlist,
+the locked block/adder4x8.sdc (a 6.5 ns virtual clock, 0.5 ns of input and output delay
+on every port, 0.1 ns input transition and 10 fF on every output) and our Liberty at tt
+and at ss, once with the flow's SPEF and once with ideal wires. OpenSTA's reports are kept
+as build/block/sta.CORNER.rpt and sta.CORNER.ideal.rpt, and the figures in
+build/block/sta.txt and sta.json.
+
+The reader (itsel/timing.py) takes the path with the least slack, its cells with their
+input slews, loads and delays, the data arrival and required times, and the worst pin of
+the max slew and max capacitance checks. As a second calculation, it looks up each cell's
+delay in our own reading of the Liberty tables at the input slew and load that the report
+prints (bilinear inside a table, linear beyond it), adds the printed wire delays, and
+fails when a stage differs from OpenSTA's by more than 5% (2 ps at least) or the path's
+cells by more than 5% in all, so a swapped edge or a missing stage shows. It also fails
+on a slew or load on the path outside its cell's tables, on a driven net with no
+parasitics, and on any report or section that it cannot read. Negative slack or a
+violated electrical check is reported, not refused, and its test is listed on
+signoff/pending as a miss row (miss:sta:CORNER).
+
 ## Use
 
 Two commands build and check everything:
@@ -244,7 +265,8 @@ Two commands build and check everything:
     make          # builds and characterises every cell, routes the block, runs signoff run signoff/itsel.toml
     make test     # the project's own tests, after make
 
-`make block` places and routes the block, `make proof` proves the block's netlist, and
+`make block` places and routes the block, `make sta` times it, `make proof` proves the
+block's netlist, and
 `make netlist` writes it again after a change to its generator. `make views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and
 those committed views must equal the rebuilt ones. `make extract` writes the extracted
 netlists, `make liberty` characterises (ITSEL_JOBS sets the number of ngspice jobs at
