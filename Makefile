@@ -54,6 +54,10 @@ study: layout
 	signoff extract signoff/study.toml $(STUDY_KIT)
 	$(PYTHON) -m itsel.study
 	$(PYTHON) -m itsel.adder_study
+	$(MAKE) sta
+	bash block/kit_flow.sh
+	$(PYTHON) block/sta.py --kit
+	$(PYTHON) -m itsel.block_study
 
 # The block's netlist is committed, so a generator change shows as a diff after this step.
 netlist:

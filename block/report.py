@@ -249,7 +249,11 @@ def summary(flow=FLOW, seconds=None, threads=None, written=WRITTEN, lefs=None, t
     lines += [f"kept: {line}" for line in kept]
     if seconds is not None:
         lines.append(f"flow time: {seconds} s on {threads} threads")
-    return "\n".join(lines) + "\n", {"drc": drc, "area": area, "core_area": core_area, **violations}
+    figures = {"instances": sum(counts.values()), "taps": taps, "fillers": fillers, "area": area,
+               "die": [die[2] - die[0], die[3] - die[1]], "core": [core[2] - core[0], core[3] - core[1]],
+               "core_area": core_area, "utilisation": area / core_area, "drc": drc, **violations,
+               "seconds": seconds, "threads": threads}
+    return "\n".join(lines) + "\n", figures
 
 
 def shown(path):
@@ -278,13 +282,14 @@ def main(argv=None):
     flow = Path(args.flow or (KIT_FLOW if args.kit else FLOW))
     try:
         if args.kit:
-            text, _ = kit_summary(flow, args.seconds, args.threads)
+            text, figures = kit_summary(flow, args.seconds, args.threads)
         else:
-            text, _ = summary(flow, args.seconds, args.threads)
+            text, figures = summary(flow, args.seconds, args.threads)
     except ReportError as error:
         print(f"block report FAILED: {error}", file=sys.stderr)
         return 1
     (flow / "report.txt").write_text(text)
+    (flow / "report.json").write_text(json.dumps(figures, indent=1) + "\n")
     print(text, end="")
     return 0
 

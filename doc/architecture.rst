@@ -320,6 +320,24 @@ Liberty, so it runs right after the layout, before characterisation. The flow's 
 check after detailed routing stands for antennas, which signoff's routed check leaves
 out.
 
+Block timing
+------------
+
+OpenSTA times the routed block at tt and ss, with the flow's SPEF and with ideal wires, so
+the study can say what the routing parasitics cost. Our own reader takes the path with the
+least slack and the worst pin of the max slew and max capacitance checks, and it looks
+each cell's delay up again in the Liberty tables at the input slew and load that OpenSTA
+prints. A stage more than 5% (2 ps at least) or a path more than 5% from OpenSTA fails
+the run, as does a slew or load on the path outside its cell's tables, so the block's
+paths stay where the characterisation has figures.
+
+The kit's version of the block comes from the same generator through a cell map (two fa_2
+for each cmp42_2, as in the adder study) and is routed on the flow's own sky130hd
+platform. Its proof reads the kit's Liberty with `-ignore_miss_func`, because the kit's
+clock gates have an output without a function. Our reader is not run on the kit's
+Liberty, whose arcs it was not written for, so the kit's block gets OpenSTA's figures
+only.
+
 Elmore walk
 -----------
 

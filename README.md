@@ -237,6 +237,36 @@ missing. signoff's routed check judges the block's DRC, LVS and its use of every
 as now drawn (signoff/itsel.toml, [routed]); it does not judge antennas, so the flow's
 antenna check stands for that, and a violation goes on signoff/pending as a miss row.
 
+### The kit's version
+
+For the block study the same structure is also built from the kit's sky130_fd_sc_hd cells.
+`python3 block/adder4x8.py --kit build/block_kit/adder4x8.v` writes it with the same
+module and instance names, and it is not committed. Both full adders become fa_2, and
+ha_2, inv_4 and buf_8 become the kit's cells of the same names, tiehl becomes conb_1, and
+both muxes become mux2i_2, whose Y is !(S ? A1 : A0), so our A goes to A1 and our B to A0.
+Each cmp42_2 becomes two fa_2 wired as the adder study's kit compressor:
+compress_i_upper adds X2, X3 and X4 into COUT and a partial sum, and compress_i_lower adds
+X1, that sum and CIN into SUM and CARRY.
+
+| Cell | Instances |
+| --- | --- |
+| fa_2 | 27 |
+| ha_2 | 1 |
+| mux2i_2 | 5 |
+| inv_4 | 5 |
+| buf_8 | 5 |
+| conb_1 | 2 |
+
+block/kit_flow.sh writes this netlist to build/block_kit, proves it against the kit's
+typical Liberty, and runs the flow with block/kit/config.mk on the flow's own sky130hd
+platform, where the flow scripts install it, with the same hooks, SKIP_ variables,
+floorplan and OR_SEED as our block. `python3 block/report.py --kit` applies the same
+checks, with the cell sizes from the platform's LEF. yosys reads the kit's Liberty with
+`-ignore_miss_func`, because the kit's clock gates give GCLK no function; a netlist that
+uses one still fails, at `hierarchy -check`. `make study` runs it, then `block/sta.py --kit`
+(OpenSTA's figures only, without the second calculation, which our reader does not make
+for the kit's Liberty), and itsel/block_study.py writes doc/block_study.rst.
+
 ### Timing
 
 `make sta` runs block/sta.py, which has OpenSTA (block/sta.tcl) read the final netlist,
@@ -262,17 +292,17 @@ signoff/pending as a miss row (miss:sta:CORNER).
 
 Two commands build and check everything:
 
-    make          # builds and characterises every cell, routes the block, runs signoff run signoff/itsel.toml
+    make          # builds and characterises every cell, routes the block, signs off and times the block
     make test     # the project's own tests, after make
 
 `make block` places and routes the block, `make sta` times it, `make proof` proves the
-block's netlist, and
-`make netlist` writes it again after a change to its generator. `make views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and
+block's netlist, and `make netlist` writes it again after a change to its generator.
+`make views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and
 those committed views must equal the rebuilt ones. `make extract` writes the extracted
 netlists, `make liberty` characterises (ITSEL_JOBS sets the number of ngspice jobs at
-once, the default being the cores this process may use) and `make study` runs both studies.
-`make release` runs `signoff run --release`, which checks up to 5,000 junctions in the
-abutment check instead of 500 and fails while signoff/pending holds a row.
+once, the default being the cores this process may use) and `make study` runs the mux,
+adder and block studies. `make release` runs `signoff run --release`, which checks up to
+5,000 junctions in the abutment check instead of 500 and fails while signoff/pending holds a row.
 
 The project needs these tools on the machine: magic, netgen, klayout, ngspice, openroad,
 sta, yosys and `signoff`, and PDK_ROOT must name the folder that holds sky130A. The
