@@ -75,14 +75,16 @@ Review of the plan
      - A 5.0 ns clock leaves about -0.8 ns of slack for the kit's cells at ss.
      - medium
      - A 6.5 ns virtual clock, with the same block in the kit's cells reported beside it.
-     - open: `make sta` and the STA reader's test
+     - tests/test_block_timing.py (slack at tt and ss), tests/test_timing.py (the reader),
+       doc/block_study.rst (the kit's block)
    * - R9
      - A 1 to 120 fF load axis overshoots the block's loads tenfold, and 0 ps port
        slews fall below the slew axis.
      - low
      - Slews 5 to 500 ps, loads 0.25 to 20 fF times the drive, port slews and loads in
        the SDC.
-     - open: the SPEF and STA range test
+     - tests/test_timing.py (port slews and loads inside every table they reach); block/sta.py
+       fails on a slew or load outside its cell's tables on the worst path
    * - R10
      - 13 row cells in both flips make 676 junctions, beyond the 500 of an ordinary run.
      - low
