@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/itsel.toml
 
-.PHONY: all layout extract liberty verilog views block sta signoff release study netlist proof test clean
+.PHONY: all layout extract liberty verilog views block sta pvt signoff release study netlist proof test clean
 
 all: signoff sta
 
@@ -40,6 +40,16 @@ signoff: layout block verilog
 
 release: layout block verilog
 	signoff run $(CONFIG) --release
+
+# The ff and temperature corners: characterised, copied to lib/ with the commit they were
+# run from, and signed off through signoff/itsel_pvt.toml. CI runs tt and ss only.
+PVT_CORNERS := ff_n40C tt_n40C tt_125C
+PVT_LIBS := itsel__ff_n40C_1v95.lib itsel__tt_n40C_1v80.lib itsel__tt_125C_1v80.lib
+pvt: extract block
+	$(PYTHON) -m itsel.char $(addprefix --corner ,$(PVT_CORNERS)) \
+		--run "commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- . ':(exclude)lib' || echo ' with uncommitted changes'), make pvt"
+	cp $(addprefix build/lib/,$(PVT_LIBS)) lib/
+	signoff run signoff/itsel_pvt.toml
 
 # Every cell is run from an RC and from a capacitance-only extraction. The capacitance-only
 # netlists are set apart in build/study before the RC ones overwrite build/extracted.

@@ -513,7 +513,7 @@ class Job:
 def run_job(job):
     """Screen, choose and tabulate one related pin; returns plain data for the assembler."""
     cell = library_cells()[job.cell]
-    corner = spice.corners()[job.corner]
+    corner = spice.known_corners()[job.corner]
     netlist = EXTRACTED / f"{job.cell}.spice"
     if not netlist.is_file():
         raise CharError(f"{netlist} is missing; run make extract")
@@ -699,7 +699,7 @@ def assemble(name, cell, area, results):
         arcs = arcs_of(states)
         charges = [(r["charge_rise"] + r["charge_fall"]) / 2 for (index, point), r
                    in result["screened"].items() if point == (0, 0)]
-        entry["pins"][pin] = {"capacitance": max(charges) / spice.corners()[result["job"].corner].vdd}
+        entry["pins"][pin] = {"capacitance": max(charges) / spice.known_corners()[result["job"].corner].vdd}
         for out in cell.outputs:
             if not any(out in edges for _, edges in states):
                 continue
@@ -756,7 +756,7 @@ def characterise(corner_names, names=None, workers=None):
     library = library_cells()
     names = names or sorted(library)
     check_budget({n: library[n] for n in names})
-    all_corners = spice.corners()
+    all_corners = spice.known_corners()
     unknown = [c for c in corner_names if c not in all_corners]
     if unknown:
         raise CharError(f"unknown corners: {', '.join(unknown)}")
@@ -805,12 +805,15 @@ def check_counts(counts):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m itsel.char")
-    parser.add_argument("--corner", action="append", help="default: every corner of the specification")
+    parser.add_argument("--corner", action="append",
+                        help="default: every corner of the specification; the pvt corners by name")
+    parser.add_argument("--run", default="make liberty", help="the run that the Liberty names")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
     from .liberty import file_name, liberty
     found = characterise(args.corner or list(spice.corners()), args.cells or None)
     for corner, results in found.items():
+        results["run"] = args.run
         BUILD.mkdir(parents=True, exist_ok=True)
         (BUILD / f"{corner}.json").write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
         (ROOT / "build" / "lib").mkdir(parents=True, exist_ok=True)

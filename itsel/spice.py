@@ -11,6 +11,7 @@ from pathlib import Path
 from .library import ROOT
 
 LIMITS = ROOT / "signoff" / "itsel.limits.toml"
+PVT = ROOT / "signoff" / "itsel_pvt.toml"
 # Decks print their results as "@ name = value", apart from what meas prints itself.
 FIGURE = re.compile(r"^@ ([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
 
@@ -29,12 +30,30 @@ class Corner:
 
 def corners(path=LIMITS):
     """The corners that the locked specification names, in its order."""
-    with open(path, "rb") as handle:
-        entries = tomllib.load(handle).get("corner", [])
+    try:
+        with open(path, "rb") as handle:
+            entries = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"cannot read the corners of {path}: {error}") from None
+    entries = [c for c in entries if "process" in c]
     if not entries:
         raise SpiceError(f"{path} names no corner")
+    for entry in entries:
+        missing = [key for key in ("name", "vdd", "temp") if key not in entry]
+        if missing:
+            raise SpiceError(f"{path}: corner {entry.get('name', '?')} has no {', '.join(missing)}")
     return {c["name"]: Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
             for c in entries}
+
+
+def known_corners():
+    """The specification's corners and the pvt corners that `make pvt` runs."""
+    found = corners()
+    for name, corner in corners(PVT).items():
+        if name in found:
+            raise SpiceError(f"{PVT} names corner {name} again")
+        found[name] = corner
+    return found
 
 
 def model_library():

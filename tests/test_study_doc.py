@@ -1,0 +1,98 @@
+import pytest
+
+from conftest import ROOT
+from itsel import study_doc
+
+
+def mux_entry(tg, ts, tg_energy=10e-15, ts_energy=12e-15):
+    """A study entry whose worst data delays at 20 fF are tg and ts seconds."""
+    def cell(delay, energy):
+        arcs = {arc: {"delay": delay * scale, "energy": energy, "slew": 50e-12}
+                for arc, scale in (("a_fall", 0.8), ("a_rise", 1.0), ("b_fall", 0.7), ("b_rise", 0.9),
+                                   ("s_fall", 0.6), ("s_rise", 0.5))}
+        return {"loads": {"20": arcs}, "leakage": {"a0b0s0": 1e-9, "a1b1s1": 3e-9}}
+    kit = cell(200e-12, 8e-15)
+    return {"cells": {"mux2i_tg_2": cell(tg, tg_energy), "mux2i_ts_2": cell(ts, ts_energy),
+                      "sky130_fd_sc_hd__mux2i_1": kit, "sky130_fd_sc_hd__mux2i_2": kit}}
+
+
+@pytest.mark.parametrize("tg, ts, winner", [(150e-12, 170e-12, "mux2i_tg_2"), (170e-12, 150e-12, "mux2i_ts_2")])
+def test_mux_verdict_takes_the_faster_data_path_in_both_orders(tg, ts, winner):
+    found, text = study_doc.mux_verdict("tt", mux_entry(tg, ts))
+    assert found == winner and "judged by its data inputs" in text
+
+
+def test_mux_verdict_within_two_percent_goes_to_energy():
+    # 101.9 against 100 ps lies within 2 %; just past it, 102.1 ps, the delay decides.
+    found, text = study_doc.mux_verdict("ss", mux_entry(100e-12, 101.9e-12, 12e-15, 10e-15))
+    assert found == "mux2i_ts_2" and "lower mean energy decides" in text
+    found, _ = study_doc.mux_verdict("ss", mux_entry(100e-12, 102.1e-12, 12e-15, 10e-15))
+    assert found == "mux2i_tg_2"
+
+
+def test_mux_rows_give_worst_data_and_select_arcs():
+    rows = study_doc.mux_rows(mux_entry(150e-12, 170e-12))
+    assert rows[0][:3] == ["mux2i_tg_2", "150.0 (a_rise)", "90.0 (s_fall)"]
+    assert rows[0][3:5] == ["10.00", "2.000"]
+
+
+# CORNERS
+def write_config(tmp_path, lib):
+    path = tmp_path / "pvt.toml"
+    path.write_text(f'[[corner]]\nname = "tt"\nlib = ["{lib}"]\n')
+    return path
+
+
+def test_a_missing_liberty_is_listed(tmp_path):
+    rows, missing = study_doc.corner_rows([write_config(tmp_path, "lib/itsel__nokit_025C_1v80.lib")], tmp_path)
+    assert rows == []
+    assert missing == ["tt: lib/itsel__nokit_025C_1v80.lib does not exist (pvt.toml)"]
+
+
+def test_committed_liberty_is_current_and_a_stray_file_is_listed(tmp_path):
+    (tmp_path / "itsel__stray.lib").write_text("library (x) {}\n")
+    rows, missing = study_doc.corner_rows([write_config(tmp_path, "lib/itsel__tt_025C_1v80.lib")], tmp_path)
+    assert rows[0][0] == "tt" and rows[0][2] == "lib/itsel__tt_025C_1v80.lib"
+    assert rows[0][3] == "make liberty" and rows[0][5] in ("current", "older than the cells")
+    assert missing[-1] == "itsel__stray.lib is in lib/ but no configuration names it"
+
+
+def test_a_garbled_configuration_fails(tmp_path):
+    path = tmp_path / "bad.toml"
+    path.write_text("[[corner]\nname = 'tt'\n")
+    with pytest.raises(study_doc.StudyError, match="cannot read"):
+        study_doc.configured_corners([path])
+    path.write_text("[[corner]]\nname = 'tt'\n")
+    with pytest.raises(study_doc.StudyError, match="without a name or lib"):
+        study_doc.configured_corners([path])
+
+
+def test_leakage_of_a_file_without_figures_fails(tmp_path):
+    path = tmp_path / "empty.lib"
+    path.write_text("library (x) {}\n")
+    with pytest.raises(study_doc.StudyError, match="no cell_leakage_power"):
+        study_doc.leakage_of(path)
+    assert study_doc.leakage_of(ROOT / "lib" / "itsel__tt_025C_1v80.lib") > 0
+
+
+def test_pending_rows_are_read_as_written(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# a comment\nunbuilt:cell:nokit_2   not drawn yet\n\nmiss:pins:x  off grid\n")
+    assert study_doc.pending_rows(path) == [("unbuilt:cell:nokit_2", "not drawn yet"), ("miss:pins:x", "off grid")]
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(study_doc.StudyError, match="cannot read"):
+        study_doc.read_json(tmp_path / "results.json")
+    (tmp_path / "results.json").write_text("{")
+    with pytest.raises(study_doc.StudyError, match="cannot read"):
+        study_doc.read_json(tmp_path / "results.json")
+
+
+def test_studies_from_another_commit_are_refused():
+    mux = {"corners": {"tt": {}}, "revision": "aaa"}
+    adders = {"corners": {"tt": {}}, "revision": "bbb"}
+    with pytest.raises(study_doc.StudyError, match="ran at aaa, not at bbb"):
+        study_doc.report(mux, adders, {}, "make study", "bbb")
+    with pytest.raises(study_doc.StudyError, match="the mux study ran"):
+        study_doc.report(mux, {"corners": {"ss": {}}, "revision": "aaa"}, {}, "make study", "aaa")
