@@ -42,10 +42,11 @@ release: layout block verilog
 	signoff run $(CONFIG) --release
 
 # The ff and temperature corners: characterised, copied to lib/ with the commit they were
-# run from, and signed off through signoff/itsel_pvt.toml. CI runs tt and ss only.
+# run from, and signed off through signoff/itsel_pvt.toml, which includes signoff/itsel.toml,
+# so tt and ss are built and checked as well. CI runs tt and ss only.
 PVT_CORNERS := ff_n40C tt_n40C tt_125C
 PVT_LIBS := itsel__ff_n40C_1v95.lib itsel__tt_n40C_1v80.lib itsel__tt_125C_1v80.lib
-pvt: extract block
+pvt: verilog block
 	$(PYTHON) -m itsel.char $(addprefix --corner ,$(PVT_CORNERS)) \
 		--run "commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- . ':(exclude)lib' || echo ' with uncommitted changes'), make pvt"
 	cp $(addprefix build/lib/,$(PVT_LIBS)) lib/
