@@ -140,7 +140,18 @@ and leakage, marked dont_use and dont_touch.
 
 ## Study
 
-`make study` runs the mux study and the adder study. The mux study runs our mux pair and
+The study's answer is doc/study.rst, where a reader starts: for each function, each
+topology's delay, energy, leakage and area at tt and ss beside the kit's cell, and the
+topology to tape out at each corner with its reason, computed from the figures
+(itsel/study_doc.py). It also holds the hand arithmetic against silicon (the Elmore walk
+beside ngspice for the mux pair, and the share of each delay that wire resistance takes),
+the block's slack and arrival with and without wire parasitics beside the kit's block,
+the corner table of every Liberty file, and a list of what was not run, read from the
+configurations and signoff/pending. doc/mux_study.rst, doc/adder_study.rst and
+doc/block_study.rst are its sources, and doc/datasheets/ has a page for every cell.
+
+`make study` runs the mux study, the adder study and the block study, then writes the
+report. The mux study runs our mux pair and
 the kit's sky130_fd_sc_hd__mux2i_1 and mux2i_2 under
 one driver and two loads, measures the devices' effective resistance and junction
 capacitance, walks the Elmore model (itsel/elmore.py) in its textbook and extracted
@@ -155,6 +166,18 @@ worst delay from each input to each output, CIN to COUT apart, the energy of eac
 the full adder to tape out at each corner, computed from those figures. Its compressor
 section runs cmp42_2 beside two of the kit's fa_2 wired as a 4:2 compressor, walking each
 of cmp42_2's 160 single-input transitions and then 64 vectors drawn with seed 1.
+
+### Corners
+
+CI characterises and signs off tt (1.80 V, 25 C) and ss (1.60 V, 100 C). `make pvt`
+characterises ff (1.95 V, -40 C) and tt at -40 C and at 125 C as well, copies their
+Liberty to lib/itsel__ff_n40C_1v95.lib, lib/itsel__tt_n40C_1v80.lib and
+lib/itsel__tt_125C_1v80.lib, whose first line names the commit of the run, and runs
+`signoff run signoff/itsel_pvt.toml`. That configuration includes signoff/itsel.toml, so
+it carries the same cells, benches, faults and [spice] line (gmin = 1e-15 S) and checks
+all five corners. The pvt Liberty files are committed from such a run and are not
+rebuilt in CI ([[rebuilt]] names the tt and ss files only). A Liberty file is named by
+its corner's process, temperature and supply in the kit's form.
 
 ## Block
 
