@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/itsel.toml
 
-.PHONY: all layout extract liberty verilog views block sta pvt signoff release study netlist proof test clean
+.PHONY: all layout extract liberty verilog views block sta pvt datasheets signoff release study netlist proof test clean
 
 all: signoff sta
 
@@ -51,6 +51,11 @@ pvt: verilog block
 		--run "commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- . ':(exclude)lib' || echo ' with uncommitted changes'), make pvt"
 	cp $(addprefix build/lib/,$(PVT_LIBS)) lib/
 	signoff run signoff/itsel_pvt.toml
+
+# One page per cell under doc/datasheets from the committed tt and ss Liberty, the layout and
+# the kit's Liberty. The inv_4 page's input goes to tests/cases/datasheets for its test.
+datasheets: layout
+	$(PYTHON) -m itsel.datasheet
 
 # Every cell is run from an RC and from a capacitance-only extraction. The capacitance-only
 # netlists are set apart in build/study before the RC ones overwrite build/extracted.
