@@ -74,6 +74,7 @@ study: layout
 	bash block/kit_flow.sh
 	$(PYTHON) block/sta.py --kit
 	$(PYTHON) -m itsel.block_study
+	$(MAKE) datasheets
 	$(PYTHON) -m itsel.study_doc
 
 # The block's netlist is committed, so a generator change shows as a diff after this step.

@@ -338,6 +338,23 @@ clock gates have an output without a function. Our reader is not run on the kit'
 Liberty, whose arcs it was not written for, so the kit's block gets OpenSTA's figures
 only.
 
+Corners, report and datasheets
+------------------------------
+
+signoff/itsel_pvt.toml includes signoff/itsel.toml and adds ff (1.95 V, -40 C) and tt at
+-40 C and 125 C, so the pvt run carries the same [spice] line, cells, benches and faults
+and checks all five corners; `make pvt` therefore builds the tt and ss views as well. A
+Liberty file is named by its corner's process, temperature and supply, so two corners of
+one process differ by name, and its first line names the run that generated it. CI's
+[[rebuilt]] names the tt and ss files only, because the pvt files are committed from a
+`make pvt` run.
+
+doc/study.rst is generated from the results that the mux, adder and block studies write
+under build/, and the verdicts are computed there: the mux by its worst data delay (energy
+within 2%), the full adder by the adder study's rule. Each datasheet is generated from the
+committed Liberty files, the built layout and the kit's Liberty, which is read from the
+PDK at run time, so the datasheet test holds only our own figures.
+
 Elmore walk
 -----------
 
