@@ -124,9 +124,13 @@ def run(deck, folder, name, timeout=1800):
 # ngspice goes on past a line that it drops with a warning, so a warning fails the run too.
 TROUBLE = re.compile(r"\berror\b|warning|failed|singular|aborted", re.IGNORECASE)
 
-# BSIM4's parameter check prints this for the kit's pfet_01v8_hvt bin at 0.42 um in the ss
-# corner (sky130_fd_sc_hd__ha_1) and simulates with the value, so it drops nothing.
-MODEL_NOTICE = re.compile(r"Warning: Eta0 = -[0-9.]+(e-?[0-9]+)? is negative\.")
+# BSIM4's parameter check prints these for bins of the kit's models: Eta0 for the
+# pfet_01v8_hvt bin at 0.42 um in the ss corner (sky130_fd_sc_hd__ha_1), and Pdibl1, Pdibl2
+# and the A2 clamp in the ff corner at -40 C. The model code itself applies the clamp, in
+# signoff's runs as in ours, and the negative values are simulated as they are.
+NUMBER = r"-?[0-9.]+(e-?[0-9]+)?"
+MODEL_NOTICE = re.compile(rf"Warning: (Eta0|Pdibl1|Pdibl2) = -[0-9.]+(e-?[0-9]+)? is negative\."
+                          rf"|Warning: A2 = {NUMBER} is larger than 1\. A2 is set to 1 and A1 is set to 0\.")
 
 
 def check(output, where):

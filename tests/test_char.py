@@ -566,10 +566,15 @@ def test_a_library_that_ran_past_its_budget_fails(monkeypatch, over):
     ("Warning: Eta0 = -2.5e-3 is negative.", True),
     ("Warning: Eta0 = 0.0286127 is negative.", False),
     ("Warning: Eta0 = -0.0286127 is negative. Line dropped", False),
+    ("Warning: Pdibl1 = -0.0511426 is negative.", True),
+    ("Warning: Pdibl2 = -0.00103143 is negative.", True),
+    ("Warning: Pdibl2 = 0.00103143 is negative.", False),
+    ("Warning: A2 = 1.14755 is larger than 1. A2 is set to 1 and A1 is set to 0.", True),
+    ("Warning: A2 = 1.14755 is larger than 1.", False),
     ("Warning: K1 = -0.1 is negative.", False),
     ("Warning: can't find model 'sky130_fd_pr__nfet_01v8' from line", False),
 ])
-def test_only_the_kit_models_eta0_notice_passes_the_output_check(line, passes):
+def test_only_the_kit_models_notices_pass_the_output_check(line, passes):
     if passes:
         spice.check(f"{line}\n@ d = 1\n", "deck")
     else:
