@@ -55,7 +55,7 @@ study: layout
 	$(PYTHON) -m itsel.study
 	$(PYTHON) -m itsel.adder_study
 	$(MAKE) sta
-	bash block/kit_flow.sh
+	bash block/flow.sh --kit
 	$(PYTHON) block/sta.py --kit
 	$(PYTHON) -m itsel.block_study
 

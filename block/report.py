@@ -182,7 +182,7 @@ def kit_lefs():
 
 
 def kit_summary(flow=KIT_FLOW, seconds=None, threads=None):
-    """summary() of the block of the kit's cells. block/kit_flow.sh keeps its netlist in the flow folder."""
+    """summary() of the block of the kit's cells. block/flow.sh --kit keeps its netlist in the flow folder."""
     return summary(flow, seconds, threads, Path(flow) / "adder4x8.v", kit_lefs(), KIT_TAP)
 
 
@@ -274,7 +274,7 @@ def placed_cells(def_text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python block/report.py")
-    parser.add_argument("--kit", action="store_true", help="read the run of the kit's cells (block/kit_flow.sh)")
+    parser.add_argument("--kit", action="store_true", help="read the run of the kit's cells (block/flow.sh --kit)")
     parser.add_argument("--flow", help=f"flow folder (default {shown(FLOW)}, or {shown(KIT_FLOW)} with --kit)")
     parser.add_argument("--seconds", type=int)
     parser.add_argument("--threads", type=int)

@@ -257,8 +257,8 @@ X1, that sum and CIN into SUM and CARRY.
 | buf_8 | 5 |
 | conb_1 | 2 |
 
-block/kit_flow.sh writes this netlist to build/block_kit, proves it against the kit's
-typical Liberty, and runs the flow with block/kit/config.mk on the flow's own sky130hd
+`block/flow.sh --kit` writes this netlist to build/block_kit, proves it against the kit's
+typical Liberty, and runs the flow with block/config.mk on the flow's own sky130hd
 platform, where the flow scripts install it, with the same hooks, SKIP_ variables,
 floorplan and OR_SEED as our block. `python3 block/report.py --kit` applies the same
 checks, with the cell sizes from the platform's LEF. yosys reads the kit's Liberty with
