@@ -119,8 +119,13 @@ def compressor_rows(entry):
 
 
 def compressor_text(corner, entry):
+    ours, kit = (entry["compressors"][cell] for cell in (adder_study.COMPRESSOR, adder_study.KIT_COMPRESSOR))
+    parts = [f"{out} {ps(adder_study.worst(ours, (out,))[0])} ps against {ps(adder_study.worst(kit, (out,))[0])} ps"
+             for out in ("SUM", "CARRY", "COUT")]
     return (f"At {corner}, cmp42_2 is the compressor to tape out, because it is the only one of the library "
-            "and the kit has none. " + adder_study.gains(corner, entry).split(", ", 1)[1].capitalize())
+            f"and the kit has none. Its worst delays beside two of the kit's fa_2 are {', '.join(parts)}, "
+            f"at {change(adder_study.energies(ours)[0], adder_study.energies(kit)[0])} mean energy and "
+            f"{change(adder_study.area(adder_study.COMPRESSOR), adder_study.area(adder_study.KIT_COMPRESSOR))} area.")
 
 
 # HAND ARITHMETIC
@@ -219,6 +224,22 @@ def leakage_of(path):
     return sum(values) / len(values)
 
 
+def cells_without_figures(configs=CONFIGS, lib=LIB / "itsel__tt_025C_1v80.lib"):
+    """Cells with a stand-in bench in the configuration, and cells with no arc in the Liberty."""
+    lines = []
+    for path in configs[:1]:
+        for entry in tomllib.loads(Path(path).read_text()).get("cell", []):
+            if "reason" in entry:
+                lines.append(f"{entry['name']}: no delay, energy or logic figures, because {entry['reason']} "
+                             f"({entry['bench']}, {Path(path).name})")
+    text = Path(lib).read_text()
+    for name, body in re.findall(r'^  cell \("(\w+)"\) \{(.*?)^  \}$', text, re.M | re.S):
+        if "timing ()" not in body and "pin (" in body and 'direction : "output"' in body:
+            lines.append(f"{name}: no delay or energy figures, because its Liberty ({Path(lib).name}) has "
+                         "outputs and no arc")
+    return lines
+
+
 def pending_rows(path=PENDING):
     rows = []
     for line in Path(path).read_text().splitlines():
@@ -234,9 +255,10 @@ def table(header, rows):
 
 
 def report(mux, adders, blocks, command, commit):
-    corners = list(mux["corners"])
-    if list(adders["corners"]) != corners:
-        raise StudyError(f"the mux study ran {corners} and the adder study {list(adders['corners'])}")
+    corners = [name for name in spice.corners() if name in mux["corners"]]
+    if sorted(adders["corners"]) != sorted(mux["corners"]):
+        raise StudyError(f"the mux study ran {sorted(mux['corners'])} and the adder study "
+                         f"{sorted(adders['corners'])}")
     for label, results in (("mux", mux), ("adder", adders)):
         if results["revision"] != commit:
             raise StudyError(f"the {label} study ran at {results['revision']}, not at {commit}")
@@ -318,7 +340,7 @@ def report(mux, adders, blocks, command, commit):
                      f"draws {GMIN * vdd * vdd * 1e9:.2g} nW at a node held at {vdd:g} V. A state that leaks "
                      "tens of fA is raised by about a third, so leakage figures near that floor say little.")
     lines += ["", "Not run", "-------", ""]
-    lines += [f"- {line}" for line in missing]
+    lines += [f"- {line}" for line in missing + cells_without_figures()]
     lines += [f"- {key}: {reason}" for key, reason in pending_rows()]
     lines.append("")
     return "\n".join(lines)

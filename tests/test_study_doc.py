@@ -96,3 +96,29 @@ def test_studies_from_another_commit_are_refused():
         study_doc.report(mux, adders, {}, "make study", "bbb")
     with pytest.raises(study_doc.StudyError, match="the mux study ran"):
         study_doc.report(mux, {"corners": {"ss": {}}, "revision": "aaa"}, {}, "make study", "aaa")
+
+
+def test_cells_without_figures_come_from_the_configuration_and_the_liberty(tmp_path):
+    config = tmp_path / "cells.toml"
+    config.write_text('[[cell]]\nname = "tap"\nbench = "tap_leakage"\nreason = "a well tap has no logic"\n'
+                      '[[cell]]\nname = "inv_4"\n')
+    lib = tmp_path / "cells.lib"
+    lib.write_text('library ("x") {\n  cell ("tie") {\n    pin ("HI") {\n      direction : "output";\n    }\n  }\n'
+                   '  cell ("inv") {\n    pin ("Y") {\n      direction : "output";\n      timing () {\n      }\n'
+                   '    }\n  }\n}\n')
+    assert study_doc.cells_without_figures([config], lib) == [
+        "tap: no delay, energy or logic figures, because a well tap has no logic (tap_leakage, cells.toml)",
+        "tie: no delay or energy figures, because its Liberty (cells.lib) has outputs and no arc"]
+
+
+def test_compressor_text_names_both_cells_figures():
+    entry = {"compressors": {
+        "cmp42_2": {"delays": {"X1-SUM": {"delay": 500e-12, "edge": "rise"}, "X1-CARRY": {"delay": 540e-12, "edge": "fall"},
+                               "X4-COUT": {"delay": 310e-12, "edge": "rise"}},
+                    "transitions": [{"energy": 150e-15}]},
+        "kit_cmp42": {"delays": {"X2-SUM": {"delay": 1100e-12, "edge": "rise"}, "X2-CARRY": {"delay": 900e-12, "edge": "fall"},
+                                 "X2-COUT": {"delay": 430e-12, "edge": "rise"}},
+                      "transitions": [{"energy": 100e-15}]}}}
+    text = study_doc.compressor_text("tt", entry)
+    assert "SUM 500.0 ps against 1100.0 ps, CARRY 540.0 ps against 900.0 ps, COUT 310.0 ps against 430.0 ps" in text
+    assert "+50% mean energy" in text
