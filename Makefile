@@ -24,7 +24,7 @@ views: layout verilog
 	mkdir -p lef verilog lib
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
-	cp build/lib/*.lib lib/
+	cp build/lib/itsel__tt_025C_1v80.lib build/lib/itsel__ss_100C_1v60.lib lib/
 
 # The four-operand adder through the OpenROAD flow scripts, on ITSEL_FLOW_THREADS threads
 # (2 unless set). It reads the committed typical Liberty, so it needs only the layout.

@@ -14,6 +14,7 @@ from .lef import abstract
 from .library import ROOT, cells
 
 BUILD = ROOT / "build" / "study"
+STUDY_OUTPUTS = ("doc/*_study.rst", "doc/study.rst", "doc/datasheets", "tests/cases/datasheets")
 EXTRACTED = ROOT / "build" / "extracted"
 LECTURE = ROOT / "cells" / "mux2i"
 OURS = ("mux2i_tg_2", "mux2i_ts_2")
@@ -32,10 +33,10 @@ def revision():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, check=True,
                                 capture_output=True, text=True).stdout.strip()
-        # The studies' own documents are outputs, and the mux study writes its own before
-        # the adder study starts.
+        # The documents that `make study` writes are its outputs: each study writes its own
+        # before the next starts, and the datasheets come before the report.
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                                ":(exclude)doc/*_study.rst"], cwd=ROOT,
+                                *(f":(exclude){path}" for path in STUDY_OUTPUTS)], cwd=ROOT,
                                check=True, capture_output=True, text=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise RuntimeError(f"cannot name the commit of this run: {error}") from None

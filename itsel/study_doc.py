@@ -2,13 +2,14 @@
 
 import argparse
 import json
+import math
 import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from . import adder_study, spice, study
+from . import adder_study, elmore, spice, study
 from .library import ROOT
 
 MUX_RESULTS = ROOT / "build" / "study" / "results.json"
@@ -17,7 +18,10 @@ BLOCKS = {"ours": ROOT / "build" / "block", "kit": ROOT / "build" / "block_kit"}
 CONFIGS = (ROOT / "signoff" / "itsel.toml", ROOT / "signoff" / "itsel_pvt.toml")
 PENDING = ROOT / "signoff" / "pending"
 LIB = ROOT / "lib"
-CELL_SOURCES = ("cells",)                            # a Liberty file older than these is stale
+# A pvt Liberty file is stale when a later commit changes one of these.
+CHARACTERISATION_INPUTS = ("cells", "itsel/char.py", "itsel/liberty.py", "itsel/spice.py", "itsel/draw.py",
+                           "itsel/template.py", "itsel/library.py", "signoff/itsel.toml", "signoff/itsel_pvt.toml")
+NEAR_FLOOR = 10                                      # leakage within this many floors says little
 MUX_LOAD = "20"                                      # fF, the mux bench's larger load
 TIE = 0.02                                           # delays closer than this go to energy
 GMIN = 1e-15                                         # S, every simulation's [spice] line
@@ -147,6 +151,40 @@ def hand_rows(entry, textbook):
     return rows
 
 
+def parasitic_parts(netlist, params, load):
+    """Extracted Elmore delay of each arc, whole and with the wire resistance, the diffusion or
+    the wire capacitance taken out: {arc: (whole, without R, without diffusion, without wire C)}."""
+    loaded = elmore.read_netlist(study.with_load(Path(netlist).read_text(), load))
+    params = {kind: elmore.DeviceParams(values["r_per_um"], values["cj"], values["cjsw"])
+              for kind, values in params.items()}
+    no_r = elmore.Netlist(loaded.name, loaded.ports, loaded.devices,
+                          [elmore.Element(r.name, r.a, r.b, 0.0) for r in loaded.resistors], loaded.capacitors)
+    no_diffusion = elmore.Netlist(loaded.name, loaded.ports,
+                                  [elmore.Device(d.name, d.kind, d.drain, d.gate, d.source, d.w)
+                                   for d in loaded.devices], loaded.resistors, loaded.capacitors)
+    no_wire_c = elmore.Netlist(loaded.name, loaded.ports, loaded.devices, loaded.resistors,
+                               [c for c in loaded.capacitors if c.name.lower() == "cstudy_load"])
+    found = {}
+    for arc, (values, changed) in study.ELMORE_ARCS.items():
+        transition = elmore.Transition(values, changed)
+        found[arc] = tuple(elmore.extracted(variant, "Y", transition, params)[1] * math.log(2)
+                           for variant in (loaded, no_r, no_diffusion, no_wire_c))
+    return found
+
+
+def parts_rows(entry, extracted=study.EXTRACTED):
+    rows = []
+    for cell in study.OURS:
+        for load in sorted(entry["elmore"][cell], key=float):
+            parts = parasitic_parts(extracted / f"{cell}.spice", entry["devices"], float(load) * 1e-15)
+            for arc, (whole, no_r, no_diffusion, no_wire_c) in parts.items():
+                rc = entry["cells"][cell]["loads"][load][arc]["delay"]
+                rows.append([cell, f"{arc.split('_')[0].upper()} to Y {arc.split('_')[1]}", load, ps(rc),
+                             ps(whole), ps(rc - whole), ps(whole - no_r), ps(whole - no_diffusion),
+                             ps(whole - no_wire_c)])
+    return rows
+
+
 def hand_summary(entry):
     """Mean ratio of the extracted Elmore delay to ngspice, and the mean resistive share, by cell."""
     found = {}
@@ -185,9 +223,38 @@ def configured_corners(configs=CONFIGS):
     return found
 
 
+def rebuilt_in_ci(config=CONFIGS[0]):
+    entries = tomllib.loads(Path(config).read_text()).get("rebuilt", [])
+    return {entry["committed"] for entry in entries}
+
+
+def is_ancestor(commit):
+    return subprocess.run(["git", "merge-base", "--is-ancestor", commit, "HEAD"], cwd=ROOT,
+                          capture_output=True).returncode == 0
+
+
+def state_of(relative, first_line, rebuilt):
+    """Whether a committed Liberty file still stands for the cells as they are."""
+    if git("status", "--porcelain", "--", relative):
+        return "not committed"
+    if not git("log", "-1", "--format=%h", "--", relative):
+        return "not committed"
+    if relative in rebuilt:
+        return "rebuilt and compared in CI"
+    named = re.search(r"\(commit ([0-9a-f]{7,40})[,) ]", first_line)
+    if not named:
+        return "its run names no commit"
+    if not is_ancestor(named.group(1)):
+        return f"its run's commit {named.group(1)} is not in this history"
+    later = git("log", "--format=%h", f"{named.group(1)}..HEAD", "--", *CHARACTERISATION_INPUTS).split()
+    if later:
+        return f"older than the cells ({len(later)} later commits change what it was characterised from)"
+    return "current"
+
+
 def corner_rows(configs=CONFIGS, lib=LIB):
     known = spice.known_corners()
-    cells_time = int(git("log", "-1", "--format=%ct", "--", *CELL_SOURCES) or 0)
+    rebuilt = rebuilt_in_ci(configs[0])
     rows, missing, listed = [], [], set()
     for name, (config, libs) in configured_corners(configs).items():
         for relative in libs:
@@ -198,22 +265,40 @@ def corner_rows(configs=CONFIGS, lib=LIB):
                 continue
             first = path.read_text().split("\n", 1)[0]
             run = re.search(r"\((.*)\)", first)
-            commit = git("log", "-1", "--format=%h %ct", "--", str(path.relative_to(ROOT)))
-            if not commit:
-                state, shown = "not committed", "none"
-            else:
-                shown, stamp = commit.split()
-                state = "older than the cells" if int(stamp) < cells_time else "current"
-            if state != "current":
+            state = state_of(relative, first, rebuilt)
+            if state not in ("current", "rebuilt and compared in CI"):
                 missing.append(f"{name}: {relative} is {state}")
             corner = known.get(name)
             conditions = f"{corner.process}, {corner.vdd:g} V, {corner.temp:g} C" if corner else "unknown"
-            rows.append([name, conditions, relative, run.group(1) if run else "not named", shown, state,
+            rows.append([name, conditions, relative, run.group(1) if run else "not named", state,
                          f"{leakage_of(path):.3g}"])
     for path in sorted(Path(lib).glob("*.lib")):
         if path.name not in listed:
             missing.append(f"{path.name} is in lib/ but no configuration names it")
     return rows, missing
+
+
+def junctions(configs=CONFIGS):
+    """Source and drain junctions of every cell, two for each device of its schematic."""
+    found = {}
+    for entry in tomllib.loads(Path(configs[0]).read_text()).get("cell", []):
+        lines = (ROOT / entry["schematic"]).read_text().splitlines()
+        found[entry["name"]] = 2 * sum(1 for line in lines if line[:1].upper() == "M")
+    return found
+
+
+def near_floor(path, vdd, counts):
+    """Leakage states of a Liberty file within NEAR_FLOOR of the gmin floor of the cell's junctions."""
+    found = []
+    text = Path(path).read_text()
+    for name, body in re.findall(r'^  cell \("(\w+)"\) \{(.*?)^  \}$', text, re.M | re.S):
+        if not counts.get(name):
+            continue
+        floor = counts[name] * GMIN * vdd * vdd * 1e9
+        for when, value in re.findall(r'leakage_power \(\) \{\s*when : "([^"]*)";\s*value : ([-\d.e+]+);', body):
+            if float(value) < NEAR_FLOOR * floor:
+                found.append((name, when, float(value), floor))
+    return found
 
 
 def leakage_of(path):
@@ -238,6 +323,17 @@ def cells_without_figures(configs=CONFIGS, lib=LIB / "itsel__tt_025C_1v80.lib"):
             lines.append(f"{name}: no delay or energy figures, because its Liberty ({Path(lib).name}) has "
                          "outputs and no arc")
     return lines
+
+
+def lowest_text(close):
+    name, when, value, floor = min(close, key=lambda state: state[2])
+    return f", the lowest {name} at {when} with {value:.3g} nW against its floor of {floor:.3g} nW"
+
+
+def corners_without_studies(results, configs=CONFIGS):
+    return [f"{name}: no mux, adder or block study, which run at the specification's corners "
+            f"({', '.join(spice.corners())}); {config} characterises and signs it off"
+            for name, (config, _) in configured_corners(configs).items() if name not in results["corners"]]
 
 
 def pending_rows(path=PENDING):
@@ -312,8 +408,7 @@ def report(mux, adders, blocks, command, commit):
               "extracted netlists with the corner's measured device parameters and gives a delay in ps. "
               "ngspice runs the same netlists with resistance and capacitance (RC) and with capacitance only; "
               "the R share is the part of the RC delay that the C-only run does not have, which is what the "
-              "strap, via and wire resistance cost. Diffusion capacitance is in both extractions and in the "
-              "extracted walk, so these rows cannot part it from the rest.", ""]
+              "strap, via and wire resistance cost.", ""]
     for corner in corners:
         entry = mux["corners"][corner]
         lines += [f"At {corner}:", ""]
@@ -324,23 +419,37 @@ def report(mux, adders, blocks, command, commit):
         lines += [" ".join(f"For {cell}, the extracted Elmore delay is {ratio:.2f} times ngspice's on average, "
                            f"and resistance takes {share:.0%} of the RC delay." for cell, (ratio, share)
                            in summary.items()), ""]
+        lines += [f"What each parasitic adds to the extracted walk at {corner}: the walk again with the wire "
+                  "resistance shorted (strap, vias and wires), with no diffusion (AD, AS, PD and PS zeroed), and "
+                  "with no wire capacitance (the load kept). Diffusion is the walk's own estimate from the "
+                  "corner's measured junction capacitance; the ngspice column is the RC run.", ""]
+        lines += table(["Cell", "Arc", "Load (fF)", "ngspice (ps)", "Elmore (ps)", "ngspice less Elmore (ps)",
+                        "Wire R adds (ps)", "Diffusion adds (ps)", "Wire C adds (ps)"], parts_rows(entry))
 
     lines += block_section(blocks)
     rows, missing = corner_rows()
     lines += ["Corners", "-------", "",
               "Every corner of signoff/itsel.toml and signoff/itsel_pvt.toml, with the Liberty file that it "
-              "names, the run that its first line names and the last commit that changed it. A file older "
-              "than the last change to the cells' sources is marked. The leakage is the mean "
-              "cell_leakage_power over every cell of the file.", ""]
-    lines += table(["Corner", "Conditions", "Liberty", "Run", "Commit", "State", "Leakage (nW)"], rows)
-    cold = [row for row in rows if spice.known_corners().get(row[0]) and spice.known_corners()[row[0]].temp <= -40]
-    for row in cold:
-        vdd = spice.known_corners()[row[0]].vdd
-        lines.append(f"- At {row[0]}, every simulation holds gmin = {GMIN:g} S from each node to ground, which "
-                     f"draws {GMIN * vdd * vdd * 1e9:.2g} nW at a node held at {vdd:g} V. A state that leaks "
-                     "tens of fA is raised by about a third, so leakage figures near that floor say little.")
+              "names and the run that its first line names. The tt and ss files are rebuilt and compared in "
+              "CI. A pvt file is current while no commit after its run changes the cells, the "
+              "characteriser or the configurations. The leakage is the mean cell_leakage_power over every "
+              "cell of the file.", ""]
+    lines += table(["Corner", "Conditions", "Liberty", "Run", "State", "Leakage (nW)"], rows)
+    known = spice.known_corners()
+    counts = junctions()
+    for row in rows:
+        corner = known.get(row[0])
+        if not corner or corner.temp > -40:
+            continue
+        floor = GMIN * corner.vdd * corner.vdd * 1e9
+        close = near_floor(ROOT / row[2], corner.vdd, counts)
+        lines.append(f"- At {row[0]}, every simulation holds gmin = {GMIN:g} S across each pn junction, which "
+                     f"adds {GMIN * corner.vdd * 1e15:.2g} fA ({floor:.2g} nW) for each junction reversed at "
+                     f"{corner.vdd:g} V, up to two for each device. {len(close)} leakage states of this file "
+                     f"lie within {NEAR_FLOOR} times their cell's floor (every junction reversed), so they say "
+                     "little beyond an upper bound" + (lowest_text(close) if close else "") + ".")
     lines += ["", "Not run", "-------", ""]
-    lines += [f"- {line}" for line in missing + cells_without_figures()]
+    lines += [f"- {line}" for line in missing + cells_without_figures() + corners_without_studies(mux)]
     lines += [f"- {key}: {reason}" for key, reason in pending_rows()]
     lines.append("")
     return "\n".join(lines)
