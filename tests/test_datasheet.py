@@ -108,3 +108,11 @@ def test_mux_truth_table_rows(library, a, b, s, y):
     rows = dict(datasheet.truth_table(cell.inputs, cell.outputs, cell.function))
     assert cell.inputs == ["A", "B", "S"] and len(rows) == 8
     assert rows[(a, b, s)] == (y,)
+
+
+def test_the_case_holds_the_committed_liberty():
+    # A Liberty change without `make datasheets` leaves the pages behind; this is where it shows.
+    facts = case()
+    for label, corner in datasheet.PLOTTED.items():
+        committed = datasheet.liberty_slice(ROOT / "lib" / f"itsel__{corner}.lib", [facts["cell"]])
+        assert facts["liberty"][label]["text"] == committed
