@@ -229,7 +229,9 @@ the CI time sound.
      - low
      - The pvt configuration must carry the same [spice] line, and the cold corners state
        the floor.
-     - open: `make pvt` is not built yet
+     - signoff/itsel_pvt.toml includes signoff/itsel.toml; doc/study.rst states the floor
+       per junction beside each cold corner and counts the states near it
+       (tests/test_study_doc.py)
 
 Found in our own runs
 ---------------------
@@ -615,3 +617,80 @@ with 0.18 mV of drop, every cell lies within 2.3 um of its own tap strip, and th
      - The README says so, and that every cell carries its own tap strips, which is what
        latch-up rests on.
      - signoff's drc (row cells between taps) and routed checks
+
+Review of the corners, the report and the datasheets
+----------------------------------------------------
+
+The pvt configuration, the study report and the datasheets (Architecture changes,
+Corners, report and datasheets) went through the same review. The reviewer recomputed
+the mux verdict from the study's results (tt: 156.8 against 213.0 ps, ss: 206.0 against
+272.4 ps), the R share (equal total capacitance in the C-only and RC netlists), inv_4's
+output resistance at tt (2.376 and 1.236 kohm) and the kit's inv_1 and inv_2 at
+comparable points, the five Liberty file names and the pvt configuration's inheritance of
+[spice], cells, benches and faults, and found them sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - `make study` writes the datasheets and their case between the studies and the
+       report, which then found the tree changed and refused the studies' commit.
+     - high
+     - The documents and the case that `make study` writes are left out of the run's
+       commit check.
+     - `make study` at the landing commit
+   * - C2
+     - The corner table compared commit times with the last change to cells/, so a rebase,
+       a change to the characteriser or an uncommitted new run read as current, and a
+       comment in a cell's source marked tt and ss as stale.
+     - medium
+     - tt and ss are rebuilt and compared in CI; a pvt file is stale when a commit after
+       the one its first line names changes the cells, the characteriser or the
+       configurations, when that commit is not in the history, or when the file is not
+       committed.
+     - tests/test_study_doc.py (every state, with a stand-in git)
+   * - C3
+     - The cold-corner sentence put gmin from each node to ground and said that it raises
+       a state by about a third. gmin sits across each pn junction; at tt at -40 C a
+       mux2i_tg_2 state read several times its value without gmin.
+     - medium
+     - The report gives the floor per reversed junction and counts each cold file's
+       leakage states within ten times their cell's floor (two junctions a device).
+     - tests/test_study_doc.py (just past ten floors, the lowest in both orders)
+   * - C4
+     - The hand-arithmetic section gave only the resistive share and said that diffusion
+       could not be parted.
+     - medium
+     - The extracted walk is run again with the wire resistance shorted, the diffusion
+       zeroed and the wire capacitance removed, and what each adds is given beside
+       ngspice less Elmore.
+     - tests/test_study_doc.py (each part adds delay on the case netlist)
+   * - C5
+     - With the pvt Liberty committed, nothing said that the studies have no figure at the
+       pvt corners, and two pending rows contradicted the report.
+     - low
+     - The report lists every configured corner that the studies did not run; both rows
+       leave pending in this landing.
+     - doc/study.rst
+   * - C6
+     - A Liberty change without `make datasheets` left every page behind while CI passed.
+     - medium
+     - The datasheet test checks that its case holds the committed Liberty.
+     - tests/test_datasheet.py
+   * - C7
+     - The pages were not committed, so the datasheet tests failed on a clean checkout.
+     - high
+     - The pages are committed with their generator.
+     - CI
+   * - C8
+     - `make views` copied every Liberty in build/lib, so an old pvt file there could
+       overwrite a newer committed one.
+     - low
+     - `make views` copies the tt and ss files by name.
+     - Makefile
