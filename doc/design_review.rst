@@ -313,6 +313,18 @@ Found in our own runs
      - tests/test_char.py (the smallest point of ha_2, fa_mirror_2 and cmp42_2 against a
        0.5 ps run; classes just inside and just past the share); the CI step times in
        each landing's notes
+   * - O7
+     - The first `make pvt` stopped at ff and -40 C: inv_4's A to Y fall at a 500 ps input
+       slew and the lightest load crossed 50 % 9.4 ps before its input, and the
+       characteriser refused any delay at or below zero. The kit's own ff -40 C Liberty
+       holds 985 negative delays. Its model notices for Pdibl1, Pdibl2 and the A2 clamp
+       stopped the run before that.
+     - high
+     - A delay is refused only where the output's 50 % would come before the input ramp
+       starts; the transition must stay above zero. The three model notices pass the
+       output check, as Eta0's does.
+     - tests/test_char.py (a delay just short of and just past the ramp's start; each
+       notice and its altered forms)
 
 Review of the characteriser's input history and settling
 --------------------------------------------------------

@@ -447,6 +447,16 @@ def unsettled(bench, values, number, vector, supply, span):
     return found
 
 
+def check_edge(delay, transition, slew, where):
+    """A delay may be negative: a slow input ramp and a light load can take the output across
+    50 % before the input gets there, as at ff and -40 C. It can't precede the ramp's start."""
+    if transition <= 0:
+        raise CharError(f"{where}: transition {transition}")
+    if delay <= -slew / RAMP_SHARE / 2:
+        raise CharError(f"{where}: delay {delay} puts the output's 50 % before its input ramp starts "
+                        f"({slew / RAMP_SHARE / 2:.4g} s before the input's 50 %)")
+
+
 def measure_point(bench, index, state, edges, slew, load):
     """Both edges of one table point, the window lengthened until every output has settled.
 
@@ -483,8 +493,7 @@ def measure_point(bench, index, state, edges, slew, load):
         for out, rising_edge in edges.items():
             edge = rising_edge if in_edge == "rise" else opposite(rising_edge)
             delay, transition = values[f"d{number}_{out}"], values[f"s{number}_{out}"]
-            if delay <= 0 or transition <= 0:
-                raise CharError(f"{bench.pin} to {out} {edge}: delay {delay}, transition {transition}")
+            check_edge(delay, transition, slew, f"{bench.pin} to {out} {edge}")
             # Every output that the edge moves carries the edge's whole energy, as signoff's
             # fresh runs of each arc measure it.
             result[(out, edge)] = {"delay": delay, "transition": transition, "energy": energy}

@@ -636,3 +636,24 @@ def test_the_klu_solver_gives_the_default_solvers_figures(library, tmp_path, mon
 
 
 spice_header = spice.header
+
+
+# EDGE FIGURES
+@pytest.mark.parametrize("delay, passes", [
+    (-9.4e-12, True),                                # inv_4 at ff and -40 C, 500 ps slew, light load
+    (-416e-12, True),                                # just short of the ramp's start
+    (-417e-12, False),                               # just before it: 500 ps / 0.6 / 2 = 416.7 ps
+    (120e-12, True),
+])
+def test_a_delay_may_be_negative_but_not_before_the_ramp(delay, passes):
+    if passes:
+        char.check_edge(delay, 50e-12, 500e-12, "A to Y fall")
+    else:
+        with pytest.raises(char.CharError, match="before its input ramp starts"):
+            char.check_edge(delay, 50e-12, 500e-12, "A to Y fall")
+
+
+@pytest.mark.parametrize("transition", [0.0, -1e-12])
+def test_a_transition_must_be_positive(transition):
+    with pytest.raises(char.CharError, match="transition"):
+        char.check_edge(100e-12, transition, 50e-12, "A to Y fall")
