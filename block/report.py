@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from itsel.netlist import NetlistError, read          # noqa: E402
+from itsel.run import revision                       # noqa: E402
 
 FLOW = ROOT / "build" / "block"
 WRITTEN = ROOT / "block" / "adder4x8.v"
@@ -252,7 +253,7 @@ def summary(flow=FLOW, seconds=None, threads=None, written=WRITTEN, lefs=None, t
     figures = {"instances": sum(counts.values()), "taps": taps, "fillers": fillers, "area": area,
                "die": [die[2] - die[0], die[3] - die[1]], "core": [core[2] - core[0], core[3] - core[1]],
                "core_area": core_area, "utilisation": area / core_area, "drc": drc, **violations,
-               "seconds": seconds, "threads": threads}
+               "seconds": seconds, "threads": threads, "revision": revision()}
     return "\n".join(lines) + "\n", figures
 
 

@@ -28,7 +28,7 @@ def load(folder):
             found[name] = json.loads(path.read_text())
         except (OSError, json.JSONDecodeError) as error:
             raise StudyError(f"cannot read {path}: {error}") from None
-    for key in ("area", "die", "core", "utilisation", "instances", "drc", "net", "seconds"):
+    for key in ("area", "die", "core", "utilisation", "instances", "drc", "net", "seconds", "revision"):
         if key not in found["report"]:
             raise StudyError(f"{folder}/report.json has no {key}")
     for corner in CORNERS:
@@ -36,6 +36,13 @@ def load(folder):
             if f"{corner}/{label}" not in found["sta"]:
                 raise StudyError(f"{folder}/sta.json has no {corner}/{label} run")
     return found
+
+
+def same_run(blocks, commit):
+    """The block runs must come from the commit of the report that names it."""
+    for key, block in blocks.items():
+        if block["report"]["revision"] != commit:
+            raise StudyError(f"the {key} block was routed at {block['report']['revision']}, not at {commit}")
 
 
 def path_cells(figures):
@@ -125,7 +132,10 @@ def main(argv=None):
     parser.add_argument("--output", default=str(ROOT / "doc" / "block_study.rst"))
     args = parser.parse_args(argv)
     try:
-        text = report(load(OURS), load(KIT), "make study", revision())
+        commit = revision()
+        blocks = {"ours": load(OURS), "kit": load(KIT)}
+        same_run(blocks, commit)
+        text = report(blocks["ours"], blocks["kit"], "make study", commit)
     except StudyError as error:
         print(f"block study FAILED: {error}", file=sys.stderr)
         return 1

@@ -12,9 +12,9 @@ from pathlib import Path
 from . import devices, elmore, mux_bench, spice
 from .lef import abstract
 from .library import ROOT, cells
+from .run import revision                            # noqa: F401, the studies' import
 
 BUILD = ROOT / "build" / "study"
-STUDY_OUTPUTS = ("doc/*_study.rst", "doc/study.rst", "doc/datasheets", "tests/cases/datasheets")
 EXTRACTED = ROOT / "build" / "extracted"
 LECTURE = ROOT / "cells" / "mux2i"
 OURS = ("mux2i_tg_2", "mux2i_ts_2")
@@ -26,21 +26,6 @@ ELMORE_ARCS = {                                      # arc: (final input values,
     "b_rise": ({"A": 0, "B": 0, "S": 0}, "B"),
     "b_fall": ({"A": 0, "B": 1, "S": 0}, "B"),
 }
-
-
-def revision():
-    """The commit that the run was made from, marked when the tree differs from it."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, check=True,
-                                capture_output=True, text=True).stdout.strip()
-        # The documents that `make study` writes are its outputs: each study writes its own
-        # before the next starts, and the datasheets come before the report.
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                                *(f":(exclude){path}" for path in STUDY_OUTPUTS)], cwd=ROOT,
-                               check=True, capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise RuntimeError(f"cannot name the commit of this run: {error}") from None
-    return commit + (" with uncommitted changes" if dirty else "")
 
 
 def kit_lef():

@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import adder_study, elmore, spice, study
+from . import adder_study, block_study, elmore, spice, study
 from .library import ROOT
 
 MUX_RESULTS = ROOT / "build" / "study" / "results.json"
@@ -477,10 +477,11 @@ def main(argv=None):
     parser.add_argument("--output", default=str(ROOT / "doc" / "study.rst"))
     args = parser.parse_args(argv)
     try:
-        blocks = {key: {"report": read_json(folder / "report.json"), "sta": read_json(folder / "sta.json")}
-                  for key, folder in BLOCKS.items()}
-        text = report(read_json(MUX_RESULTS), read_json(ADDER_RESULTS), blocks, "make study", study.revision())
-    except StudyError as error:
+        commit = study.revision()
+        blocks = {key: block_study.load(folder) for key, folder in BLOCKS.items()}
+        block_study.same_run(blocks, commit)
+        text = report(read_json(MUX_RESULTS), read_json(ADDER_RESULTS), blocks, "make study", commit)
+    except (StudyError, block_study.StudyError) as error:
         print(f"study report FAILED: {error}", file=sys.stderr)
         return 1
     Path(args.output).write_text(text)

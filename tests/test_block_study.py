@@ -16,7 +16,7 @@ def block(arrivals, area, cells=("cmp42_2", "fa_tg_2", "fa_tg_2", "inv_4")):
         sta[f"{corner}/spef"] = run(6.0 - spef, spef, cells)
         sta[f"{corner}/ideal"] = run(6.0 - ideal, ideal, cells)
     report = {"area": area, "die": [70.0, 70.0], "core": [60.0, 60.0], "utilisation": area / 3600,
-              "instances": 37, "drc": 0, "net": 0, "seconds": 80}
+              "instances": 37, "drc": 0, "net": 0, "seconds": 80, "revision": "abc123"}
     return {"report": report, "sta": sta}
 
 
@@ -58,3 +58,12 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     (tmp_path / "report.json").write_text(json.dumps(figures["report"]))
     with pytest.raises(block_study.StudyError, match="no drc"):
         block_study.load(tmp_path)
+
+
+def test_blocks_from_another_commit_are_refused():
+    blocks = {"ours": block({"tt": (2.5, 2.4), "ss": (3.3, 3.2)}, 1800.0),
+              "kit": block({"tt": (3.0, 2.9), "ss": (6.5, 6.4)}, 800.0)}
+    block_study.same_run(blocks, "abc123")
+    blocks["kit"]["report"]["revision"] = "abc123 with uncommitted changes"
+    with pytest.raises(block_study.StudyError, match="the kit block was routed at abc123 with uncommitted"):
+        block_study.same_run(blocks, "abc123")

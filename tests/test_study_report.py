@@ -4,7 +4,7 @@ import re
 import pytest
 
 from conftest import CASES
-from itsel import devices, study
+from itsel import devices, run, study
 
 MUX_TG_EXTRACTED = CASES / "elmore_mux_tg_extracted.spice"
 
@@ -152,7 +152,9 @@ def test_the_studies_own_documents_leave_the_revision_clean(monkeypatch, tmp_pat
     def fake_run(command, **options):
         calls.append(command)
         return subprocess.CompletedProcess(command, 0, stdout="abcdef012345\n" if "rev-parse" in command else "")
-    monkeypatch.setattr(study.subprocess, "run", fake_run)
+    monkeypatch.setattr(run.subprocess, "run", fake_run)
     assert study.revision() == "abcdef012345"
     status = [c for c in calls if "status" in c][0]
     assert ":(exclude)doc/*_study.rst" in status
+    # The datasheets and the report that make study writes before the report's own check.
+    assert {":(exclude)doc/study.rst", ":(exclude)doc/datasheets", ":(exclude)tests/cases/datasheets"} <= set(status)
