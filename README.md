@@ -167,6 +167,22 @@ the full adder to tape out at each corner, computed from those figures. Its comp
 section runs cmp42_2 beside two of the kit's fa_2 wired as a 4:2 compressor, walking each
 of cmp42_2's 160 single-input transitions and then 64 vectors drawn with seed 1.
 
+### Datasheets
+
+`make datasheets` (itsel/datasheet.py, also run by `make study`) writes
+doc/datasheets/CELL.rst for every cell from the committed tt and ss Liberty, the built GDS
+and the cell's schematic: function, ports with direction and capacitance, area, sites and
+devices, a picture of the layout drawn by KLayout with the kit's layer properties, the
+truth table and leakage by input state, delay and output transition against load at the
+smallest, middle and largest input slew for every arc (plotted, with a short table), the
+output resistance from the slope of the two largest loads beside the kit's _1 and _2 cells
+of the same function, the switching energy at the middle of each table, and the Liberty
+files that the figures come from. Each picture is a PNG under 100 kB. The inv_4 page's
+input goes to tests/cases/datasheets, and tests/test_datasheet.py builds the page again
+from it and from the kit's Liberty in the PDK and compares it with the committed text; it
+also checks that the case holds the committed Liberty, so a Liberty change shows until
+`make datasheets` runs.
+
 ### Corners
 
 CI characterises and signs off tt (1.80 V, 25 C) and ss (1.60 V, 100 C). `make pvt`
