@@ -414,11 +414,23 @@ def test_leakage_comes_from_the_operating_point_and_not_the_window_end():
     assert point[("Y1", "fall")]["energy"] == pytest.approx(1.8e-15, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("name", ["d1_Y1", "s1_Y2", "d2_Y2", "s2_Y1"])
+@pytest.mark.parametrize("name", ["s1_Y2", "s2_Y1"])
 @pytest.mark.parametrize("value", [0.0, -1e-12])
-def test_a_delay_or_transition_that_is_not_positive_fails(name, value):
-    with pytest.raises(char.CharError, match="delay"):
+def test_a_transition_that_is_not_positive_fails(name, value):
+    with pytest.raises(char.CharError, match="transition"):
         printed_point(**{name: value})
+
+
+# The ramp of 16 ps from 20 to 80 % starts 16 / 0.6 / 2 = 13.33 ps before the input's 50 %.
+@pytest.mark.parametrize("name", ["d1_Y1", "d2_Y2"])
+@pytest.mark.parametrize("value, passes", [(0.0, True), (-1e-12, True), (-13.3e-12, True), (-13.4e-12, False)])
+def test_a_delay_fails_only_before_the_input_ramp_starts(name, value, passes):
+    if passes:
+        assert any(figures["delay"] == value for key, figures in printed_point(**{name: value}).items()
+                   if isinstance(key, tuple))
+    else:
+        with pytest.raises(char.CharError, match="before its input ramp starts"):
+            printed_point(**{name: value})
 
 
 class Recorded(char.Session):
