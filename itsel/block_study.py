@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from .study import revision
+from .study import _table, revision
 
 ROOT = Path(__file__).resolve().parent.parent
 OURS = ROOT / "build" / "block"
@@ -77,14 +77,6 @@ def rows(ours, kit):
     return timing, layout
 
 
-def table(header, body):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + list(body):
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines
-
-
 def report(ours, kit, command, commit):
     timing, layout = rows(ours, kit)
     worst = {corner: (ours["sta"][f"{corner}/spef"], kit["sta"][f"{corner}/spef"]) for corner in CORNERS}
@@ -108,8 +100,7 @@ def report(ours, kit, command, commit):
         "Timing",
         "------",
         "",
-        *table(("Corner", "Our slack (ns)", "Our arrival (ns)", "Kit slack (ns)", "Kit arrival (ns)"), timing),
-        "",
+        *_table(["Corner", "Our slack (ns)", "Our arrival (ns)", "Kit slack (ns)", "Kit arrival (ns)"], timing),
     ]
     for corner in CORNERS:
         mine, theirs = worst[corner]
@@ -117,7 +108,7 @@ def report(ours, kit, command, commit):
                      f"through {path_cells(mine)}. The kit's: {theirs['startpoint']} to "
                      f"{theirs['endpoint']} through {path_cells(theirs)}.")
     lines += ["", "Layout", "------", "",
-              *table(("Figure", "Ours", "Kit's"), layout), ""]
+              *_table(["Figure", "Ours", "Kit's"], layout)]
     faster = [corner for corner in CORNERS if worst[corner][0]["arrival"] < worst[corner][1]["arrival"]]
     ratio = ours["report"]["area"] / kit["report"]["area"]
     verdict = (f"Our block arrives earlier at {' and '.join(faster)}" if faster else

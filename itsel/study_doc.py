@@ -346,10 +346,6 @@ def pending_rows(path=PENDING):
 
 
 # REPORT
-def table(header, rows):
-    return study._table(header, rows)
-
-
 def report(mux, adders, blocks, command, commit):
     corners = [name for name in spice.corners() if name in mux["corners"]]
     if sorted(adders["corners"]) != sorted(mux["corners"]):
@@ -382,7 +378,7 @@ def report(mux, adders, blocks, command, commit):
             ["Full adder"] + [verdicts[c]["full"][0] for c in corners],
             ["Half adder"] + ["ha_2" for _ in corners],
             ["4:2 compressor"] + ["cmp42_2" for _ in corners]]
-    lines += table(["Function"] + corners, rows)
+    lines += study._table(["Function"] + corners, rows)
     for corner in corners:
         lines += [f"- {verdicts[corner]['mux'][1]}", f"- {verdicts[corner]['full'][1]}",
                   f"- {half_adder_text(corner, adders['corners'][corner])}",
@@ -393,13 +389,13 @@ def report(mux, adders, blocks, command, commit):
         title = f"Figures at {corner}"
         lines += [title, "-" * len(title), "",
                   f"Muxes, {MUX_LOAD} fF on Y. Delay is the worst over A and B (data) or S, both edges.", ""]
-        lines += table(["Cell", "Data to Y (ps)", "S to Y (ps)", "Energy (fJ)", "Leakage (nW)", "Area (um2)"],
+        lines += study._table(["Cell", "Data to Y (ps)", "S to Y (ps)", "Energy (fJ)", "Leakage (nW)", "Area (um2)"],
                        mux_rows(mux["corners"][corner]))
         lines += ["Full and half adders, 10 fF on every output.", ""]
-        lines += table(["Cell", "CIN to COUT (ps)", "Worst to SUM (ps)", "Worst to COUT (ps)", "Energy (fJ)",
+        lines += study._table(["Cell", "CIN to COUT (ps)", "Worst to SUM (ps)", "Worst to COUT (ps)", "Energy (fJ)",
                         "Leakage (nW)", "Area (um2)"], adder_rows(adders["corners"][corner], FULL_ADDERS + HALF_ADDERS))
         lines += ["4:2 compressors, 10 fF on every output; the kit's is two fa_2.", ""]
-        lines += table(["Cell", "Worst to SUM (ps)", "Worst to CARRY (ps)", "Worst to COUT (ps)", "Energy (fJ)",
+        lines += study._table(["Cell", "Worst to SUM (ps)", "Worst to CARRY (ps)", "Worst to COUT (ps)", "Energy (fJ)",
                         "Leakage (nW)", "Area (um2)"], compressor_rows(adders["corners"][corner]))
 
     lines += ["Hand arithmetic against silicon", "-------------------------------", "",
@@ -412,7 +408,7 @@ def report(mux, adders, blocks, command, commit):
     for corner in corners:
         entry = mux["corners"][corner]
         lines += [f"At {corner}:", ""]
-        lines += table(["Arc", "Load (fF)", "TG ngspice (ps)", "TG Elmore (ps)", "TG R share", "TS ngspice (ps)",
+        lines += study._table(["Arc", "Load (fF)", "TG ngspice (ps)", "TG Elmore (ps)", "TG R share", "TS ngspice (ps)",
                         "TS Elmore (ps)", "TS R share", "TS/TG ngspice", "TS/TG textbook"],
                        hand_rows(entry, mux["textbook"]))
         summary = hand_summary(entry)
@@ -423,7 +419,7 @@ def report(mux, adders, blocks, command, commit):
                   "resistance shorted (strap, vias and wires), with no diffusion (AD, AS, PD and PS zeroed), and "
                   "with no wire capacitance (the load kept). Diffusion is the walk's own estimate from the "
                   "corner's measured junction capacitance; the ngspice column is the RC run.", ""]
-        lines += table(["Cell", "Arc", "Load (fF)", "ngspice (ps)", "Elmore (ps)", "ngspice less Elmore (ps)",
+        lines += study._table(["Cell", "Arc", "Load (fF)", "ngspice (ps)", "Elmore (ps)", "ngspice less Elmore (ps)",
                         "Wire R adds (ps)", "Diffusion adds (ps)", "Wire C adds (ps)"], parts_rows(entry))
 
     lines += block_section(blocks)
@@ -434,7 +430,7 @@ def report(mux, adders, blocks, command, commit):
               "CI. A pvt file is current while no commit after its run changes the cells, the "
               "characteriser or the configurations. The leakage is the mean cell_leakage_power over every "
               "cell of the file.", ""]
-    lines += table(["Corner", "Conditions", "Liberty", "Run", "State", "Leakage (nW)"], rows)
+    lines += study._table(["Corner", "Conditions", "Liberty", "Run", "State", "Leakage (nW)"], rows)
     known = spice.known_corners()
     counts = junctions()
     for row in rows:
@@ -467,7 +463,7 @@ def block_section(blocks):
             "adder4x8 adds four 8-bit operands through eight 4:2 compressors and a carry-select final "
             "adder. The same generator wrote it in our cells and in the kit's, and both went through the "
             "OpenROAD flow scripts and OpenSTA against a 6.5 ns virtual clock (Block study).", "",
-            *table(["Corner", "Our slack (ns)", "Our arrival (ns)", "Kit slack (ns)", "Kit arrival (ns)"], rows),
+            *study._table(["Corner", "Our slack (ns)", "Our arrival (ns)", "Kit slack (ns)", "Kit arrival (ns)"], rows),
             f"Our block's cells take {ours['report']['area']:.2f} um2 and the kit's {kit['report']['area']:.2f} um2.",
             ""]
 
