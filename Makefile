@@ -1,16 +1,49 @@
-PYTHON ?= python3
 CONFIG := signoff/itsel.toml
+TOOLS := magic netgen klayout ngspice openroad sta yosys signoff
 
-.PHONY: all layout extract liberty verilog views block sta pvt datasheets signoff release study netlist proof test clean
+# MACHINE
+# Checked before any step, so that a missing tool stops make at its first line.
+ifneq ($(MAKECMDGOALS),clean)
+missing := $(strip $(foreach tool,$(TOOLS),$(if $(shell command -v $(tool) 2>/dev/null),,$(tool))))
+$(if $(missing),$(error missing on this machine: $(missing)))
+$(if $(wildcard $(PDK_ROOT)/sky130A),,$(error PDK_ROOT must name the folder that holds sky130A))
+$(if $(wildcard $(FLOW_HOME)/Makefile),,$(error FLOW_HOME must name the flow folder of the OpenROAD flow scripts))
+endif
+
+# PYTHON ENVIRONMENT
+# Every Python step runs in the project's own environment, made from the pins in
+# pyproject.toml. The stamp holds the pins that were installed, so a copy of the project
+# with a newer pyproject.toml but the same pins does not install again.
+SYSTEM_PYTHON ?= $(firstword $(shell command -v python3.11 python3 2>/dev/null))
+ITSEL_VENV ?= $(CURDIR)/.venv
+PYTHON := $(ITSEL_VENV)/bin/python
+STAMP := $(ITSEL_VENV)/itsel-pins.txt
+export PATH := $(ITSEL_VENV)/bin:$(PATH)
+PINS = $(shell $(SYSTEM_PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
+
+.PHONY: all venv layout extract liberty verilog views block sta pvt datasheets signoff release study netlist proof test clean
 
 all: signoff sta
 
-layout:
+venv: $(STAMP)
+
+$(STAMP): pyproject.toml
+	@$(SYSTEM_PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' 2>/dev/null \
+		|| { echo "make: $(or $(SYSTEM_PYTHON),python3) must be Python 3.11" >&2; exit 1; }
+	@if [ -f $@ ] && [ "$$(cat $@)" = "$(PINS)" ]; then touch $@; else \
+		echo "make: installing $(PINS) into $(ITSEL_VENV)"; \
+		$(SYSTEM_PYTHON) -m venv --clear $(ITSEL_VENV) \
+		&& $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PINS) \
+		&& echo "$(PINS)" > $@; fi
+
+# LAYOUT AND EXTRACTION
+layout: venv
 	$(PYTHON) -m itsel.build layout
 
 extract: layout
 	signoff extract $(CONFIG)
 
+# CHARACTERISATION
 # One ngspice job per cell, corner and related pin, as many at once as ITSEL_JOBS or the cores.
 liberty: extract
 	$(PYTHON) -m itsel.char
@@ -26,6 +59,7 @@ views: layout verilog
 	cp build/verilog/*.v verilog/
 	cp build/lib/itsel__tt_025C_1v80.lib build/lib/itsel__ss_100C_1v60.lib lib/
 
+# BLOCK
 # The four-operand adder through the OpenROAD flow scripts, on ITSEL_FLOW_THREADS threads
 # (2 unless set). It reads the committed typical Liberty, so it needs only the layout.
 block: layout
@@ -35,6 +69,14 @@ block: layout
 sta: block
 	$(PYTHON) block/sta.py
 
+# The block's netlist is committed, so a generator change shows as a diff after this step.
+netlist: venv
+	$(PYTHON) block/adder4x8.py
+
+proof: venv
+	$(PYTHON) block/prove.py
+
+# SIGN-OFF
 signoff: layout block verilog
 	signoff run $(CONFIG)
 
@@ -52,39 +94,31 @@ pvt: verilog block
 	cp $(addprefix build/lib/,$(PVT_LIBS)) lib/
 	signoff run signoff/itsel_pvt.toml
 
+# STUDY
 # One page per cell under doc/datasheets from the committed tt and ss Liberty, the layout and
 # the kit's Liberty. The inv_4 page's input goes to tests/cases/datasheets for its test.
 datasheets: layout
-	$(PYTHON) -m itsel.datasheet
+	$(PYTHON) -m itsel.study.datasheet
 
-# Every cell is run from an RC and from a capacitance-only extraction. The capacitance-only
-# netlists are set apart in build/study before the RC ones overwrite build/extracted.
-STUDY_OURS := mux2i_tg_2 mux2i_ts_2 ha_2 fa_mirror_2 fa_tg_2 cmp42_2
+# Every cell of the studies runs from an RC and from a capacitance-only extraction, which
+# goes to build/study/capacitance so that characterisation never reads it.
 STUDY_KIT := sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__ha_1 \
 	sky130_fd_sc_hd__ha_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__fa_2
-study: layout
-	signoff extract signoff/study_c.toml $(STUDY_OURS) $(STUDY_KIT)
-	mkdir -p build/study/capacitance
-	cd build/extracted && cp $(addsuffix .spice,$(STUDY_OURS) $(STUDY_KIT)) ../study/capacitance/
-	signoff extract $(CONFIG) $(STUDY_OURS)
+study: extract
+	$(PYTHON) -m itsel.study.extraction
+	signoff extract build/study/study_c.toml --to build/study/capacitance
+	signoff extract build/study/study_c.toml --to build/study/capacitance $(STUDY_KIT)
 	signoff extract signoff/study.toml $(STUDY_KIT)
-	$(PYTHON) -m itsel.study
-	$(PYTHON) -m itsel.adder_study
+	$(PYTHON) -m itsel.study.mux_study
+	$(PYTHON) -m itsel.study.adder_study
 	$(MAKE) sta
 	bash block/flow.sh --kit
 	$(PYTHON) block/sta.py --kit
-	$(PYTHON) -m itsel.block_study
+	$(PYTHON) -m itsel.study.block_study
 	$(MAKE) datasheets
-	$(PYTHON) -m itsel.study_doc
+	$(PYTHON) -m itsel.study.report
 
-# The block's netlist is committed, so a generator change shows as a diff after this step.
-netlist:
-	$(PYTHON) block/adder4x8.py
-
-proof:
-	$(PYTHON) block/prove.py
-
-test:
+test: venv
 	$(PYTHON) -m pytest -q
 
 clean:

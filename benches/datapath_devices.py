@@ -1,10 +1,8 @@
-"""Counts the MOSFETs of an extracted cell that are not part of its select inverter."""
-
 import argparse
 import os
 import sys
 
-from itsel.elmore import NetlistError, load_netlist, net_of
+from itsel.char.elmore import NetlistError, load_netlist, net_of
 
 
 def datapath_devices(netlist, select_net):
@@ -18,7 +16,7 @@ def datapath_devices(netlist, select_net):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="MOSFETs of an extracted cell outside its select inverter")
     parser.add_argument("--select", required=True, help="output net of the select inverter")
     parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
     args = parser.parse_args(argv)

@@ -1,18 +1,9 @@
-"""Supply current and rail capacitance of a cell with no logic, every other port held low.
-
-The current is taken at the DC operating point with VDD at its full value, and the
-capacitance is the charge that a 1 ns ramp of VDD draws, over the swing. A missing or
-shorted rail shows in one figure or the other, where the current alone reads zero for
-any cell without devices. The current is not read at the end of the transient, where
-the integration leaves a capacitor current of about 1e-19 A in a cell with no device.
-"""
-
 import argparse
 import os
 import sys
 from pathlib import Path
 
-from itsel import spice
+from itsel.char import spice
 
 FIGURES = ("supply_na", "rail_cap_ff")
 
@@ -32,6 +23,8 @@ def deck(header, netlist, cell, ports, vdd):
         "meas tran charge integ i(Vsupply) from=0 to=2n",
         f"let rail_cap_ff = -charge / {vdd} * 1e15",
         spice.echo("rail_cap_ff"),
+        # The current is read at the operating point, because at the transient's end the
+        # integration leaves about 1e-19 A in a cell with no device.
         "op",
         "let supply_na = abs(i(Vsupply)) * 1e9",
         spice.echo("supply_na"),
@@ -42,7 +35,7 @@ def deck(header, netlist, cell, ports, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="supply current and rail capacitance of a cell with no logic")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--ports", required=True, help="port order of the subcircuit, VDD among them")
     args = parser.parse_args(argv)

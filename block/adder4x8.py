@@ -1,8 +1,3 @@
-"""Writes block/adder4x8.v, the four-operand adder netlist of the library's own cells.
-
-With --kit it writes the same structure of the kit's sky130_fd_sc_hd cells.
-"""
-
 import argparse
 import sys
 from pathlib import Path

@@ -21,7 +21,8 @@ if [ "${1:-}" = "--kit" ]; then
 else
     out="$root/build/block"
     platform="$out/platform"
-    cells="mux2i_tg_2 mux2i_ts_2 ha_2 fa_mirror_2 fa_tg_2 cmp42_2 inv_4 buf_8 tiehl tap fill_1 fill_2 fill_4"
+    cells=$(cd "$root" && python3 -m itsel.layout.library)
+    fillers=$(cd "$root" && python3 -m itsel.layout.library --kind fill)
     for cell in $cells; do
         for view in "build/lef/$cell.lef" "build/gds/$cell.gds"; do
             [ -f "$root/$view" ] || { echo "block: $view is missing; run make layout" >&2; exit 1; }
@@ -33,7 +34,8 @@ else
     for file in config.mk make_tracks.tcl fastroute.tcl setRC.tcl rcx_patterns.rules fill.json sky130hd.lyt sky130hd.lyp; do
         cp "$kit/$file" "$platform/"
     done
-    printf '\n# ITSEL\ninclude %s/block/platform.mk\n' "$root" >> "$platform/config.mk"
+    printf '\n# ITSEL\nITSEL_CELLS := %s\nITSEL_FILL_CELLS := %s\ninclude %s/block/platform.mk\n' \
+        "$cells" "$fillers" "$root" >> "$platform/config.mk"
 
     # ONE LEF, SITE FIRST
     lefs="$root/build/lef/itsel_tall.lef"

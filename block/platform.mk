@@ -1,6 +1,7 @@
 ITSEL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
-ITSEL_CELLS := mux2i_tg_2 mux2i_ts_2 ha_2 fa_mirror_2 fa_tg_2 cmp42_2 inv_4 buf_8 \
-	tiehl tap fill_1 fill_2 fill_4
+# block/flow.sh sets ITSEL_CELLS and ITSEL_FILL_CELLS from the library's list above the include.
+$(if $(strip $(ITSEL_CELLS)),,$(error ITSEL_CELLS is empty: run the flow through block/flow.sh))
+$(if $(strip $(ITSEL_FILL_CELLS)),,$(error ITSEL_FILL_CELLS is empty: run the flow through block/flow.sh))
 
 # LIBRARY
 export TECH_LEF = $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
@@ -12,7 +13,7 @@ export GDS_FILES = $(foreach cell,$(ITSEL_CELLS),$(ITSEL_ROOT)/build/gds/$(cell)
 export PLACE_SITE = itsel_tall
 export TAP_CELL_NAME = tap
 export TAPCELL_TCL = $(ITSEL_ROOT)/block/tapcell.tcl
-export FILL_CELLS = fill_1 fill_2 fill_4
+export FILL_CELLS = $(ITSEL_FILL_CELLS)
 export TIEHI_CELL_AND_PORT = tiehl HI
 export TIELO_CELL_AND_PORT = tiehl LO
 export MIN_BUF_CELL_AND_PORTS = buf_8 A X

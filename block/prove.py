@@ -1,9 +1,3 @@
-"""Proves with yosys that block/adder4x8.v computes S = A + B + C + D.
-
-yosys reads the cells' functions from the library's typical-corner Liberty, so the proof
-is of the netlist with the functions that timing and the flow see.
-"""
-
 import argparse
 import re
 import shutil

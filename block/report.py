@@ -1,6 +1,5 @@
-"""Reads the block flow's logs and results back, and fails where the flow changed the netlist."""
-
 import argparse
+import functools
 import json
 import os
 import re
@@ -11,19 +10,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from itsel.netlist import NetlistError, read          # noqa: E402
-from itsel.run import revision                       # noqa: E402
+from itsel.char.netlist import NetlistError, read          # noqa: E402
+from itsel.char.run import revision                       # noqa: E402
+from itsel.layout.library import cells                     # noqa: E402
 
 FLOW = ROOT / "build" / "block"
 WRITTEN = ROOT / "block" / "adder4x8.v"
 TAP = "tap"
 KIT_FLOW = ROOT / "build" / "block_kit"
 KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-ASIDE = (TAP, "fill_1", "fill_2", "fill_4", KIT_TAP,  # cells that the flow adds
-         *(f"sky130_fd_sc_hd__fill_{width}" for width in (1, 2, 4, 8)))
+KIT_ASIDE = (KIT_TAP, *(f"sky130_fd_sc_hd__fill_{width}" for width in (1, 2, 4, 8)))
 STAGES = "sky130hd/adder4x8/base"
 AREA_TOLERANCE = 0.01                                # um2, between our sum and the flow's
-
 REMOVED = re.compile(r"^Removed (\d+) unused instances and (\d+) unused nets\.$", re.M)
 NO_SETUP_REPAIR = "[INFO RSZ-0098] No setup violations found"
 REPAIR_HEADER = re.compile(r"^Iteration \| +Area +\| +Resized \| +Buffers \| +Nets repaired \| +Remaining$", re.M)
@@ -36,6 +34,12 @@ SITE = re.compile(r"^SITE (\S+)$(.*?)^END \1$", re.M | re.S)
 CORE_SITE = re.compile(r"^ +CLASS CORE ;$", re.M)
 SITE_SIZE = re.compile(r"^ +SIZE ([\d.]+) BY ([\d.]+) ;$", re.M)
 MACRO = re.compile(r"^MACRO (\S+)$.*?^  SIZE +([\d.]+) BY +([\d.]+) ;$", re.M | re.S)
+
+
+# The cells that the flow adds: our taps and fillers, and the kit's.
+@functools.cache
+def aside():
+    return (*(name for name, cell in cells().items() if cell.kind in ("tap", "fill")), *KIT_ASIDE)
 
 
 class ReportError(RuntimeError):
@@ -108,7 +112,7 @@ def connections(netlist):
     The ties are compared as well: the flow's tie repair is off, so they stay as written.
     """
     return {instance.name: (instance.cell, {pin: net for pin, net in instance.pins.items() if net is not None})
-            for instance in netlist.instances if instance.cell not in ASIDE}
+            for instance in netlist.instances if instance.cell not in aside()}
 
 
 def netlist_differences(written, final):
@@ -226,7 +230,7 @@ def summary(flow=FLOW, seconds=None, threads=None, written=WRITTEN, lefs=None, t
                           f"flow's {flow_core:.2f} um2")
     placed = placed_cells(text_of(results / "6_final.def"))
     taps = placed.get(tap, 0)
-    fillers = sum(count for cell, count in placed.items() if cell in ASIDE and cell != tap)
+    fillers = sum(count for cell, count in placed.items() if cell in aside() and cell != tap)
     drc = metric(logs / "5_2_route.json", "detailedroute__route__drc_errors")
     loads = electrical(logs / "6_report.json")
     violations = antenna(text_of(logs / "5_2_route.log"))

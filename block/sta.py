@@ -1,5 +1,3 @@
-"""Times the routed block with OpenSTA at tt and ss, with the flow's SPEF and with ideal wires."""
-
 import argparse
 import json
 import os
@@ -12,8 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from itsel.netlist import NetlistError, read        # noqa: E402
-from itsel.timing import (AGREE, TimingError, electrical, path_from_tables, read_liberty,  # noqa: E402
+from itsel.char.netlist import NetlistError, read        # noqa: E402
+from itsel.char.timing import (AGREE, TimingError, electrical, path_from_tables, read_liberty,  # noqa: E402
                           read_report, worst_slack)
 
 FLOW = ROOT / "build" / "block"

@@ -28,20 +28,20 @@ Review of the plan
      - _2 follows the kit's convention (nfet 1.3 um, pfet 2.0 um per stack position),
        every mux data-path device is one finger, and the template height is the fewest
        tracks that hold them (17).
-     - tests/test_mux_fingers.py; lvs of mux2i_ts_2 in every `signoff run`
+     - tests/layout/test_mux_fingers.py; lvs of mux2i_ts_2 in every `signoff run`
    * - R2
      - One (cmp42_2, ss) job over every sensitising side state is 40 minutes to 5 hours
        on one core.
      - high
      - Jobs per (cell, corner, related pin), one transient for both edges, side states
        pruned at the table corners, a count budget (see P1 for its new value).
-     - tests/test_char.py (the planned library's count against the budget); `make
+     - tests/char/test_char.py (the planned library's count against the budget); `make
        liberty` prints transients and seconds per job
    * - R3
      - A .control loop that keeps every plot needs 68 GB for 7,200 transients.
      - high
      - `destroy all` after each run, only pins and supply currents saved.
-     - tests/test_char.py (50 transients of one arc, ngspice's resident size flat)
+     - tests/char/test_char.py (50 transients of one arc, ngspice's resident size flat)
    * - R4
      - Layout and Liberty steps wrote into the committed views, so [[rebuilt]] compared
        a file with itself.
@@ -55,27 +55,27 @@ Review of the plan
        of 12, 17 and 16.
      - medium
      - Textbook mode counts per diffusion island, as amended by P2.
-     - tests/test_elmore.py (unit-sized netlists of both forms give 12/12 and 17/16)
+     - tests/char/test_elmore.py (unit-sized netlists of both forms give 12/12 and 17/16)
    * - R6
      - On extracted netlists the walk saw only diffusion, so the strap had no
        capacitance and its resistors split N1.
      - medium
      - Extracted mode reads R and C elements and turns AD, AS, PD and PS into farads,
        as amended by P2.
-     - tests/test_elmore.py (strap capacitors doubled raise the delay; the strap
+     - tests/char/test_elmore.py (strap capacitors doubled raise the delay; the strap
        resistor removed gives the tristate result)
    * - R7
      - Timing-driven placement removes the buf_8 on the select net and port buffering
        adds 42 buf_8.
      - medium
      - Every instance dont_touch, DONT_BUFFER_PORTS = 1, GPL_TIMING_DRIVEN = 0.
-     - tests/test_block_flow.py (the final netlist against block/adder4x8.v, and a moved
+     - tests/block/test_block_flow.py (the final netlist against block/adder4x8.v, and a moved
        pin, a resized cell, an added buffer and a missing instance found)
    * - R8
      - A 5.0 ns clock leaves about -0.8 ns of slack for the kit's cells at ss.
      - medium
      - A 6.5 ns virtual clock, with the same block in the kit's cells reported beside it.
-     - tests/test_block_timing.py (slack at tt and ss), tests/test_timing.py (the reader),
+     - tests/block/test_block_timing.py (slack at tt and ss), tests/char/test_timing.py (the reader),
        doc/block_study.rst (the kit's block)
    * - R9
      - A 1 to 120 fF load axis overshoots the block's loads tenfold, and 0 ps port
@@ -83,7 +83,7 @@ Review of the plan
      - low
      - Slews 5 to 500 ps, loads 0.25 to 20 fF times the drive, port slews and loads in
        the SDC.
-     - tests/test_timing.py (port slews and loads inside every table they reach); block/sta.py
+     - tests/char/test_timing.py (port slews and loads inside every table they reach); block/sta.py
        fails on a slew or load outside its cell's tables on the worst path
    * - R10
      - 13 row cells in both flips make 676 junctions, beyond the 500 of an ordinary run.
@@ -103,7 +103,7 @@ Second review of the plan
 -------------------------
 
 These cases were found by reading the plan. Each held when its numbers were worked
-again. The fixes are written into the changed plan (Architecture changes), and the
+again. The fixes are written into the changed plan (Architecture), and the
 characteriser and the Elmore walk were built with them.
 
 .. list-table::
@@ -122,7 +122,7 @@ characteriser and the Elmore walk were built with them.
      - A count budget set from the side-state rule (see C1), 20 minutes for
        characterisation on 2 cores at 0.6 s a transient, 4 minutes of the 60 left
        unallocated.
-     - tests/test_char.py (count); `make liberty` prints seconds per job
+     - tests/char/test_char.py (count); `make liberty` prints seconds per job
    * - P2
      - Textbook mode counts the strapped N1, reached by four devices, as 12C, so the
        strapped form gives 15RC, not 12RC. In extracted mode the strap and the two
@@ -130,20 +130,20 @@ characteriser and the Elmore walk were built with them.
      - high
      - Count each diffusion island before joining strapped islands, and solve the
        conductance matrix of the whole network for the first moment.
-     - tests/test_elmore.py (unit cases and a hand-solved loop)
+     - tests/char/test_elmore.py (unit cases and a hand-solved loop)
    * - P3
      - With one slowest side state per arc, fa_mirror_2 A to COUT takes its rise from
        one state and its fall from another, so one edge in Liberty is optimistic.
      - medium
      - The slowest state is chosen per output edge, and where the table corners
        disagree every such state runs the full table and the larger value is kept.
-     - tests/test_char.py (unequal side-state delays in both orders, a corner just past
+     - tests/char/test_char.py (unequal side-state delays in both orders, a corner just past
        and just inside the 2% margin, the larger value kept at every point)
 
 Review of the architecture changes
 ----------------------------------
 
-The changes (Architecture changes) went through the same review, with only the
+The changes (Architecture) went through the same review, with only the
 requirements, the plan and the changes to work from. Its check of the vertical stack,
 rails, taps and mux columns against the kit's rules found no fault.
 
@@ -166,7 +166,7 @@ rails, taps and mux columns against the kit's rules found no fault.
        than 2%. The budgets come from that rule's worst case: 900 for cmp42_2 and 2,000
        for the library a corner, 20 minutes at 0.6 s a transient, with signoff's share
        cut to 16 minutes.
-     - tests/test_char.py (the planned cells' count, and a cell and a library just past
+     - tests/char/test_char.py (the planned cells' count, and a cell and a library just past
        their budgets)
    * - C2
      - Y's n side joins exactly two nfets in series, like the strapped N1, so "an island
@@ -175,7 +175,7 @@ rails, taps and mux columns against the kit's rules found no fault.
      - medium
      - An island counts once only on a net that is no port or rail, and the delay is the
        first moment of the whole conducting network.
-     - tests/test_elmore.py (Y drawn as an n island and a p island joined by a wire)
+     - tests/char/test_elmore.py (Y drawn as an n island and a p island joined by a wire)
 
 Review of the simulation settings and study netlists
 ----------------------------------------------------
@@ -200,14 +200,14 @@ the CI time sound.
      - medium
      - gmin and the temperature are `.option` and `.temp` lines of each deck, and only
        alterparam, reset, tran, meas and destroy go through the pipe.
-     - tests/test_char.py (one leakage state before and after a reset)
+     - tests/char/test_char.py (one leakage state before and after a reset)
    * - D2
      - The capacitance-only extraction writes build/extracted, so a later `make liberty`
        would characterise it about 10% fast and fail arcs.
      - medium
      - `make study` copies the capacitance-only netlists into build/study and extracts
        RC again before anything reads build/extracted.
-     - tests/test_char.py (the netlists that characterisation reads hold resistors)
+     - tests/char/test_char.py (the netlists that characterisation reads hold resistors)
    * - D3
      - The adders would still set our RC netlists beside the kit's capacitance-only fa_1
        and ha_1.
@@ -215,7 +215,7 @@ the CI time sound.
      - The case rested on O3's wrong claim. The kit's cells are extracted with RC like
        ours, and the capacitance-only runs of both stay as a column.
      - `make study` (the study refuses an RC netlist without resistors and a
-       capacitance-only one with them); tests/test_study_report.py
+       capacitance-only one with them); tests/study/test_study_report.py
    * - D4
      - Our pfets are standard threshold and twice as wide as mux2i_1's hvt pfets, so
        delay and leakage differences come from the devices as much as the topology.
@@ -231,7 +231,7 @@ the CI time sound.
        the floor.
      - signoff/itsel_pvt.toml includes signoff/itsel.toml; doc/study.rst states the floor
        per junction beside each cold corner and counts the states near it
-       (tests/test_study_doc.py)
+       (tests/study/test_study_doc.py)
 
 Found in our own runs
 ---------------------
@@ -254,14 +254,14 @@ Found in our own runs
      - medium
      - Switches set every inner net before each edge to its voltage at the operating
        point of the edge's start vector (Input history, transitions and settling).
-     - tests/test_history.py (the tt table at that point against an independent run that
+     - tests/char/test_history.py (the tt table at that point against an independent run that
        lets B fall first, within 2%; the voltages that the switches set)
    * - O2
      - S, A and B of the mux pair miss the kit's li1 grid by 0.21 to 0.23 um, because
        the 0.69 um step beside the A gate flips the parity of every column after it.
      - low
      - None yet. Putting every pin on the grid needs a tenth site.
-     - tests/test_lef.py, listed as misses on signoff/pending
+     - tests/layout/test_lef.py, listed as misses on signoff/pending
    * - O3
      - The pending list held a 'tool:' row saying that `signoff extract` writes the kit's
        cells with capacitance only. A configuration with a `[[cell]]` entry of the kit
@@ -273,7 +273,7 @@ Found in our own runs
      - signoff/study.toml extracts sky130_fd_sc_hd__mux2i_1, mux2i_2, fa_1, fa_2 and ha_1
        with RC. The tool row is gone, and the capacitance-only runs of our cells and the
        kit's stay as the Wire R column.
-     - `make study` (doc/mux_study.rst); tests/test_study_report.py
+     - `make study` (doc/mux_study.rst); tests/study/test_study_report.py
    * - O4
      - mux2i_tg_2 S to Y fall at 500 ps and 0.5 fF, tt: with A high and B low (S rising)
        the fall transition is 72.5 ps, with A low and B high (S falling) the delay is
@@ -283,8 +283,8 @@ Found in our own runs
      - The transition at each point is the slowest of the states run there, and a
        screened state whose transition leads by more than 2% runs the full table. The
        table now gives 72.8 ps, inside signoff's range of 41.7 to 72.7 ps.
-     - tests/test_history.py (the table against independent runs of both states);
-       tests/test_char.py (the transition from the other state, a leader just past and
+     - tests/char/test_history.py (the table against independent runs of both states);
+       tests/char/test_char.py (the transition from the other state, a leader just past and
        just inside the margin)
    * - O5
      - The window after each edge was fixed, and leakage was read as the supply current
@@ -296,8 +296,8 @@ Found in our own runs
        every output within 1% of its rail and a tail that carries at most 1% of the
        switching charge or 0.05 fC, or it runs again twice as long, at most twice, and
        fails after that.
-     - tests/test_history.py (a slow stage that settles in the second window and one that
-       never does, the bounds just inside and just past); tests/test_char.py (leakage
+     - tests/char/test_history.py (a slow stage that settles in the second window and one that
+       never does, the bounds just inside and just past); tests/char/test_char.py (leakage
        from the operating point, a tail just past the bound)
    * - O6
      - cmp42_2's first full characterisation took 5.5 to 5.9 s a transient (tt and ss,
@@ -310,7 +310,7 @@ Found in our own runs
        0.25, up to 50 ps. Values change by `alter` with no `reset`. States alike within 1%
        at the first screened corner share the other three (Characterisation budget and
        side states).
-     - tests/test_char.py (the smallest point of ha_2, fa_mirror_2 and cmp42_2 against a
+     - tests/char/test_char.py (the smallest point of ha_2, fa_mirror_2 and cmp42_2 against a
        0.5 ps run; classes just inside and just past the share); the CI step times in
        each landing's notes
    * - O7
@@ -323,13 +323,13 @@ Found in our own runs
      - A delay is refused only where the output's 50 % would come before the input ramp
        starts; the transition must stay above zero. The three model notices pass the
        output check, as Eta0's does.
-     - tests/test_char.py (a delay just short of and just past the ramp's start; each
+     - tests/char/test_char.py (a delay just short of and just past the ramp's start; each
        notice and its altered forms)
 
 Review of the characteriser's input history and settling
 --------------------------------------------------------
 
-The changes to input history, transitions and settling (Architecture changes) and to
+The changes to input history, transitions and settling (Architecture) and to
 the study's netlists went through the same review, with only the requirements, the
 plan and the changes to work from. The reviewer ran schematic-level decks of the
 mirror adder and the tristate mux at tt and ss. It found the switch, the energy and the
@@ -354,7 +354,7 @@ the tristate mux.
      - high
      - Every inner net starts at its operating-point voltage. Slower histories than the
        operating point are left out of the tables and named in the architecture notes.
-     - tests/test_history.py (the voltages set on mux2i_ts_2); signoff's arcs check on
+     - tests/char/test_history.py (the voltages set on mux2i_ts_2); signoff's arcs check on
        fa_mirror_2 once it is characterised
    * - V2
      - The budget planned one full table per output arc and edge, while added states had
@@ -364,7 +364,7 @@ the tristate mux.
      - Added states fill the room that the plan counts, largest lead first, and a lead
        without room is printed and kept in the results. A retry counts by its window's
        multiple, and a run past a budget fails.
-     - tests/test_char.py (leads in both orders, the smallest left out; a cell and a
+     - tests/char/test_char.py (leads in both orders, the smallest left out; a cell and a
        library one transient past their budgets)
    * - V3
      - Three-state outputs (demux4_tg_2): the second edge of a transient would enable an
@@ -379,7 +379,7 @@ the tristate mux.
        which the next `make liberty` would characterise 9 to 14% fast.
      - low
      - The characteriser refuses a netlist with no resistor.
-     - tests/test_history.py (a capacitance-only netlist is refused)
+     - tests/char/test_history.py (a capacitance-only netlist is refused)
    * - V5
      - The study sets our ha_2 only beside the kit's ha_1, of half its drive.
      - low
@@ -409,7 +409,7 @@ energy move 1% or less over five orders) and the energy of glitches sound.
        held.
      - high
      - The largest step follows the load per unit of drive, 3 ps at the smallest loads.
-     - tests/test_char.py (the smallest point of ha_2 at tt and fa_mirror_2 at tt and ss
+     - tests/char/test_char.py (the smallest point of ha_2 at tt and fa_mirror_2 at tt and ss
        within 1% or 0.2 ps of a run whose largest step is 0.5 ps, in delay and slew)
    * - W2
      - By the budget's own count the planned library is 1,916 transients a corner, and at
@@ -427,7 +427,7 @@ energy move 1% or less over five orders) and the energy of glitches sound.
      - high
      - The bench compares every window with the function for our cells too, and the study
        names any vector that the walk left out.
-     - tests/test_adder_study.py (a walk without 010 is named); tests/test_adder_bench.py
+     - tests/study/test_adder_study.py (a walk without 010 is named); tests/study/test_adder_bench.py
        (the vectors applied)
    * - W4
      - The 2 ns window was never checked. The kit's fa_1 at ss settles at about 1.8 ns,
@@ -435,14 +435,14 @@ energy move 1% or less over five orders) and the energy of glitches sound.
        window.
      - low
      - 3 ns a vector, and every window must end with each output within 1% of its rail.
-     - tests/test_adder_bench.py (an output just past 1% fails)
+     - tests/study/test_adder_bench.py (an output just past 1% fails)
    * - W5
      - The hand energy check catches a factor of 2 only where an output rises. Where none
        changes the ratio was 0.62, or the hand figure 0 against about 1 fJ.
      - low
      - The check is taken where CIN rises and only SUM rises into its 10 fF, within 0.75 to
        1.35. The kit's body pins are on the measured supply.
-     - tests/test_adder_study.py (fa_mirror_2 from its extraction); tests/test_adder_bench.py
+     - tests/study/test_adder_study.py (fa_mirror_2 from its extraction); tests/study/test_adder_bench.py
        (the half-adder case, and the body pins mapped to the supply)
 
 Review of the compressor and the characteriser's point choice
@@ -481,7 +481,7 @@ than 1.24% below the slowest of the 16 states (X2, SUM fall at (1, 3), 291.4 ps 
      - high
      - Each output must equal the edge's supply energy, and the sum is asserted as the
        double count that it is.
-     - tests/test_fa_mirror.py
+     - tests/layout/test_fa_mirror.py
    * - X3
      - OpenSTA's internal power charges each output the related pin's energy at that
        output's own toggle rate, so an edge that moves three outputs of cmp42_2 is counted
@@ -510,7 +510,7 @@ than 1.24% below the slowest of the 16 states (X2, SUM fall at (1, 3), 291.4 ps 
        characterisation past CI's hour (O6). A lead past 5% runs while the point has
        room, after the characterisation for the compressor's landing left out a predicted
        lead of 43.7% (X1 to CARRY rise at (3, 0), ss).
-     - tests/test_char.py (a lead just past and just short of 5% and of 2%, and leads that
+     - tests/char/test_char.py (a lead just past and just short of 5% and of 2%, and leads that
        fill the room largest first); the leads still left out are printed and kept in
        build/char
    * - X6
@@ -520,7 +520,7 @@ than 1.24% below the slowest of the 16 states (X2, SUM fall at (1, 3), 291.4 ps 
      - low
      - With the quiet stretches at 50 ps steps the margin costs little, so it stays at
        1.5 ns.
-     - none beyond the settling tests of tests/test_history.py
+     - none beyond the settling tests of tests/char/test_history.py
 
 Review of the row cells and antenna data
 ----------------------------------------
@@ -565,7 +565,7 @@ reading of shorts and leaks held.
      - low
      - The block's flow runs OpenROAD's antenna check after detailed routing, and
        block/report.py reads its counts.
-     - tests/test_block_flow.py (no antenna violation on the routed block; refusals of a
+     - tests/block/test_block_flow.py (no antenna violation on the routed block; refusals of a
        missing or garbled count)
    * - R4
      - fill_1's schematic said "site1" and ended with `.ENDS fill_`, and the committed LEF
@@ -577,7 +577,7 @@ reading of shorts and leaks held.
 Review of the block
 -------------------
 
-The block's netlist, flow and flow report (Architecture changes, Block) went through the
+The block's netlist, flow and flow report (Architecture, Block) went through the
 same review, with the requirements, the plan and the changes to work from. The reviewer
 routed the block twice on 2 threads and timed it with OpenSTA at tt and ss. Every load and
 slew lay inside its cell's tables with and without SPEF (the heaviest output 26.8 fF of
@@ -599,7 +599,7 @@ with 0.18 mV of drop, every cell lies within 2.3 um of its own tap strip, and th
        and the old hand area (1733.54 against 1807.98 um2), so `make test` failed.
      - high
      - Tests expect 37 instances and five buf_8 in the hand area.
-     - tests/test_block_flow.py
+     - tests/block/test_block_flow.py
    * - B2
      - Nothing read loads against max_capacitance: every net is dont_touch, so
        repair_design skips an overloaded net and its zero row says nothing. The netlist
@@ -609,13 +609,13 @@ with 0.18 mV of drop, every cell lies within 2.3 um of its own tap strip, and th
      - block/report.py fails on a nonzero or missing max capacitance or max slew count
        in the flow's final report, and the timing run reports the worst pin of both
        checks at tt and ss.
-     - tests/test_block_flow.py (counts of 4, 1 and a missing key refused)
+     - tests/block/test_block_flow.py (counts of 4, 1 and a missing key refused)
    * - B3
      - The plan runs the block right after the layout, but `make` ran it after
        characterisation, so a characterisation failure kept the routed block from CI.
      - medium
      - `signoff: layout block verilog`.
-     - tests/test_block_flow.py (`make -n signoff` lists the flow before the
+     - tests/block/test_block_flow.py (`make -n signoff` lists the flow before the
        characteriser)
    * - B4
      - block/flow.sh empties build/block, which held the proof's log.
@@ -633,7 +633,7 @@ with 0.18 mV of drop, every cell lies within 2.3 um of its own tap strip, and th
 Review of the corners, the report and the datasheets
 ----------------------------------------------------
 
-The pvt configuration, the study report and the datasheets (Architecture changes,
+The pvt configuration, the study report and the datasheets (Architecture,
 Corners, report and datasheets) went through the same review. The reviewer recomputed
 the mux verdict from the study's results (tt: 156.8 against 213.0 ps, ss: 206.0 against
 272.4 ps), the R share (equal total capacitance in the C-only and RC netlists), inv_4's
@@ -666,7 +666,7 @@ comparable points, the five Liberty file names and the pvt configuration's inher
        the one its first line names changes the cells, the characteriser or the
        configurations, when that commit is not in the history, or when the file is not
        committed.
-     - tests/test_study_doc.py (every state, with a stand-in git)
+     - tests/study/test_study_doc.py (every state, with a stand-in git)
    * - C3
      - The cold-corner sentence put gmin from each node to ground and said that it raises
        a state by about a third. gmin sits across each pn junction; at tt at -40 C a
@@ -674,7 +674,7 @@ comparable points, the five Liberty file names and the pvt configuration's inher
      - medium
      - The report gives the floor per reversed junction and counts each cold file's
        leakage states within ten times their cell's floor (two junctions a device).
-     - tests/test_study_doc.py (just past ten floors, the lowest in both orders)
+     - tests/study/test_study_doc.py (just past ten floors, the lowest in both orders)
    * - C4
      - The hand-arithmetic section gave only the resistive share and said that diffusion
        could not be parted.
@@ -682,7 +682,7 @@ comparable points, the five Liberty file names and the pvt configuration's inher
      - The extracted walk is run again with the wire resistance shorted, the diffusion
        zeroed and the wire capacitance removed, and what each adds is given beside
        ngspice less Elmore.
-     - tests/test_study_doc.py (each part adds delay on the case netlist)
+     - tests/study/test_study_doc.py (each part adds delay on the case netlist)
    * - C5
      - With the pvt Liberty committed, nothing said that the studies have no figure at the
        pvt corners, and two pending rows contradicted the report.
@@ -694,7 +694,7 @@ comparable points, the five Liberty file names and the pvt configuration's inher
      - A Liberty change without `make datasheets` left every page behind while CI passed.
      - medium
      - The datasheet test checks that its case holds the committed Liberty.
-     - tests/test_datasheet.py
+     - tests/study/test_datasheet.py
    * - C7
      - The pages were not committed, so the datasheet tests failed on a clean checkout.
      - high

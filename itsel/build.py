@@ -1,14 +1,12 @@
-"""Builds the views of every cell under build/."""
-
 import argparse
 import json
 import sys
 from pathlib import Path
 
-from . import lef
-from .gds import write_gds
-from .library import ROOT, cells
-from .views import verilog
+from .char.verilog import verilog
+from .layout import lef
+from .layout.gds import write_gds
+from .layout.library import ROOT, cells
 
 BUILD = ROOT / "build"
 LEF_CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}   # every other kind is CORE

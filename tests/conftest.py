@@ -10,13 +10,13 @@ sys.path.insert(0, str(ROOT))
 
 @pytest.fixture(scope="session")
 def library():
-    from itsel.library import cells
+    from itsel.layout.library import cells
     return cells()
 
 
 @pytest.fixture(scope="session")
 def mux_gds(tmp_path_factory, library):
-    from itsel.gds import write_gds
+    from itsel.layout.gds import write_gds
     folder = tmp_path_factory.mktemp("gds")
     return {name: write_gds(library[name].draw(), folder / f"{name}.gds")
             for name in ("mux2i_tg_2", "mux2i_ts_2", "tap")}

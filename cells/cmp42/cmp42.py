@@ -1,8 +1,6 @@
-"""Transmission-gate 4:2 compressor: three XOR muxes and three select muxes in the full adder's style."""
-
-from itsel.draw import CellLayout, draw_columns, grid_column, grid_pin, wire
-from itsel.gds import cell_width
-from itsel.library import Cell
+from itsel.layout.draw import CellLayout, draw_columns, grid_column, grid_pin, wire
+from itsel.layout.gds import cell_width
+from itsel.layout.library import Cell
 
 # TOPOLOGY
 # Q = X3 ? X4N : X4 and R = X2 ? X1N : X1, RN restores R, T = Q ? RN : R, and then

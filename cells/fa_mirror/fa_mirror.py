@@ -1,8 +1,6 @@
-"""Mirror full adder: inverted carry and sum stages with an output inverter on each."""
-
-from itsel.draw import CellLayout
-from itsel.gds import cell_width
-from itsel.library import Cell
+from itsel.layout.draw import CellLayout
+from itsel.layout.gds import cell_width
+from itsel.layout.library import Cell
 
 PORTS = (("A", "input"), ("B", "input"), ("CIN", "input"), ("SUM", "output"), ("COUT", "output"))
 FUNCTION = {"SUM": "A ^ B ^ CIN", "COUT": "(A & B) | (A & CIN) | (B & CIN)"}
@@ -170,4 +168,5 @@ def draw():
     return cell
 
 
-CELLS = {"fa_mirror_2": Cell(ports=PORTS, function=FUNCTION, draw=draw)}
+CELLS = {"fa_mirror_2": Cell(ports=PORTS, function=FUNCTION, draw=draw,
+                              kit=("fa", {"A": "A", "B": "B", "CIN": "CIN", "SUM": "SUM", "COUT": "COUT"}))}

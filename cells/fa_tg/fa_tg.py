@@ -1,8 +1,6 @@
-"""Transmission-gate full adder: an XOR mux and two select muxes in the mux pair's style."""
-
-from itsel.draw import CellLayout, draw_columns, grid_column, grid_pin, wire
-from itsel.gds import cell_width
-from itsel.library import Cell
+from itsel.layout.draw import CellLayout, draw_columns, grid_column, grid_pin, wire
+from itsel.layout.gds import cell_width
+from itsel.layout.library import Cell
 
 # TOPOLOGY
 # P = B ? AN : A, YS = P ? CIN : CINN and YC = P ? CINN : AN, each mux with its own
@@ -152,4 +150,5 @@ def draw():
     return cell
 
 
-CELLS = {"fa_tg_2": Cell(ports=PORTS, function=FUNCTION, draw=draw)}
+CELLS = {"fa_tg_2": Cell(ports=PORTS, function=FUNCTION, draw=draw,
+                          kit=("fa", {"A": "A", "B": "B", "CIN": "CIN", "SUM": "SUM", "COUT": "COUT"}))}

@@ -1,7 +1,5 @@
-"""Fillers of one, two and four sites: the template's rails, wells and taps."""
-
-from itsel.draw import CellLayout
-from itsel.library import Cell
+from itsel.layout.draw import CellLayout
+from itsel.layout.library import Cell
 
 SITES = (1, 2, 4)
 

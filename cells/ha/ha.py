@@ -1,8 +1,6 @@
-"""Half adder, SUM = A ^ B and COUT = A & B, drawn in the tall template."""
-
-from itsel.draw import CellLayout
-from itsel.gds import cell_width
-from itsel.library import Cell
+from itsel.layout.draw import CellLayout
+from itsel.layout.gds import cell_width
+from itsel.layout.library import Cell
 
 # TOPOLOGY
 # A NAND2 of A and B drives the COUT inverter and the NAND input of an OAI21, which gives
@@ -156,4 +154,5 @@ def rail_contact(cell, x, row, edge):
         cell.rect("li", x - half_li, high, x + half_li, t.height, "VDD")
 
 
-CELLS = {"ha_2": Cell(ports=PORTS, function=FUNCTION, draw=draw)}
+CELLS = {"ha_2": Cell(ports=PORTS, function=FUNCTION, draw=draw,
+                     kit=("ha", {"A": "A", "B": "B", "SUM": "SUM", "COUT": "COUT"}))}

@@ -1,8 +1,6 @@
-"""Row inverter and select buffer, built from inverter fingers on one diffusion strip."""
-
-from itsel.draw import CellLayout
-from itsel.gds import cell_width
-from itsel.library import Cell
+from itsel.layout.draw import CellLayout
+from itsel.layout.gds import cell_width
+from itsel.layout.library import Cell
 
 # FINGERS
 # Every finger is nfet 1.3 um and pfet 2.0 um, the kit's _1 widths (0.65 um, 1.0 um) times
@@ -30,6 +28,7 @@ STAGES = {
 }
 PORTS = {"inv_4": (("A", "input"), ("Y", "output")), "buf_8": (("A", "input"), ("X", "output"))}
 FUNCTION = {"inv_4": {"Y": "!A"}, "buf_8": {"X": "A"}}
+KIT = {"inv_4": ("inv", {"A": "A", "Y": "Y"}), "buf_8": ("buf", {"A": "A", "X": "X"})}
 
 PIN_LEFT = 0.145                                     # holds a contact on the li1 grid column at 0.23
 
@@ -101,5 +100,5 @@ def draw(name):
     return cell
 
 
-CELLS = {name: Cell(ports=PORTS[name], function=FUNCTION[name], draw=lambda name=name: draw(name))
+CELLS = {name: Cell(ports=PORTS[name], function=FUNCTION[name], draw=lambda name=name: draw(name), kit=KIT[name])
          for name in STAGES}

@@ -1,8 +1,6 @@
-"""Inverting 2:1 mux, transmission-gate and tristate forms from one layout."""
-
-from itsel.draw import CellLayout
-from itsel.gds import cell_width
-from itsel.library import Cell
+from itsel.layout.draw import CellLayout
+from itsel.layout.gds import cell_width
+from itsel.layout.library import Cell
 
 PORTS = (("A", "input"), ("B", "input"), ("S", "input"), ("Y", "output"))
 FUNCTION = {"Y": "!((S & A) | (!S & B))"}
@@ -94,7 +92,10 @@ def draw(name, strap):
     return cell
 
 
+# The kit's mux2i passes A1 when S is high, which is our A.
+KIT = ("mux2i", {"A1": "A", "A0": "B", "S": "S", "Y": "Y"})
+
 CELLS = {
-    "mux2i_tg_2": Cell(ports=PORTS, function=FUNCTION, draw=lambda: draw("mux2i_tg_2", True)),
-    "mux2i_ts_2": Cell(ports=PORTS, function=FUNCTION, draw=lambda: draw("mux2i_ts_2", False)),
+    "mux2i_tg_2": Cell(ports=PORTS, function=FUNCTION, draw=lambda: draw("mux2i_tg_2", True), kit=KIT),
+    "mux2i_ts_2": Cell(ports=PORTS, function=FUNCTION, draw=lambda: draw("mux2i_ts_2", False), kit=KIT),
 }

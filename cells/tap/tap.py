@@ -1,7 +1,5 @@
-"""Well tap: the template's tap strips under both rails, one site wide."""
-
-from itsel.draw import CellLayout
-from itsel.library import Cell
+from itsel.layout.draw import CellLayout
+from itsel.layout.library import Cell
 
 
 def draw():

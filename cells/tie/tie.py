@@ -1,8 +1,6 @@
-"""Tie cell: HI and LO each through the channel of a device whose gate the other holds."""
-
-from itsel.draw import CellLayout
-from itsel.gds import cell_width
-from itsel.library import Cell
+from itsel.layout.draw import CellLayout
+from itsel.layout.gds import cell_width
+from itsel.layout.library import Cell
 
 # TOPOLOGY
 # The pfet from VDD gives HI and takes its gate from LO, and the nfet to VSS gives LO and

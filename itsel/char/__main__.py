@@ -1,0 +1,5 @@
+import sys
+
+from .characteriser import main
+
+sys.exit(main())

@@ -1,0 +1,2 @@
+[library]
+cells = ["inv_4", "buf_8", "inv_4"]

@@ -78,7 +78,7 @@ that is not built yet.
 
 ## Template
 
-All template values are in itsel/template.py, and rule values come from c4m-pdk-sky130's
+All template values are in itsel/layout/template.py, and rule values come from c4m-pdk-sky130's
 PDKMaster technology wherever it holds them.
 
 | Item | Value |
@@ -92,16 +92,16 @@ PDKMaster technology wherever it holds them.
 
 The height is the fewest tracks from 15 to 18 at which the mux's split select column
 holds its three poly contact rows between nfet 1.3 um and pfet 2.0 um. Cells are drawn
-as PDKMaster shapes on the kit's masks by itsel/draw.py. c4m-flexcell's
+as PDKMaster shapes on the kit's masks by itsel/layout/draw.py. c4m-flexcell's
 ActiveColumnsCell compactor is not used for drawing: at this height it offers only its
 own minimum or maximum widths, it cannot place the met1 select wire that the strapped
 mux needs, and a mux column with mixed widths came out with diffusion, li1 and poly
-spacing errors. The GDS writer (itsel/gds.py) adds what PDKMaster's sky130 technology
+spacing errors. The GDS writer (itsel/layout/gds.py) adds what PDKMaster's sky130 technology
 lacks: the tap layer, npc over poly contacts and the met1 rails.
 
 ## Abstracts
 
-itsel/lef.py writes each cell's LEF from the built GDS, so pins and obstructions follow
+itsel/layout/lef.py writes each cell's LEF from the built GDS, so pins and obstructions follow
 the layout. It traces every signal pin through met1, mcon, li1, licon, poly and
 diffusion with KLayout's netlist extractor, and writes the gate area (poly over
 diffusion) that the pin reaches as ANTENNAGATEAREA and the source and drain diffusion
@@ -113,7 +113,7 @@ area is ever written.
 
 ## Characterisation
 
-itsel/char.py characterises every cell on the netlist that `signoff extract` writes, at
+itsel/char/characteriser.py characterises every cell on the netlist that `signoff extract` writes, at
 the specification's corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C). One ngspice
 session serves one cell, corner and related pin, loads the models once and runs one
 transient a table point, in which the pin rises and then falls. Before each edge every
@@ -128,10 +128,11 @@ points runs the state that those four corners predict slowest in delay for each 
 and edge, and a state whose predicted transition leads by more than 5% where there is room. Delay and energy come from the slowest of the states run at each point, and the
 transition from the slowest transition among them. Every output that an edge moves carries the edge's
 whole energy. Slews run from 5 to 500 ps (20 to 80 %) and loads from 0.25 to 20 fF times
-the drive. The library is budgeted by count at 2,000 transients a corner (900 for
-cmp42_2). The characteriser refuses a plan past it and fails a run that went past it.
+the drive. The library is budgeted by count of transients a corner, for the whole
+library and for cmp42_2 on its own, and both figures are set in the characteriser. It
+refuses a plan past either and fails a run that went past it.
 Both corners share one pool of ngspice jobs, longest first.
-itsel/liberty.py writes one Liberty file a corner into lib/, and the Verilog models in
+itsel/char/liberty.py writes one Liberty file a corner into lib/, and the Verilog models in
 verilog/ take their specify delays from the centre of the tt tables.
 
 tiehl has no inputs, so it is characterised for leakage only, and its Liberty cell gives
@@ -143,7 +144,7 @@ and leakage, marked dont_use and dont_touch.
 The study's answer is doc/study.rst, where a reader starts: for each function, each
 topology's delay, energy, leakage and area at tt and ss beside the kit's cell, and the
 topology to tape out at each corner with its reason, computed from the figures
-(itsel/study_doc.py). It also holds the hand arithmetic against silicon (the Elmore walk
+(itsel/study/report.py). It also holds the hand arithmetic against silicon (the Elmore walk
 beside ngspice for the mux pair, and the share of each delay that wire resistance takes),
 the block's slack and arrival with and without wire parasitics beside the kit's block,
 the corner table of every Liberty file, and a list of what was not run, read from the
@@ -154,12 +155,14 @@ doc/block_study.rst are its sources, and doc/datasheets/ has a page for every ce
 report. The mux study runs our mux pair and
 the kit's sky130_fd_sc_hd__mux2i_1 and mux2i_2 under
 one driver and two loads, measures the devices' effective resistance and junction
-capacitance, walks the Elmore model (itsel/elmore.py) in its textbook and extracted
+capacitance, walks the Elmore model (itsel/char/elmore.py) in its textbook and extracted
 modes, and writes doc/mux_study.rst, which names the run that made its figures. Every
 cell, ours and the kit's, is simulated from the RC netlist that `signoff extract` writes
-(the kit's through signoff/study.toml) and again from a capacitance-only one
-(signoff/study_c.toml), which shows what its wire resistance costs. The adder study
-(itsel/adder_study.py) runs the adder bench (benches/adder_bench.py) on ha_2, fa_mirror_2
+(the kit's through signoff/study.toml) and again from a capacitance-only one, which
+shows what its wire resistance costs. itsel/study/extraction.py writes that
+extraction's configuration, build/study/study_c.toml, from the studied cells' entries in
+signoff/itsel.toml. The adder study
+(itsel/study/adder_study.py) runs the adder bench (itsel/study/adder_bench.py) on ha_2, fa_mirror_2
 and fa_tg_2 and the kit's ha_1, ha_2, fa_1 and fa_2, and writes doc/adder_study.rst: the
 worst delay from each input to each output, CIN to COUT apart, the energy of each of the
 56 transitions between input vectors (12 for a half adder), leakage, area and devices, and
@@ -169,7 +172,7 @@ of cmp42_2's 160 single-input transitions and then 64 vectors drawn with seed 1.
 
 ### Datasheets
 
-`make datasheets` (itsel/datasheet.py, also run by `make study`) writes
+`make datasheets` (itsel/study/datasheet.py, also run by `make study`) writes
 doc/datasheets/CELL.rst for every cell from the committed tt and ss Liberty, the built GDS
 and the cell's schematic: function, ports with direction and capacitance, area, sites and
 devices, a picture of the layout drawn by KLayout with the kit's layer properties, the
@@ -178,7 +181,7 @@ smallest, middle and largest input slew for every arc (plotted, with a short tab
 output resistance from the slope of the two largest loads beside the kit's _1 and _2 cells
 of the same function, the switching energy at the middle of each table, and the Liberty
 files that the figures come from. Each picture is a PNG under 100 kB. The inv_4 page's
-input goes to tests/cases/datasheets, and tests/test_datasheet.py builds the page again
+input goes to tests/cases/datasheets, and tests/study/test_datasheet.py builds the page again
 from it and from the kit's Liberty in the PDK and compares it with the committed text; it
 also checks that the case holds the committed Liberty, so a Liberty change shows until
 `make datasheets` runs.
@@ -236,7 +239,7 @@ Liberty (lib/itsel__tt_025C_1v80.lib) and the netlist, checks that every net has
 one driver, builds a miter of the flattened netlist and `assign S = A + B + C + D`, and
 proves with `sat -verify -prove-asserts` that no input vector tells them apart. Any other
 end fails with yosys's error and, for a wrong sum, the counterexample, and the log is kept
-in build/proof/adder4x8.log. The tests also evaluate the netlist in Python (itsel/netlist.py)
+in build/proof/adder4x8.log. The tests also evaluate the netlist in Python (itsel/char/netlist.py)
 over every combination of eight corner words, walking single bits and 4,000 random
 vectors (seed 14), and run the proof on a copy patched with
 tests/faults/adder4x8_swap.patch, which swaps two bits of C and must fail; the same patch
@@ -304,7 +307,7 @@ checks, with the cell sizes from the platform's LEF. yosys reads the kit's Liber
 `-ignore_miss_func`, because the kit's clock gates give GCLK no function; a netlist that
 uses one still fails, at `hierarchy -check`. `make study` runs it, then `block/sta.py --kit`
 (OpenSTA's figures only, without the second calculation, which our reader does not make
-for the kit's Liberty), and itsel/block_study.py writes doc/block_study.rst.
+for the kit's Liberty), and itsel/study/block_study.py writes doc/block_study.rst.
 
 ### Timing
 
@@ -315,7 +318,7 @@ and at ss, once with the flow's SPEF and once with ideal wires. OpenSTA's report
 as build/block/sta.CORNER.rpt and sta.CORNER.ideal.rpt, and the figures in
 build/block/sta.txt and sta.json.
 
-The reader (itsel/timing.py) takes the path with the least slack, its cells with their
+The reader (itsel/char/timing.py) takes the path with the least slack, its cells with their
 input slews, loads and delays, the data arrival and required times, and the worst pin of
 the max slew and max capacitance checks. As a second calculation, it looks up each cell's
 delay in our own reading of the Liberty tables at the input slew and load that the report
@@ -334,6 +337,19 @@ Two commands build and check everything:
     make          # builds and characterises every cell, routes the block, signs off and times the block
     make test     # the project's own tests, after make
 
+The machine must have magic, netgen, klayout, ngspice, openroad, sta, yosys and
+`signoff` on PATH, PDK_ROOT must name the folder that holds sky130A, and FLOW_HOME the
+flow folder of the OpenROAD flow scripts. make stops at its first line and names what is
+missing. Python 3.11 must be on PATH as python3.11 or python3.
+
+Both commands first make the project's virtual environment, in .venv or in ITSEL_VENV
+when that is set, from the pins in pyproject.toml, and run every Python step in it. They
+make it again when pyproject.toml's pins change. The project itself is not installed, so
+the copies that signoff patches for its faults import their own sources. pdkmaster
+0.12.1 and c4m-pdk-sky130 0.2.7 are the latest that PyPI serves, and c4m-flexcell comes
+in as a dependency of the latter. gdstk is not needed, because the GDS writer uses
+KLayout's Python module. To run a single test by hand, use .venv/bin/python -m pytest.
+
 `make block` places and routes the block, `make sta` times it, `make proof` proves the
 block's netlist, and `make netlist` writes it again after a change to its generator.
 `make views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and
@@ -343,12 +359,45 @@ once, the default being the cores this process may use) and `make study` runs th
 adder and block studies. `make release` runs `signoff run --release`, which checks up to
 5,000 junctions in the abutment check instead of 500 and fails while signoff/pending holds a row.
 
-The project needs these tools on the machine: magic, netgen, klayout, ngspice, openroad,
-sta, yosys and `signoff`, and PDK_ROOT must name the folder that holds sky130A. The
-Python packages are pinned in pyproject.toml, and .ci/run installs them into a virtual
-environment without installing the project itself. pdkmaster 0.12.1 and c4m-pdk-sky130
-0.2.7 are the latest that PyPI serves, and c4m-flexcell comes in as a dependency of the
-latter. gdstk is not needed, because the GDS writer uses KLayout's Python module.
+## Code
+
+The package follows the data flow in three parts, and no part imports one above it.
+
+| Part | Holds |
+| --- | --- |
+| itsel/layout | template, drawing, GDS and LEF writers, and the cell loader (library.py) |
+| itsel/char | ngspice sessions, the characteriser, the Liberty and Verilog writers, the Liberty and netlist readers that timing and the block use, the Elmore walk and the device figures |
+| itsel/study | the mux, adder and block studies, the adder bench, the report and the datasheets |
+
+The characteriser reads each extracted netlist through the Elmore walk's reader, so the walk
+sits with characterisation, beside the device figures that the studies take from ngspice.
+itsel/build.py runs `make layout` and `make verilog`. cells/ holds one source and the
+schematics of each family, block/ the block's generator, flow, proof and timing scripts,
+and benches/ the benches that signoff runs. The tests are grouped in the same way, under
+tests/layout, tests/char, tests/study and tests/block.
+
+## Adding a cell
+
+The library's cells are listed once, in [library] cells of signoff/itsel.toml, because
+signoff needs them there. The loader (itsel/layout/library.py) reads that list and fails
+when a family declares a cell that the list lacks or the list names one that no family
+declares. The block's flow and its report, the datasheets and the tests read it from there.
+A new cell touches these files, in the order of the data flow:
+
+1. cells/FAMILY/FAMILY.py, the family source: its layout, ports, function, kind and the
+   kit's function that its datasheet sets beside it. A new family needs its own folder.
+2. cells/FAMILY/CELL.cdl, the schematic, written from the circuit and never from the layout.
+3. signoff/itsel.toml: the name in [library] cells and a [[cell]] entry with the schematic
+   and the ports (and a bench for a cell with no logic). A [[fault]] with its patch in
+   tests/faults goes here too where the requirements name a fault for the cell.
+4. signoff/pending: the cell's unbuilt row goes in the landing that builds it.
+5. itsel/char/characteriser.py, only for a cell that needs a transient budget of its own.
+6. block/adder4x8.py for a row cell, since signoff's routed check needs every row cell in
+   the block; `make netlist` writes block/adder4x8.v again.
+7. `make views`, which writes the committed lef/, lib/ and verilog/.
+8. The study that compares the cell (OURS in itsel/study/mux_study.py or
+   itsel/study/adder_study.py), then `make study` for doc/ and doc/datasheets.
+9. A test of the cell's own figures under tests/layout, and this README's cell table.
 
 ## Sign-off
 
