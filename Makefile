@@ -1,5 +1,5 @@
 CONFIG := signoff/itsel.toml
-TOOLS := magic netgen klayout ngspice openroad sta yosys signoff
+TOOLS := magic netgen klayout ngspice openroad sta yosys signoff flock
 
 # MACHINE
 # Checked before any step, so that a missing tool stops make at its first line.
@@ -13,8 +13,15 @@ endif
 # PYTHON ENVIRONMENT
 # Every Python step runs in the project's own environment, made from the pins in
 # pyproject.toml. The stamp holds the pins that were installed, so a copy of the project
-# with a newer pyproject.toml but the same pins does not install again.
-SYSTEM_PYTHON ?= $(firstword $(shell command -v python3.11 python3 2>/dev/null))
+# with a newer pyproject.toml but the same pins does not install again. The interpreter is
+# looked up before PATH takes the environment, and one name at a time, because dash's
+# command -v gives up at the first name that it does not find.
+ifndef SYSTEM_PYTHON
+SYSTEM_PYTHON := $(or $(shell command -v python3.11 2>/dev/null),$(shell command -v python3 2>/dev/null))
+endif
+ifneq ($(MAKECMDGOALS),clean)
+$(if $(SYSTEM_PYTHON),,$(error no python3.11 or python3 on PATH))
+endif
 ITSEL_VENV ?= $(CURDIR)/.venv
 PYTHON := $(ITSEL_VENV)/bin/python
 STAMP := $(ITSEL_VENV)/itsel-pins.txt
@@ -27,14 +34,17 @@ all: signoff sta
 
 venv: $(STAMP)
 
+# Two makes started together on a new environment would clear each other's install, so
+# the install runs under a lock beside the environment and looks at the stamp again there.
 $(STAMP): pyproject.toml
 	@$(SYSTEM_PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' 2>/dev/null \
-		|| { echo "make: $(or $(SYSTEM_PYTHON),python3) must be Python 3.11" >&2; exit 1; }
-	@if [ -f $@ ] && [ "$$(cat $@)" = "$(PINS)" ]; then touch $@; else \
+		|| { echo "make: $(SYSTEM_PYTHON) must be Python 3.11" >&2; exit 1; }
+	@mkdir -p $(dir $(ITSEL_VENV))
+	@flock $(ITSEL_VENV).lock $(SHELL) -c 'if [ -f $@ ] && [ "$$(cat $@)" = "$(PINS)" ]; then touch $@; else \
 		echo "make: installing $(PINS) into $(ITSEL_VENV)"; \
 		$(SYSTEM_PYTHON) -m venv --clear $(ITSEL_VENV) \
 		&& $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PINS) \
-		&& echo "$(PINS)" > $@; fi
+		&& echo "$(PINS)" > $@; fi'
 
 # LAYOUT AND EXTRACTION
 layout: venv

@@ -706,3 +706,79 @@ comparable points, the five Liberty file names and the pvt configuration's inher
      - low
      - `make views` copies the tt and ss files by name.
      - Makefile
+
+Review of the set-up, the cell list and the package split
+---------------------------------------------------------
+
+The virtual environment that make builds, the one cell list in signoff/itsel.toml and
+the three-part package (Architecture, Package and Cell list, and the README's Use, Code
+and Adding a cell) went through the same review, with the requirements and the changed
+documents to work from. The reviewer ran the cases in a scratch copy: a fresh clone
+under `env -i` with Debian's python3.11, only 3.13, or none; signoff's fault copies of
+the project with its environment; a pin change and a touched pyproject.toml; a
+mux2i_dcvsl_2 added by the README's steps; a listed cell with no family, a family cell
+left off the list and a garbled list; a missing tool. These held: the fault copies use
+their own copy of the environment and install nothing, a touched pyproject.toml with the
+same pins only touches the stamp, each list fault stops the build with its message, and
+a missing tool stops make at its first line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - On a machine with python3 at 3.11 and no python3.11, `command -v python3.11
+       python3` in dash gives up at the first name, so make found no interpreter and
+       failed with "python3 must be Python 3.11" after an install line with no pins.
+     - medium
+     - Each name is looked up alone, before PATH takes the environment, and make stops at
+       its first line when neither is found.
+     - tests/test_setup.py (python3 alone, python3.11 before python3, no Python)
+   * - P2
+     - Two `make venv` started 6 s apart on a new environment: the second cleared the
+       first's install, which failed in ensurepip.
+     - low
+     - The install runs under flock on a lock file beside the environment and reads the
+       stamp again there.
+     - the same two runs, both exit 0
+   * - P3
+     - `make test ITSEL_VENV=...` passed the setting down in MAKEFLAGS, where it won over
+       the settings of tests/test_setup.py, and two of them failed.
+     - low
+     - The tests' make starts without MAKEFLAGS, MFLAGS and MAKELEVEL.
+     - tests/test_setup.py under MAKEFLAGS naming another environment
+   * - P4
+     - The test of a Python other than 3.11 looked for one on the machine and failed where
+       3.11 is the only one.
+     - low
+     - The test writes its own stand-in interpreter.
+     - tests/test_setup.py
+   * - P5
+     - A third mux or a second full adder added to a study's cells was measured and then
+       left out of the report's verdicts without an error, and a third mux crashed the
+       mux verdict.
+     - medium
+     - The report stops on a studied cell that no verdict judges, and the README's steps
+       name the report. The verdicts over more rivals come with the cells that add them.
+     - tests/study/test_study_doc.py (a third mux, a second full adder, a second half
+       adder)
+   * - P6
+     - The README's steps for a new cell left out the block for cells other than the row
+       cells, though signoff's routed check needs every cell of the library there, and
+       two tests named their cells in lists of their own.
+     - low
+     - The steps say that every cell enters the block and name the block test's
+       instance counts. The LEF pin test reads the cells from the loader, and the list
+       test compares the loader with the configuration instead of a fixed last name.
+     - tests/layout/test_lef.py, tests/layout/test_library.py
+   * - P7
+     - block/report.py and block/flow.sh now load the families, so run outside make with
+       the machine's python3 they stop on a missing pdkmaster.
+     - low
+     - The README says that the scripts need the environment first on PATH outside make.
+     - README

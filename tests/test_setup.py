@@ -6,24 +6,28 @@ import pytest
 
 from conftest import ROOT
 
-TOOLS = ("magic", "netgen", "klayout", "ngspice", "openroad", "sta", "yosys", "signoff")
+MAKE = shutil.which("make")
+TOOLS = ("magic", "netgen", "klayout", "ngspice", "openroad", "sta", "yosys", "signoff", "flock")
 
 
+# A make above this one passes its settings down in MAKEFLAGS, where they would win over
+# the test's own, so the test's make starts without them.
 def make(*args, path=None, **settings):
-    environment = {**os.environ, **settings}
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    environment.update(settings)
     if path is not None:
         environment["PATH"] = path
-    return subprocess.run(["make", "--no-print-directory", *args], cwd=ROOT, env=environment, capture_output=True,
+    return subprocess.run([MAKE, "--no-print-directory", *args], cwd=ROOT, env=environment, capture_output=True,
                           text=True)
 
 
-def tools_but(tmp_path, *missing):
+def tools_but(tmp_path, *missing, system="/usr/bin:/bin"):
     folder = tmp_path / "bin"
     folder.mkdir()
     for tool in TOOLS:
         if tool not in missing:
             (folder / tool).symlink_to(shutil.which(tool))
-    return f"{folder}:/usr/bin:/bin"
+    return f"{folder}:{system}" if system else str(folder)
 
 
 # MACHINE
@@ -69,10 +73,34 @@ def test_a_stamp_with_the_same_pins_is_touched_and_nothing_installed(tmp_path):
 
 
 def test_a_python_other_than_3_11_makes_no_environment(tmp_path):
-    other = next((path for path in ("/usr/bin/python3.13", "/usr/bin/python3") if
-                  subprocess.run([path, "-c", "import sys; sys.exit(sys.version_info[:2] == (3, 11))"]).returncode == 0),
-                 None)
-    assert other, "the machine has no python3 other than 3.11 to try"
-    done = make("venv", ITSEL_VENV=str(tmp_path / "venv"), SYSTEM_PYTHON=other)
+    other = tmp_path / "python3"
+    other.write_text("#!/bin/sh\nexit 1\n")
+    other.chmod(0o755)
+    done = make("venv", ITSEL_VENV=str(tmp_path / "venv"), SYSTEM_PYTHON=str(other))
     assert done.returncode != 0 and f"make: {other} must be Python 3.11" in done.stderr
     assert not (tmp_path / "venv").exists()
+
+
+def shown_python(path):
+    done = make("-n", "--eval", "show-python: ; $(info python=$(SYSTEM_PYTHON))", "show-python", path=path)
+    assert done.returncode == 0, done.stderr
+    return done.stdout.splitlines()[0].removeprefix("python=")
+
+
+def test_python3_alone_is_taken_where_python3_11_is_missing(tmp_path):
+    path = tools_but(tmp_path, system="")
+    (tmp_path / "bin" / "python3").symlink_to("/usr/bin/python3.11")
+    assert shown_python(path) == str(tmp_path / "bin" / "python3")
+
+
+def test_python3_11_is_taken_before_python3(tmp_path):
+    path = tools_but(tmp_path, system="")
+    (tmp_path / "bin" / "python3").symlink_to("/usr/bin/python3.11")
+    (tmp_path / "bin" / "python3.11").symlink_to("/usr/bin/python3.11")
+    assert shown_python(path) == str(tmp_path / "bin" / "python3.11")
+
+
+def test_no_python_stops_make_at_its_first_line(tmp_path):
+    done = make("-n", "venv", path=tools_but(tmp_path, system=""))
+    assert done.returncode != 0 and done.stdout == ""
+    assert done.stderr.splitlines()[0].endswith("*** no python3.11 or python3 on PATH.  Stop.")

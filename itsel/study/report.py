@@ -24,6 +24,8 @@ CHARACTERISATION_INPUTS = ("cells", "itsel/char/characteriser.py", "itsel/char/l
 NEAR_FLOOR = 10                                      # leakage within this many floors says little
 MUX_LOAD = "20"                                      # fF, the mux bench's larger load
 TIE = 0.02                                           # delays closer than this go to energy
+MUX_RIVALS = ("mux2i_tg_2", "mux2i_ts_2")              # the verdict's sentence compares these two
+HALF_ADDER = "ha_2"
 FULL_ADDERS = ("fa_mirror_2", "fa_tg_2", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__fa_2")
 HALF_ADDERS = ("ha_2", "sky130_fd_sc_hd__ha_1", "sky130_fd_sc_hd__ha_2")
 
@@ -70,7 +72,7 @@ def mux_rows(entry):
 
 def mux_verdict(corner, entry):
     """The mux to tape out at one corner: the faster data path, or the lower energy within 2%."""
-    tg, ts = (mux_figures(entry, cell) for cell in mux_study.OURS)
+    tg, ts = (mux_figures(entry, cell) for cell in MUX_RIVALS)
     if abs(tg["data"][0] - ts["data"][0]) <= TIE * min(tg["data"][0], ts["data"][0]):
         winner = "mux2i_tg_2" if tg["energy"] <= ts["energy"] else "mux2i_ts_2"
         reason = "their worst data delays lie within 2 %, so the lower mean energy decides"
@@ -345,7 +347,17 @@ def pending_rows(path=PENDING):
 
 
 # REPORT
+# A cell that a study runs and the report does not judge would drop out of the verdicts
+# without a word, so the report stops instead.
+def unjudged(mux_cells=mux_study.OURS, adder_cells=adder_study.OURS):
+    judged = (*MUX_RIVALS, *adder_study.RIVALS, HALF_ADDER)
+    left = [cell for cell in (*mux_cells, *adder_cells) if cell not in judged]
+    if left:
+        raise StudyError(f"the studies run {', '.join(left)}, which the report's verdicts do not judge")
+
+
 def report(mux, adders, blocks, command, commit):
+    unjudged()
     corners = [name for name in spice.corners() if name in mux["corners"]]
     if sorted(adders["corners"]) != sorted(mux["corners"]):
         raise StudyError(f"the mux study ran {sorted(mux['corners'])} and the adder study "

@@ -3,6 +3,7 @@ import pytest
 
 from itsel.layout import lef
 from itsel.layout.gds import LAYERS, write_gds
+from itsel.layout.library import cells
 from itsel.layout.template import TEMPLATE
 from conftest import pending_miss
 
@@ -153,12 +154,11 @@ def contact_points(rect, size=0.17):
     return grid_points((left + half, bottom + half, right - half, top - half))
 
 
-LOGIC_CELLS = ("mux2i_tg_2", "mux2i_ts_2", "ha_2", "fa_mirror_2", "fa_tg_2", "cmp42_2", "inv_4", "buf_8",
-               "tiehl")
+PINNED = [name for name, cell in cells().items() if cell.ports]
 
 
 @pytest.mark.parametrize("cell", [pytest.param(name, marks=pending_miss(f"miss:pins:{name}"))
-                                  for name in LOGIC_CELLS])
+                                  for name in PINNED])
 def test_every_signal_pin_holds_a_full_contact_on_the_li1_grid(library, tmp_path, cell):
     ports = dict(library[cell].ports)
     gds = write_gds(library[cell].draw(), tmp_path / f"{cell}.gds")
@@ -169,8 +169,9 @@ def test_every_signal_pin_holds_a_full_contact_on_the_li1_grid(library, tmp_path
         assert any(contact_points(r) for r in rects), f"{cell} pin {net} holds no full li1 grid contact"
 
 
-def test_every_logic_cell_is_held_to_the_grid(library):
-    assert set(LOGIC_CELLS) == {name for name, cell in library.items() if cell.function}
+def test_every_logic_and_tie_cell_is_held_to_the_grid(library):
+    assert set(PINNED) == {name for name, cell in library.items() if cell.kind in ("logic", "tie")}
+    assert {"mux2i_tg_2", "cmp42_2", "tiehl"} <= set(PINNED)
 
 
 @pytest.mark.parametrize("rect, held", [

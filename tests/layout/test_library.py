@@ -1,5 +1,6 @@
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -11,8 +12,9 @@ LIBRARY_CASES = CASES / "library"
 
 # THE ONE LIST
 def test_the_list_keeps_the_configuration_order():
-    listed = loader.names()
-    assert listed[:2] == ["mux2i_tg_2", "mux2i_ts_2"] and listed[-1] == "fill_4"
+    config = tomllib.loads((ROOT / "signoff" / "itsel.toml").read_text())
+    assert loader.names() == config["library"]["cells"]
+    assert loader.names(LIBRARY_CASES / "order.toml") == ["tap", "inv_4", "fill_1"]
 
 
 @pytest.mark.parametrize("case, message", [

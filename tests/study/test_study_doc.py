@@ -192,3 +192,18 @@ def test_each_parasitic_adds_delay_to_the_walk():
     assert set(parts) == {"a_fall", "a_rise", "b_fall", "b_rise"}
     for whole, no_r, no_diffusion, no_wire_c in parts.values():
         assert whole > no_r > 0 and whole > no_diffusion > 0 and whole > no_wire_c > 0
+
+
+# CELLS THAT THE REPORT JUDGES
+def test_every_studied_cell_is_judged():
+    study_doc.unjudged()
+
+
+@pytest.mark.parametrize("mux_cells, adder_cells, left", [
+    (("mux2i_tg_2", "mux2i_ts_2", "mux2i_dcvsl_2"), ("ha_2", "fa_mirror_2", "fa_tg_2"), "mux2i_dcvsl_2"),
+    (("mux2i_tg_2", "mux2i_ts_2"), ("ha_2", "fa_mirror_2", "fa_tg_2", "fa_tg_4"), "fa_tg_4"),
+    (("mux2i_tg_2", "mux2i_ts_2"), ("ha_2", "ha_4", "fa_mirror_2", "fa_tg_2"), "ha_4"),
+])
+def test_a_studied_cell_that_no_verdict_judges_stops_the_report(mux_cells, adder_cells, left):
+    with pytest.raises(study_doc.StudyError, match=f"the studies run {left}, which the report's verdicts do not"):
+        study_doc.unjudged(mux_cells, adder_cells)

@@ -1,0 +1,2 @@
+[library]
+cells = ["tap", "inv_4", "fill_1"]

@@ -348,7 +348,9 @@ make it again when pyproject.toml's pins change. The project itself is not insta
 the copies that signoff patches for its faults import their own sources. pdkmaster
 0.12.1 and c4m-pdk-sky130 0.2.7 are the latest that PyPI serves, and c4m-flexcell comes
 in as a dependency of the latter. gdstk is not needed, because the GDS writer uses
-KLayout's Python module. To run a single test by hand, use .venv/bin/python -m pytest.
+KLayout's Python module. Outside make, the project's scripts (block/flow.sh,
+block/report.py, a single test) need the environment first on PATH, for example
+`PATH=$PWD/.venv/bin:$PATH python3 block/report.py --kit`.
 
 `make block` places and routes the block, `make sta` times it, `make proof` proves the
 block's netlist, and `make netlist` writes it again after a change to its generator.
@@ -392,11 +394,15 @@ A new cell touches these files, in the order of the data flow:
    tests/faults goes here too where the requirements name a fault for the cell.
 4. signoff/pending: the cell's unbuilt row goes in the landing that builds it.
 5. itsel/char/characteriser.py, only for a cell that needs a transient budget of its own.
-6. block/adder4x8.py for a row cell, since signoff's routed check needs every row cell in
-   the block; `make netlist` writes block/adder4x8.v again.
+6. block/adder4x8.py, because signoff's routed check needs every cell of the library in the
+   block (the flow places the tap and the fillers itself). `make netlist` writes
+   block/adder4x8.v again, and COUNTS in tests/block/test_block.py holds the block's
+   instances of each cell.
 7. `make views`, which writes the committed lef/, lib/ and verilog/.
 8. The study that compares the cell (OURS in itsel/study/mux_study.py or
-   itsel/study/adder_study.py), then `make study` for doc/ and doc/datasheets.
+   itsel/study/adder_study.py) and the verdicts of the study report
+   (itsel/study/report.py), which stops on a studied cell that no verdict judges. Then
+   `make study` writes doc/ and doc/datasheets.
 9. A test of the cell's own figures under tests/layout, and this README's cell table.
 
 ## Sign-off
