@@ -1,12 +1,12 @@
 #!/usr/bin/env bash
-# Usage: block/flow.sh [--kit]; --kit routes the same structure in the kit's cells on the
-# flow's own sky130hd platform, into build/block_kit.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 [ -n "${FLOW_HOME:-}" ] || { echo "block: FLOW_HOME must name the flow folder of the OpenROAD flow scripts" >&2; exit 1; }
 kit="$FLOW_HOME/platforms/sky130hd"
 threads=${ITSEL_FLOW_THREADS:-2}
 
+# CELLS AND PLATFORM
+# --kit routes the same structure in the kit's cells on the flow's own sky130hd platform.
 if [ "${1:-}" = "--kit" ]; then
     [ -n "${PDK_ROOT:-}" ] || { echo "block: PDK_ROOT must name the folder that holds sky130A" >&2; exit 1; }
     out="$root/build/block_kit"
