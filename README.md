@@ -337,7 +337,7 @@ Two commands build and check everything:
     make          # builds and characterises every cell, routes the block, signs off and times the block
     make test     # the project's own tests, after make
 
-The machine must have magic, netgen, klayout, ngspice, openroad, sta, yosys and
+The machine must have magic, netgen, klayout, ngspice, openroad, sta, yosys, flock and
 `signoff` on PATH, PDK_ROOT must name the folder that holds sky130A, and FLOW_HOME the
 flow folder of the OpenROAD flow scripts. make stops at its first line and names what is
 missing. Python 3.11 must be on PATH as python3.11 or python3.
