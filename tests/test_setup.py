@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -89,14 +90,14 @@ def shown_python(path):
 
 def test_python3_alone_is_taken_where_python3_11_is_missing(tmp_path):
     path = tools_but(tmp_path, system="")
-    (tmp_path / "bin" / "python3").symlink_to("/usr/bin/python3.11")
+    (tmp_path / "bin" / "python3").symlink_to(sys.executable)
     assert shown_python(path) == str(tmp_path / "bin" / "python3")
 
 
 def test_python3_11_is_taken_before_python3(tmp_path):
     path = tools_but(tmp_path, system="")
-    (tmp_path / "bin" / "python3").symlink_to("/usr/bin/python3.11")
-    (tmp_path / "bin" / "python3.11").symlink_to("/usr/bin/python3.11")
+    (tmp_path / "bin" / "python3").symlink_to(sys.executable)
+    (tmp_path / "bin" / "python3.11").symlink_to(sys.executable)
     assert shown_python(path) == str(tmp_path / "bin" / "python3.11")
 
 
