@@ -1,6 +1,12 @@
 CONFIG := signoff/itsel.toml
 TOOLS := magic netgen klayout ngspice openroad sta yosys signoff flock
 
+# The interpreter is looked up before PATH takes the environment below, and one name at a
+# time, because dash's command -v gives up at the first name that it does not find.
+ifndef SYSTEM_PYTHON
+SYSTEM_PYTHON := $(or $(shell command -v python3.11 2>/dev/null),$(shell command -v python3 2>/dev/null))
+endif
+
 # MACHINE
 # Checked before any step, so that a missing tool stops make at its first line.
 ifneq ($(MAKECMDGOALS),clean)
@@ -8,20 +14,13 @@ missing := $(strip $(foreach tool,$(TOOLS),$(if $(shell command -v $(tool) 2>/de
 $(if $(missing),$(error missing on this machine: $(missing)))
 $(if $(wildcard $(PDK_ROOT)/sky130A),,$(error PDK_ROOT must name the folder that holds sky130A))
 $(if $(wildcard $(FLOW_HOME)/Makefile),,$(error FLOW_HOME must name the flow folder of the OpenROAD flow scripts))
+$(if $(SYSTEM_PYTHON),,$(error no python3.11 or python3 on PATH))
 endif
 
 # PYTHON ENVIRONMENT
 # Every Python step runs in the project's own environment, made from the pins in
 # pyproject.toml. The stamp holds the pins that were installed, so a copy of the project
-# with a newer pyproject.toml but the same pins does not install again. The interpreter is
-# looked up before PATH takes the environment, and one name at a time, because dash's
-# command -v gives up at the first name that it does not find.
-ifndef SYSTEM_PYTHON
-SYSTEM_PYTHON := $(or $(shell command -v python3.11 2>/dev/null),$(shell command -v python3 2>/dev/null))
-endif
-ifneq ($(MAKECMDGOALS),clean)
-$(if $(SYSTEM_PYTHON),,$(error no python3.11 or python3 on PATH))
-endif
+# with a newer pyproject.toml but the same pins does not install again.
 ITSEL_VENV ?= $(CURDIR)/.venv
 PYTHON := $(ITSEL_VENV)/bin/python
 STAMP := $(ITSEL_VENV)/itsel-pins.txt

@@ -6,11 +6,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..layout.library import ROOT
+from ..layout.library import CONFIG, ROOT, LibraryError, configuration
 
 LIMITS = ROOT / "signoff" / "itsel.limits.toml"
 PVT = ROOT / "signoff" / "itsel_pvt.toml"
-CONFIG = ROOT / "signoff" / "itsel.toml"
 # Decks print their results as "@ name = value", apart from what meas prints itself.
 FIGURE = re.compile(r"^@ ([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
 
@@ -89,8 +88,8 @@ def model_section(process):
 def gmin(path=CONFIG):
     """The gmin of [spice] options in the configuration, which signoff's runs use as well."""
     try:
-        options = tomllib.loads(Path(path).read_text())["spice"]["options"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        options = configuration(path)["spice"]["options"]
+    except (LibraryError, KeyError, TypeError) as error:
         raise SpiceError(f"cannot read [spice] options of {path}: {error}") from None
     found = re.findall(r"(?:^|\s)gmin=(\S+)", options) if isinstance(options, str) else []
     if len(found) != 1:

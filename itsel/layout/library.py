@@ -36,14 +36,19 @@ class Cell:
         return [name for name, direction in self.ports if direction == "output"]
 
 
-def names(config=CONFIG):
-    """The library's cells, in the order that the configuration lists them."""
+def configuration(config=CONFIG):
     try:
-        listed = tomllib.loads(Path(config).read_text())["library"]["cells"]
+        return tomllib.loads(Path(config).read_text())
     except OSError as error:
         raise LibraryError(f"cannot read {config}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise LibraryError(f"{config}: {error}") from None
+
+
+def names(config=CONFIG):
+    """The library's cells, in the order that the configuration lists them."""
+    try:
+        listed = configuration(config)["library"]["cells"]
     except (KeyError, TypeError):
         raise LibraryError(f"{config} has no [library] cells") from None
     if not isinstance(listed, list) or not listed or not all(isinstance(name, str) and name for name in listed):
@@ -52,6 +57,11 @@ def names(config=CONFIG):
     if twice:
         raise LibraryError(f"{config}: [library] cells names {', '.join(twice)} more than once")
     return listed
+
+
+def entries(config=CONFIG):
+    """The configuration's [[cell]] entries, by name."""
+    return {entry.get("name"): entry for entry in configuration(config).get("cell", [])}
 
 
 def load_family(path):

@@ -9,19 +9,17 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from ..char.netlist import lanes
 from ..char.timing import TimingError, parse, table_of
-from ..layout.library import ROOT, cells
+from ..layout.library import CONFIG, ROOT, LibraryError, cells, entries
 from ..layout.template import TEMPLATE
 
 LIB = ROOT / "lib"
 GDS = ROOT / "build" / "gds"
 OUTPUT = ROOT / "doc" / "datasheets"
 CASES = ROOT / "tests" / "cases" / "datasheets"
-SIGNOFF = ROOT / "signoff" / "itsel.toml"
 CASE_CELL = "inv_4"                                  # the page that tests/test_datasheet.py rebuilds
 COMMAND = "make datasheets"
 GENERATOR = "itsel/study/datasheet.py"
@@ -802,14 +800,12 @@ def layout_size(gds):
 
 def signoff_bench(name):
     try:
-        with open(SIGNOFF, "rb") as handle:
-            entries = tomllib.load(handle).get("cell", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"cannot read {SIGNOFF}: {error}") from None
-    benches = [entry.get("bench") for entry in entries if entry.get("name") == name]
-    if not benches or not benches[0]:
-        raise DatasheetError(f"{SIGNOFF} names no bench for {name}")
-    return benches[0]
+        bench = entries().get(name, {}).get("bench")
+    except LibraryError as error:
+        raise DatasheetError(str(error)) from None
+    if not bench:
+        raise DatasheetError(f"{CONFIG} names no bench for {name}")
+    return bench
 
 
 def gather(name, cell, found_libraries, version, lib=LIB, gds=GDS):

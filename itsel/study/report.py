@@ -103,13 +103,13 @@ def adder_rows(entry, names):
 
 
 def half_adder_text(corner, entry):
-    ours, kit = (entry["cells"][cell] for cell in ("ha_2", "sky130_fd_sc_hd__ha_2"))
+    ours, kit = (entry["cells"][cell] for cell in (HALF_ADDER, "sky130_fd_sc_hd__ha_2"))
     mine = max(adder_study.worst(ours, (out,))[0] for out in ("SUM", "COUT"))
     theirs = max(adder_study.worst(kit, (out,))[0] for out in ("SUM", "COUT"))
-    return (f"At {corner}, ha_2 is the half adder to tape out, because it is the only half adder of the "
+    area = change(adder_study.area(HALF_ADDER), adder_study.area("sky130_fd_sc_hd__ha_2"))
+    return (f"At {corner}, {HALF_ADDER} is the half adder to tape out, because it is the only half adder of the "
             f"library. Its worst delay is {ps(mine)} ps against the kit's ha_2's {ps(theirs)} ps "
-            f"({change(mine, theirs)}), at {change(adder_study.area('ha_2'), adder_study.area('sky130_fd_sc_hd__ha_2'))} "
-            "area.")
+            f"({change(mine, theirs)}), at {area} area.")
 
 
 def compressor_rows(entry):

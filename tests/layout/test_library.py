@@ -98,3 +98,15 @@ def test_the_platform_takes_the_list_that_it_is_given():
                            "-p"], cwd=ROOT, capture_output=True, text=True)
     assert "GDS_FILES = " in done.stdout and "is empty" not in done.stderr
     assert "FILL_CELLS = $(ITSEL_FILL_CELLS)" in done.stdout
+
+
+def test_the_cell_entries_come_by_name():
+    found = loader.entries()
+    assert found["tap"]["bench"] == "tap_leakage" and found["mux2i_tg_2"]["ports"] == "A B S Y VDD VSS"
+    assert set(found) == set(loader.names())
+
+
+@pytest.mark.parametrize("case, message", [("garbled.toml", "garbled.toml: "), ("missing.toml", "cannot read")])
+def test_cell_entries_of_a_bad_configuration_fail(case, message):
+    with pytest.raises(loader.LibraryError, match=message):
+        loader.entries(LIBRARY_CASES / case)
