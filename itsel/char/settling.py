@@ -1,0 +1,315 @@
+import argparse
+import os
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import spice
+from .characteriser import RAMP_SHARE, outputs_of
+from .timing import TimingError, parse, table_of
+from ..layout.library import CONFIG, ROOT, LibraryError, cells as library_cells, configuration
+
+EXTRACTED = ROOT / "build" / "extracted"
+BUILD = ROOT / "build" / "settling"
+SUPPLIES = {"VDD": "vdd", "VPWR": "vdd", "VPB": "vdd", "VSS": "0", "VGND": "0", "VNB": "0"}
+
+# BENCH
+START = 100e-12                                      # operating point to the ramp's start
+TAIL = 2e-9                                          # after the ramp's end
+STEP = 1e-12
+SETTLED_RAIL = 0.01                                  # of VDD, the output at the end
+
+# The requirements' allowance for a Liberty table against a fresh simulation.
+ALLOWED_SHARE = 0.05
+ALLOWED_SECONDS = 2e-12
+
+COVERS = {"positive_unate": {("rise", "rise"), ("fall", "fall")},
+          "negative_unate": {("rise", "fall"), ("fall", "rise")},
+          "non_unate": {("rise", "rise"), ("fall", "fall"), ("rise", "fall"), ("fall", "rise")}}
+CASE_KEYS = {"cell", "corner", "pin", "edge", "state", "slew_ps", "load_ff", "output"}
+
+
+class SettlingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Case:
+    cell: str
+    corner: str
+    pin: str
+    edge: str                                        # of the related pin
+    state: tuple                                     # (pin, level) of every other input
+    slew: float                                      # 20 to 80 %, s
+    load: float                                      # on every output, F
+    output: str
+
+    @property
+    def name(self):
+        side = " ".join(f"{pin}={level}" for pin, level in self.state)
+        return (f"{self.cell}/{self.corner}/{self.pin}_{self.edge}/{side}/"
+                f"{self.slew * 1e12:g}ps/{self.load * 1e15:g}fF/{self.output}")
+
+
+# CASES
+def read_cases(path, library=None, corners=None):
+    """The cases of a TOML file, each checked against the cell's pins and the known corners."""
+    path = Path(path)
+    try:
+        entries = tomllib.loads(path.read_text()).get("case")
+    except OSError as error:
+        raise SettlingError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SettlingError(f"{path}: {error}") from None
+    if not isinstance(entries, list) or not entries:
+        raise SettlingError(f"{path} holds no [[case]]")
+    library = library if library is not None else library_cells()
+    corners = corners if corners is not None else spice.known_corners()
+    cases = []
+    for number, entry in enumerate(entries, 1):
+        where = f"{path} case {number}"
+        if not isinstance(entry, dict) or set(entry) != CASE_KEYS:
+            raise SettlingError(f"{where}: needs exactly the keys {', '.join(sorted(CASE_KEYS))}")
+        cell = library.get(entry["cell"])
+        if cell is None or not cell.function:
+            raise SettlingError(f"{where}: {entry['cell']!r} is no logic cell of the library")
+        if entry["corner"] not in corners:
+            raise SettlingError(f"{where}: unknown corner {entry['corner']!r}")
+        if entry["pin"] not in cell.inputs:
+            raise SettlingError(f"{where}: {entry['pin']!r} is no input of {entry['cell']}")
+        if entry["edge"] not in ("rise", "fall"):
+            raise SettlingError(f"{where}: edge must be rise or fall, not {entry['edge']!r}")
+        state = entry["state"]
+        others = [pin for pin in cell.inputs if pin != entry["pin"]]
+        if not isinstance(state, dict) or sorted(state) != sorted(others) \
+                or any(state[pin] not in (0, 1) or isinstance(state[pin], bool) for pin in state):
+            raise SettlingError(f"{where}: state must set each of {', '.join(others)} to 0 or 1")
+        if entry["output"] not in cell.outputs:
+            raise SettlingError(f"{where}: {entry['output']!r} is no output of {entry['cell']}")
+        for key in ("slew_ps", "load_ff"):
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                raise SettlingError(f"{where}: {key} must be a number above 0")
+        cases.append(Case(entry["cell"], entry["corner"], entry["pin"], entry["edge"],
+                          tuple((pin, state[pin]) for pin in others), entry["slew_ps"] * 1e-12,
+                          entry["load_ff"] * 1e-15, entry["output"]))
+    return cases
+
+
+# DECK
+def ramp_times(case):
+    """Start, 50 % and end of the related pin's straight ramp."""
+    full = case.slew / RAMP_SHARE
+    return START, START + full / 2, START + full
+
+
+def ports(netlist, name):
+    text = Path(netlist).read_text()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise SettlingError(f"{netlist} has no .subckt {name}")
+
+
+def deck(cell, name, netlist, corner, cases):
+    """One transient with an instance of the cell for each case, every node named by its case."""
+    vdd = corner.vdd
+    order = ports(netlist, name)
+    lines = [f"* settling of {name} at {corner.name}", spice.header(corner),
+             f".include {Path(netlist).resolve()}", f"Vdd vdd 0 {vdd:g}"]
+    stop = 0
+    for index, case in enumerate(cases):
+        begin, _, end = ramp_times(case)
+        low, high = (0, vdd) if case.edge == "rise" else (vdd, 0)
+        node = {pin: f"c{index}_{pin.lower()}" for pin in cell.inputs + cell.outputs}
+        lines.append(f"V{index}_{case.pin.lower()} {node[case.pin]} 0 "
+                     f"pwl(0 {low:g} {begin:.6g} {low:g} {end:.6g} {high:g})")
+        lines += [f"V{index}_{pin.lower()} {node[pin]} 0 dc {level * vdd:g}" for pin, level in case.state]
+        wired = []
+        for port in order:
+            if port.upper() in SUPPLIES:
+                wired.append(SUPPLIES[port.upper()])
+            elif port in node:
+                wired.append(node[port])
+            else:
+                raise SettlingError(f"{name}: port {port} is no pin of the cell")
+        lines.append(f"X{index} {' '.join(wired)} {name}")
+        lines += [f"C{index}_{out.lower()} {node[out]} 0 {case.load:.6g}" for out in cell.outputs]
+        stop = max(stop, end + TAIL)
+    probes = " ".join(f"v(c{index}_{case.output.lower()})" for index, case in enumerate(cases))
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}", f"wrdata waves.txt {probes}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# WAVES
+def read_waves(path, count):
+    """Time and each probe's voltage, from wrdata with one scale and vector names."""
+    try:
+        rows = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SettlingError(f"cannot read {path}: {error.strerror}") from None
+    if len(rows) < 3 or len(rows[0].split()) != count + 1:
+        raise SettlingError(f"{path}: expected a header and rows of {count + 1} columns")
+    times, waves = [], [[] for _ in range(count)]
+    for number, row in enumerate(rows[1:], 2):
+        try:
+            values = [float(word) for word in row.split()]
+        except ValueError:
+            raise SettlingError(f"{path} line {number}: cannot read {row[:60]!r}") from None
+        if len(values) != count + 1:
+            raise SettlingError(f"{path} line {number}: {len(values)} columns, expected {count + 1}")
+        if times and values[0] <= times[-1]:
+            raise SettlingError(f"{path} line {number}: time does not increase")
+        times.append(values[0])
+        for wave, value in zip(waves, values[1:]):
+            wave.append(value)
+    return times, waves
+
+
+def crossings(times, values, level):
+    """(time, 'rise' or 'fall') of each crossing of level, linear between samples."""
+    found = []
+    for k in range(1, len(times)):
+        before, after = values[k - 1] - level, values[k] - level
+        if before < 0 <= after or before >= 0 > after:
+            share = before / (before - after)
+            found.append((times[k - 1] + share * (times[k] - times[k - 1]), "rise" if after >= 0 else "fall"))
+    return found
+
+
+def last_crossing(case, times, values, vdd, final):
+    """The output's last 50 % crossing after the related pin's 50 %, as (delay, edge), or None.
+
+    The output must end within SETTLED_RAIL of the level that the function gives.
+    """
+    if abs(values[-1] - final * vdd) > SETTLED_RAIL * vdd:
+        raise SettlingError(f"{case.name}: {case.output} ends at {values[-1]:.4g} V, not at {final * vdd:g} V")
+    _, middle, _ = ramp_times(case)
+    found = crossings(times, values, vdd / 2)
+    if not found:
+        return None
+    time, edge = found[-1]
+    return time - middle, edge
+
+
+# LIBERTY
+def liberty_of(corner, config=CONFIG):
+    """The one Liberty file that the configuration gives the corner."""
+    try:
+        entries = configuration(config).get("corner", [])
+    except LibraryError as error:
+        raise SettlingError(str(error)) from None
+    files = [entry.get("lib") for entry in entries if entry.get("name") == corner]
+    if len(files) != 1 or not isinstance(files[0], list) or len(files[0]) != 1:
+        raise SettlingError(f"{config} must give corner {corner} exactly one Liberty file")
+    return ROOT / files[0][0]
+
+
+def arc_of(path, cell, output, pin):
+    """(timing_sense, {cell_rise, cell_fall: Table}) of the arc from pin to output."""
+    try:
+        library = parse(Path(path).read_text(), str(path))
+    except OSError as error:
+        raise SettlingError(f"cannot read {path}: {error.strerror}") from None
+    except TimingError as error:
+        raise SettlingError(str(error)) from None
+    where = f"{path}: {cell}/{output} from {pin}"
+    groups = [group for group in library.groups if group.kind == "cell" and group.name == cell]
+    if len(groups) != 1:
+        raise SettlingError(f"{path} holds {len(groups)} cells {cell}")
+    found = [timing for out in groups[0].groups if out.kind == "pin" and out.name == output
+             for timing in out.groups if timing.kind == "timing" and timing.attributes.get("related_pin") == pin]
+    if not found:
+        return None, {}
+    if len(found) > 1:
+        raise SettlingError(f"{where}: {len(found)} timing groups")
+    sense = found[0].attributes.get("timing_sense")
+    if sense not in COVERS:
+        raise SettlingError(f"{where}: timing_sense {sense!r}")
+    try:
+        tables = {group.kind: table_of(group, f"{where} {group.kind}") for group in found[0].groups
+                  if group.kind in ("cell_rise", "cell_fall")}
+    except TimingError as error:
+        raise SettlingError(str(error)) from None
+    return sense, tables
+
+
+# JUDGEMENT
+def judge(case, crossing, sense, tables):
+    """(passed, text): the arc covers the output's last edge and its table is not short of it."""
+    if crossing is None:
+        return False, f"{case.output} never crosses 50 %, so the case has nothing to bound"
+    delay, edge = crossing
+    text = f"{case.output} last crosses 50 % ({edge}) {delay * 1e12:.1f} ps after {case.pin}"
+    if sense is None:
+        return False, f"{text}; the Liberty has no arc from {case.pin} to {case.output}"
+    table = tables.get(f"cell_{edge}")
+    if table is None:
+        raise SettlingError(f"{case.name}: the arc has no cell_{edge}")
+    slew, load = case.slew * 1e9, case.load * 1e12
+    if not table.holds(slew, load):
+        raise SettlingError(f"{case.name}: {slew:g} ns, {load:g} pF lies outside the table")
+    stated = table.at(slew, load) * 1e-9
+    text += f"; cell_{edge} gives {stated * 1e12:.1f} ps ({stated / delay - 1:+.1%})"
+    if (case.edge, edge) not in COVERS[sense]:
+        return False, f"{text}, but the arc is {sense}, which has no {case.output} {edge} after {case.pin} {case.edge}s"
+    return stated >= delay - max(ALLOWED_SHARE * delay, ALLOWED_SECONDS), text
+
+
+# RUN
+def run_group(cell, name, corner, members, netlists, folder):
+    netlist = Path(netlists) / f"{name}.spice"
+    if not netlist.is_file():
+        raise SettlingError(f"{netlist} is missing; run make extract")
+    run = Path(folder) / f"{name}_{corner.name}"
+    try:
+        spice.run(deck(cell, name, netlist, corner, members), run, "settling")
+    except spice.SpiceError as error:
+        raise SettlingError(str(error)) from None
+    times, waves = read_waves(run / "waves.txt", len(members))
+    found = {}
+    for case, values in zip(members, waves):
+        final = outputs_of(cell, {**dict(case.state), case.pin: int(case.edge == "rise")})[case.output]
+        found[case] = last_crossing(case, times, values, corner.vdd, final)
+    return found
+
+
+def simulate(cases, folder=BUILD, library=None, netlists=EXTRACTED, workers=None):
+    """{case: (delay, edge) or None}, one transient for each cell and corner, run side by side."""
+    library = library if library is not None else library_cells()
+    corners = spice.known_corners()
+    groups = {}
+    for case in cases:
+        groups.setdefault((case.cell, case.corner), []).append(case)
+    workers = workers or int(os.environ.get("ITSEL_JOBS") or len(os.sched_getaffinity(0)))
+    with ThreadPoolExecutor(max_workers=min(workers, len(groups))) as pool:
+        runs = [pool.submit(run_group, library[name], name, corners[corner], members, netlists, folder)
+                for (name, corner), members in groups.items()]
+        found = {}
+        for run in runs:
+            found.update(run.result())
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m itsel.char.settling")
+    parser.add_argument("cases", type=Path)
+    args = parser.parse_args(argv)
+    cases = read_cases(args.cases)
+    found = simulate(cases)
+    failed = 0
+    for case in cases:
+        sense, tables = arc_of(liberty_of(case.corner), case.cell, case.output, case.pin)
+        passed, text = judge(case, found[case], sense, tables)
+        failed += not passed
+        print(f"{'pass' if passed else 'FAIL'} {case.name}: {text}")
+    print(f"settling: {len(cases) - failed} of {len(cases)} cases pass")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
