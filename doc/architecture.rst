@@ -74,11 +74,12 @@ The side states that a related pin runs are chosen as follows.
   prediction. A state's delay and transition at a point are predicted bilinearly, in the
   table's indexes, from its four screened corners. For each output arc and edge the point
   runs the state with the slowest predicted delay. An arc can then hold its rising delay
-  from one state and its falling delay from another, and no `when` is written. A state
-  whose predicted transition leads every one run for that arc by more than 5% runs as
-  well, largest lead first, while the point holds no more states than the pin has arcs
-  and edges. A lead past 2% that is not run is counted, printed with the largest one and
-  kept in the results. Leads between 2% and 5% are not run because running them filled
+  from one state and its falling delay from another. The swings of held outputs (below)
+  count as arcs and edges of their own, so the slowest swinging state of each runs too.
+  A state whose predicted transition leads every one run for that arc by more than 5%
+  runs as well, largest lead first, while the point holds no more states than the pin has
+  arcs and edges, swings included. A lead past 2% that is not run is counted, printed
+  with the largest one and kept in the results. Leads between 2% and 5% are not run because running them filled
   cmp42_2's points and took its characterisation past CI's hour on 2 cores, and
   signoff's arcs check takes the slew of any state.
 
@@ -90,8 +91,10 @@ worst case below.
 
 For cmp42_2 every side state of every pin sensitises SUM, so the screen alone is
 5 x 16 x 4 = 320 transients at most. In the worst case each of the 21 points that the
-screen leaves runs one state for each output arc and edge, which gives cmp42_2 866
-transients a corner and the current library 1,916. The characteriser's test works these
+screen leaves runs one state for each output arc and edge of the function, which gives
+cmp42_2 866 transients a corner and the current library 1,916. Swings are found only by
+the screen, so the states that they add are not in these counts and are held to the
+budgets only as they run. The characteriser's test works these
 counts out from the cells' functions. The budget itself is set in the characteriser
 (LIBRARY_BUDGET for the library and CELL_BUDGETS for cmp42_2), a little above those worst
 cases, so that tt and ss together take the 20 minutes on 2 cores that the budgets below
@@ -130,9 +133,54 @@ transition from whichever state run there has the slowest transition. A non-unat
 different states. Every output that an input edge moves carries that edge's whole
 switching energy, because signoff's arcs check measures each pin's energy from the
 supply. A tool that sums internal power over every output that switches counts such an
-edge once for each output. A point never runs more states than the pin has output arcs
-and edges, so the worst-case count of the budget is a ceiling for the tables. No `when`
-is written.
+edge once for each output.
+
+Last crossings and held outputs
+-------------------------------
+
+In cmp42_2 and fa_tg_2 a mux takes its data input through one inverter from the pin
+whose edge also turns its select through an XOR or two (YC = T ? CINN : X1N in cmp42_2,
+YC = P ? CINN : AN in fa_tg_2). After such an edge the mux first follows the data input
+and only later the select's choice, so an output can cross 50 % and come back before it
+settles. Delays are therefore taken at the output's last 50 % crossing in the window, and
+transitions between its last 20 % and 80 % crossings.
+
+An output that the function holds can swing in the same way. In eight of X1's sixteen
+side states CARRY of cmp42_2 should hold, and it crosses 50 % and comes back after X1
+moves, in some of them at every screened corner. The characteriser measures the extreme
+of every held output in each window that it runs, and where it passes 50 % it times the
+output's last crossing like an edge. It runs only the side states that move some
+output, so an output held in a state that moves none (a mux's S with A = B) is not
+seen there. That transition is twice the time from the last 50 % crossing to the 20 %
+level, because a swing may turn back short of 80 %. The swings take their own arcs and
+edges in the choice of states above.
+
+An arc with a swing is split by `when` on the other inputs, as a sum of their minterms.
+The states that move the output keep the function's sense, their own tables and the
+energy, so signoff's arcs check, which runs only changes of the output, meets its
+slowest state there. The states that hold the output get an arc without internal power
+whose tables take, at each point, the slowest figure of every state run, swings
+included, and whose sense covers both (X1 to CARRY is positive_unate where CARRY moves
+and non_unate where it holds). OpenSTA without case analysis times both arcs and keeps
+the slower, and the block's table walk and the datasheets take each entry as the larger
+of the two. The Verilog specify delays come from the arc of the moving states, because
+the model's output moves only there. A swing on an output that the function does not
+join to the pin at all stops the characteriser.
+
+signoff's liberty check allows an arc only the edges that the function gives it in the
+arc's states, so it refuses the arc of the held states, and one arc that bounds the
+swing fails its arcs check instead, which wants the slowest change within 5 %. Both
+senses items (tt and ss) stay open as 'tool:' rows on signoff/pending.
+
+itsel/char/settling.py checks the tables against single edges on the extracted cell: an
+ideal straight ramp of the table's slew on one pin from the operating point of its start
+vector, the other inputs at the rails, every output loaded, and a fixed 1 ps step. An
+arc whose `when` holds in the state must cover the output's last edge, and its table may
+lie below that last crossing by no more than the requirements' 5 % or 2 ps.
+tests/cases/settling holds the edges that `make test` runs, and `python -m
+itsel.char.settling --sweep CELL --corner CORNER --slew-ps S --load-ff L` runs every pin,
+side state, edge and output of a cell at one point of its tables, the states that move
+no output included.
 
 The window after each edge must have settled before the point is taken. Every output
 must lie within 1% of VDD of its rail, and the last tenth of the window may carry, above

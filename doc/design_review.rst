@@ -325,6 +325,12 @@ Found in our own runs
        output check, as Eta0's does.
      - tests/char/test_char.py (a delay just short of and just past the ramp's start; each
        notice and its altered forms)
+   * - O8
+     - cmp42_2 X1 to CARRY and fa_tg_2 A to COUT tables ended up to 14% before the
+       output's last 50 % crossing (commit f89d087, tt and ss).
+     - high
+     - Last crossings; held swings split the arc by `when`.
+     - tests/char/test_settling.py, tests/char/test_swings.py
 
 Review of the characteriser's input history and settling
 --------------------------------------------------------
@@ -782,3 +788,65 @@ a missing tool stops make at its first line.
      - low
      - The README says that the scripts need the environment first on PATH outside make.
      - README
+
+Review of last crossings and held outputs
+-----------------------------------------
+
+The change to last crossings, held outputs and arcs split by `when` (Architecture, Last
+crossings and held outputs) went through the same review, with the requirements and the
+changed plan to work from. Findings 1, 2, 4 and 5 were checked by runs in the review,
+finding 3 by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - signoff's liberty check refuses the arc of the states that hold CARRY (cmp42_2,
+       X1), because by the function X1 never moves CARRY there. One arc whose tables
+       bound the swing fails its arcs check instead: at 5 ps and 1.5 fF at tt its
+       ngspice runs of changes reach 370.6 ps, while the held states settle at 427 ps
+       and later at the screened corners around that point.
+     - high
+     - None in the Liberty, which must bound the swing. The two senses items stay open
+       as 'tool:' rows on signoff/pending, and our settling bench stands in. Removing the
+       swing needs the CARRY mux's select to move before its data, a change to the cell.
+     - tests/char/test_settling.py; the rows on signoff/pending
+   * - H2
+     - The planned counts leave out the states that swings add, so with X1's two swing
+       edges cmp42_2's worst case is 908 against its budget of 900, and 1,202 with every
+       swing that the functions allow.
+     - medium
+     - The plan counts the function's arcs, and the count of what ran holds both budgets
+       after the run (Side states and budget). The run of this change took cmp42_2 to 746
+       transients at tt and 737 at ss.
+     - tests/char/test_char.py (a cell and a library just past their budgets after the
+       run); the characteriser's printed counts
+   * - H3
+     - A swing on an output that the function does not join to the pin, seen only at a
+       point that the screen did not run, was dropped without an error.
+     - medium
+     - The assembly stops on a swing of any output without an arc from the pin.
+     - tests/char/test_swings.py (a swing of Z at (2, 2) where Z does not read A)
+   * - H4
+     - Held outputs are measured only in the states that move another output, so a mux's
+       S with A = B is never run. In the review's runs of both muxes at tt Y stayed within
+       0.27 V of its rail there.
+     - low
+     - The limit is stated in the plan, and the settling sweep runs every state.
+     - `python -m itsel.char.settling --sweep` of both muxes at tt and ss
+   * - H5
+     - The Verilog specify delay and the datasheet took the larger entry of the two
+       arcs, so X1 to CARRY's fall would read about 461 ps at the table's centre, 16%
+       above any change of CARRY.
+     - low
+     - The specify delays come from the arc of the states that move the output. The
+       datasheet keeps the larger entry, which bounds every state, and says that where
+       the output is held it is the time at which the swing settles.
+     - tests/char/test_liberty.py (centre delays of a split pair);
+       tests/study/test_datasheet.py (the page's sentence)

@@ -131,6 +131,13 @@ def sensitising(cell, pin):
     return found
 
 
+def held(cell, state, pin):
+    """Outputs that the function holds as the pin moves in a side state, each with its level."""
+    low = outputs_of(cell, {**state, pin: 0})
+    high = outputs_of(cell, {**state, pin: 1})
+    return {out: level for out, level in low.items() if high[out] == level}
+
+
 def sense(cell, pin, output):
     edges = {e[output] for _, e in sensitising(cell, pin) if output in e}
     if not edges:
@@ -392,6 +399,10 @@ def point_commands(bench, index, state, slew, load, scale=1):
                   f"meas tran l{number} avg i(vdd) from={last - SETTLED_TAIL * (last - begin):.6g} "
                   f"to={last:.6g}"]
         names += [f"v{number}_{out}" for out in cell.outputs] + [f"q{number}", f"c{number}", f"l{number}"]
+        for out, level in held(cell, state, pin).items():
+            lines.append(f"meas tran x{number}_{out} {'max' if level == 0 else 'min'} v({out.lower()}) "
+                         f"from={begin:.6g} to={last:.6g}")
+            names.append(f"x{number}_{out}")
     return lines + [spice.echo(n) for n in names], names, times
 
 
@@ -400,23 +411,47 @@ def windows(times):
     return ((1, times["t1"] - 1e-12, times["g2"] - 1e-12), (2, times["t2"] - 1e-12, times["stop"] - 1e-12))
 
 
-def edge_commands(bench, edges, times):
-    """Delay and transition measures of every output that the pin moves, on the last transient."""
+def edge_commands(bench, edges, times, swings=()):
+    """Delay and transition measures of every output that the pin moves, on the last transient.
+
+    Each output is timed at its last crossing in the window, because in cmp42_2 and fa_tg_2
+    a mux's data input can move before its select, and the output crosses 50 % and comes
+    back before it settles. swings gives (window, output): edge for a held output that
+    crosses 50 % and comes back, which is timed the same way. Its transition is twice the
+    time from the last 50 % crossing to the rail's 20 %, because the swing may turn back
+    short of 80 %.
+    """
     pin, vdd = bench.pin, bench.vdd
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
     lines, names = [], []
-    for (number, begin, _), in_edge in zip(windows(times), ("rise", "fall")):
-        for out, rising_edge in edges.items():
-            edge = rising_edge if in_edge == "rise" else opposite(rising_edge)
-            first, final = (low, high) if edge == "rise" else (high, low)
+    for (number, begin, last), in_edge in zip(windows(times), ("rise", "fall")):
+        span = f"td={begin:.6g} to={last:.6g}"
+        moved = [(out, rising_edge if in_edge == "rise" else opposite(rising_edge), "s")
+                 for out, rising_edge in edges.items()]
+        moved += [(out, edge, "h") for (window, out), edge in swings.items() if window == number]
+        for out, edge, kind in moved:
             node = out.lower()
+            first, final = (low, high) if edge == "rise" else (high, low)
+            if kind == "h":
+                first = half
             lines += [
                 f"meas tran d{number}_{out} trig v({pin.lower()}) val={half:.6g} {in_edge}=1 td={begin:.6g} "
-                f"targ v({node}) val={half:.6g} {edge}=1 td={begin:.6g}",
-                f"meas tran s{number}_{out} trig v({node}) val={first:.6g} {edge}=1 td={begin:.6g} "
-                f"targ v({node}) val={final:.6g} {edge}=1 td={begin:.6g}"]
-            names += [f"d{number}_{out}", f"s{number}_{out}"]
+                f"targ v({node}) val={half:.6g} {edge}=LAST {span}",
+                f"meas tran {kind}{number}_{out} trig v({node}) val={first:.6g} {edge}=LAST {span} "
+                f"targ v({node}) val={final:.6g} {edge}=LAST {span}"]
+            names += [f"d{number}_{out}", f"{kind}{number}_{out}"]
     return lines + [spice.echo(n) for n in names], names
+
+
+def swings_of(bench, state, values):
+    """{(window, output): edge back} of each held output whose extreme passes 50 %."""
+    found = {}
+    for number in (1, 2):
+        for out, level in held(bench.cell, state, bench.pin).items():
+            extreme = values[f"x{number}_{out}"]
+            if (extreme > bench.vdd / 2) if level == 0 else (extreme < bench.vdd / 2):
+                found[(number, out)] = "fall" if level == 0 else "rise"
+    return found
 
 
 def unsettled(bench, values, number, vector, supply, span):
@@ -473,7 +508,8 @@ def measure_point(bench, index, state, edges, slew, load):
     else:
         raise CharError(f"{bench.pin} at {slew * 1e12:g} ps, {load * 1e15:g} fF, {state}: "
                         f"not settled in {WINDOW_RETRIES + 1} windows ({'; '.join(problems)})")
-    lines, names = edge_commands(bench, edges, times)
+    swings = swings_of(bench, state, values)
+    lines, names = edge_commands(bench, edges, times, swings)
     values.update(spice.figures(bench.session.command(lines + ["destroy all"]), names))
 
     result = {}
@@ -489,6 +525,18 @@ def measure_point(bench, index, state, edges, slew, load):
             # Every output that the edge moves carries the edge's whole energy, as signoff's
             # fresh runs of each arc measure it.
             result[(out, edge)] = {"delay": delay, "transition": transition, "energy": energy}
+        for (window, out), edge in swings.items():
+            if window != number:
+                continue
+            delay, transition = values[f"d{number}_{out}"], 2 * values[f"h{number}_{out}"]
+            check_edge(delay, transition, slew, f"{bench.pin} to {out} {edge}, held")
+            figure = {"delay": delay, "transition": transition, "energy": energy, "held": [in_edge]}
+            other = result.get((out, edge))
+            if other:
+                slower = max(figure, other, key=lambda found: found["delay"])
+                figure = {**slower, "transition": max(figure["transition"], other["transition"]),
+                          "held": other["held"] + figure["held"]}
+            result[(out, edge)] = figure
         result[f"charge_{in_edge}"] = abs(values[f"c{number}"])
     return result
 
@@ -596,18 +644,43 @@ def arcs_of(states):
     return arcs
 
 
+def swinging(states, screened):
+    """The states in which a held output crossed 50 % at a screened corner: {(output, edge): [indexes]}.
+
+    Each such edge must belong to an arc that the function gives the pin.
+    """
+    arcs, found = arcs_of(states), {}
+    for (index, _), figures in sorted(screened.items()):
+        for key, figure in figures.items():
+            if isinstance(key, tuple) and "held" in figure:
+                if key not in arcs:
+                    raise CharError(f"{key[0]} crosses 50 % and comes back in state {states[index][0]}, "
+                                    f"but the function gives it no arc from this pin")
+                if index not in found.setdefault(key, []):
+                    found[key].append(index)
+    return found
+
+
 def table_points():
     """Every point of the tables that the screen did not run."""
     return [(i, j) for i in range(len(SLEWS)) for j in range(len(LOAD_STEPS)) if (i, j) not in SCREEN]
 
 
 def predicted(screened, index, arc, key, point):
-    """A state's figure at a table point, bilinear in the table's indexes between the screened corners."""
+    """A state's figure at a table point, bilinear in the table's indexes between the screened corners.
+
+    A held output that crossed 50 % at only some corners takes, at the others, the largest
+    figure that it gave there, so that its state is rather run than passed over.
+    """
     last_i, last_j = len(SLEWS) - 1, len(LOAD_STEPS) - 1
     u, v = point[0] / last_i, point[1] / last_j
+    found = [screened[(index, corner)][arc][key] for corner in SCREEN if arc in screened[(index, corner)]]
+    if not found:
+        raise CharError(f"state {index} has no {'/'.join(arc)} at any screened corner")
 
     def at(i, j):
-        return screened[(index, (i, j))][arc][key]
+        figures = screened[(index, (i, j))]
+        return figures[arc][key] if arc in figures else max(found)
 
     return ((1 - u) * (1 - v) * at(0, 0) + (1 - u) * v * at(0, last_j)
             + u * (1 - v) * at(last_i, 0) + u * v * at(last_i, last_j))
@@ -618,24 +691,28 @@ def choose(states, screened):
 
     A pin with no more sensitising states than output arcs and edges runs every state at
     every point. Otherwise each point runs, for each arc and edge, the state whose delay
-    the screened corners predict slowest there. A state whose predicted transition leads
-    every one run for that arc by more than RUN_LEAD is run as well, largest lead first,
-    while the point holds no more states than the pin has arcs and edges. Leads past the
-    margin but not past RUN_LEAD, and those that find no room, are returned instead:
-    running every lead past the margin took cmp42_2's characterisation past CI's hour.
+    the screened corners predict slowest there. The swings of a held output form arcs of
+    their own, so the slowest swinging state of each runs as well. A state whose predicted
+    transition leads every one run for that arc by more than RUN_LEAD is run too, largest
+    lead first, while the point holds no more states than the pin has arcs and edges.
+    Leads past the margin but not past RUN_LEAD, and those that find no room, are returned
+    instead: running every lead past the margin took cmp42_2's characterisation past CI's
+    hour.
     """
     arcs = arcs_of(states)
+    swings = swinging(states, screened)
     points = table_points()
     if len(states) <= len(arcs):
         every = list(range(len(states)))
         return {point: every for point in points}, []
+    room = len(arcs) + len(swings)
     chosen, left_out = {}, []
     for point in points:
         def guess(index, arc, key):
             return predicted(screened, index, arc, key, point)
 
         running = []
-        for arc, candidates in arcs.items():
+        for arc, candidates in [*arcs.items(), *swings.items()]:
             slowest = max(candidates, key=lambda index: (guess(index, arc, "delay"), -index))
             if slowest not in running:
                 running.append(slowest)
@@ -649,7 +726,7 @@ def choose(states, screened):
         for lead, arc, leader in sorted(leads, key=lambda item: (-item[0], item[2])):
             if leader in running:
                 continue
-            if lead > RUN_LEAD and len(running) < len(arcs):
+            if lead > RUN_LEAD and len(running) < room:
                 running.append(leader)
             else:
                 left_out.append({"arc": list(arc), "state": leader, "figure": "transition",
@@ -684,6 +761,11 @@ def assemble(name, cell, area, results):
     Delay and energy come from the state with the slowest delay of those run at each
     point, and the transition is the slowest of every state run there, which may be
     another state. The screened corners ran every state.
+
+    Where a held output crossed 50 % and came back, its arc is split by `when`: the states
+    that move the output keep the function's sense and their own figures, and the states
+    that hold it get an arc marked held, without energy, whose tables take every state's
+    figures, its swings included, and whose sense covers both.
     """
     entry = {"area": area, "kind": cell.kind, "ports": [list(p) for p in cell.ports],
              "function": dict(cell.function), "pins": {}, "arcs": [], "leakage": {"states": []}}
@@ -697,35 +779,83 @@ def assemble(name, cell, area, results):
             continue
         pin = result["job"].pin
         states = result["states"]
-        arcs = arcs_of(states)
         charges = [(r["charge_rise"] + r["charge_fall"]) / 2 for (index, point), r
                    in result["screened"].items() if point == (0, 0)]
         entry["pins"][pin] = {"capacitance": max(charges) / spice.known_corners()[result["job"].corner].vdd}
         for out in cell.outputs:
-            if not any(out in edges for _, edges in states):
+            moving = [index for index, (_, edges) in enumerate(states) if out in edges]
+            swings = {(after, key[1]) for figures in result["tables"].values() for key, figure in figures.items()
+                      if isinstance(key, tuple) and key[0] == out for after in figure.get("held", ())}
+            if not moving:
+                if swings:
+                    raise CharError(f"{name}: {out} crosses 50 % and comes back after {pin} moves, "
+                                    f"but the function gives it no arc from {pin}")
                 continue
             arc = {"related_pin": pin, "pin": out, "sense": sense(cell, pin, out)}
-            for edge, delay_key, slew_key, energy_key in (("rise", "cell_rise", "rise_transition", "rise_energy"),
-                                                          ("fall", "cell_fall", "fall_transition", "fall_energy")):
-                delays, slews, energies = [], [], []
-                for i in range(len(SLEWS)):
-                    row_d, row_s, row_e = [], [], []
-                    for j in range(len(LOAD_STEPS)):
-                        run = arcs[(out, edge)] if (i, j) in SCREEN else result["chosen"][(i, j)]
-                        figures = [result["tables"][(index, (i, j))][(out, edge)] for index in run
-                                   if index in arcs[(out, edge)]]
-                        if not figures:
-                            raise CharError(f"{name} {pin} to {out} {edge}: no state run at {(i, j)}")
-                        worst = max(figures, key=lambda figure: figure["delay"])
-                        row_d.append(worst["delay"])
-                        row_s.append(max(figure["transition"] for figure in figures))
-                        row_e.append(worst["energy"])
-                    delays.append(row_d)
-                    slews.append(row_s)
-                    energies.append(row_e)
-                arc[delay_key], arc[slew_key], arc[energy_key] = delays, slews, energies
-            entry["arcs"].append(arc)
+            if not swings:
+                entry["arcs"].append({**arc, **arc_tables(name, result, out, range(len(states)), energy=True)})
+                continue
+            side = [other for other in cell.inputs if other != pin]
+            held_states = [levels for levels in itertools.product((0, 1), repeat=len(side))
+                           if out in held(cell, dict(zip(side, levels)), pin)]
+            moved_states = [levels for levels in itertools.product((0, 1), repeat=len(side))
+                            if levels not in held_states]
+            entry["arcs"].append({**arc, "when": condition(side, moved_states),
+                                  **arc_tables(name, result, out, moving, energy=True)})
+            entry["arcs"].append({**arc, "sense": sense_of(swings | function_pairs(cell, pin, out)),
+                                  "when": condition(side, held_states), "held": True,
+                                  **arc_tables(name, result, out, range(len(states)), energy=False)})
     return entry
+
+
+def arc_tables(name, result, out, allowed, energy):
+    """Delay, transition and, if asked, energy tables of one output from the allowed states that ran."""
+    states, pin, tables = result["states"], result["job"].pin, {}
+    for edge in ("rise", "fall"):
+        delays, slews, energies = [], [], []
+        for i in range(len(SLEWS)):
+            row_d, row_s, row_e = [], [], []
+            for j in range(len(LOAD_STEPS)):
+                run = range(len(states)) if (i, j) in SCREEN else result["chosen"][(i, j)]
+                figures = [found[(out, edge)] for index in run if index in allowed
+                           and (out, edge) in (found := result["tables"][(index, (i, j))])]
+                if not figures:
+                    raise CharError(f"{name} {pin} to {out} {edge}: no state run at {(i, j)}")
+                worst = max(figures, key=lambda figure: figure["delay"])
+                row_d.append(worst["delay"])
+                row_s.append(max(figure["transition"] for figure in figures))
+                row_e.append(worst["energy"])
+            delays.append(row_d)
+            slews.append(row_s)
+            energies.append(row_e)
+        tables[f"cell_{edge}"], tables[f"{edge}_transition"] = delays, slews
+        if energy:
+            tables[f"{edge}_energy"] = energies
+    return tables
+
+
+def function_pairs(cell, pin, out):
+    """(pin's edge, output's edge) of every change of the output that the function gives."""
+    return {(after, edge if after == "rise" else opposite(edge))
+            for _, edges in sensitising(cell, pin) if out in edges for edge in (edges[out],)
+            for after in ("rise", "fall")}
+
+
+def sense_of(pairs):
+    """The timing sense that covers every (input edge, output edge) pair."""
+    if not pairs:
+        raise CharError("no edge to give a sense")
+    same = any(after == edge for after, edge in pairs)
+    other = any(after != edge for after, edge in pairs)
+    return "non_unate" if same and other else "positive_unate" if same else "negative_unate"
+
+
+def condition(pins, states):
+    """A `when` that holds in exactly the given levels of the pins, as a sum of their minterms."""
+    if not states or len(states) == 2 ** len(pins):
+        raise CharError(f"a condition on {', '.join(pins) or 'no pin'} must hold in some states and not in all")
+    return " | ".join("&".join(pin if level else f"!{pin}" for pin, level in zip(pins, levels))
+                      for levels in sorted(states))
 
 
 def jobs_for(names, library, corner):

@@ -240,6 +240,12 @@ def check_leakage(cell, inputs, where):
 
 
 def check_arcs(arcs, inputs, outputs, reads, where):
+    """The arcs in the order of outputs and inputs.
+
+    An input and an output share one arc, or two under `when` conditions of the other
+    inputs: one for the states that move the output, with the energy tables, and one marked
+    held, without them, for the states in which the output swings and comes back.
+    """
     if not isinstance(arcs, list):
         raise ValueError(f"{where}: arcs must be a list, got {arcs!r}")
     found = {}
@@ -251,20 +257,40 @@ def check_arcs(arcs, inputs, outputs, reads, where):
             raise ValueError(f"{label}: needs an input and an output of the cell")
         if related not in reads[pin]:
             raise ValueError(f"{label}: the function of {pin} does not read {related}")
-        if (related, pin) in found:
-            raise ValueError(f"{label}: listed twice")
         sense = field(arc, "sense", label)
         if sense not in SENSES:
             raise ValueError(f"{label}: unknown sense {sense!r}")
         checked = {"related_pin": related, "pin": pin, "sense": sense}
-        for key in DELAY_TABLES + ENERGY_TABLES:
+        if "when" in arc:
+            when = arc["when"]
+            if not isinstance(when, str) or not when.strip() or when.strip() in CONSTANTS:
+                raise ValueError(f"{label}: when must be a condition on the other inputs, not {when!r}")
+            check_expression(when, [p for p in inputs if p != related])
+            checked["when"] = when
+        for key in DELAY_TABLES:
             checked[key] = table(arc, key, label)
-        found[(related, pin)] = checked
+        held = arc.get("held", False)
+        if not isinstance(held, bool):
+            raise ValueError(f"{label}: held must be true or false, not {held!r}")
+        if held and ("when" not in arc or any(key in arc for key in ENERGY_TABLES)):
+            raise ValueError(f"{label}: a held arc needs a when and carries no energy tables")
+        if held:
+            checked["held"] = True
+        for key in ENERGY_TABLES if not held else ():
+            checked[key] = table(arc, key, label)
+        found.setdefault((related, pin), []).append(checked)
+    for (related, pin), group in found.items():
+        label = f"{where} arc {related}->{pin}"
+        whens = [arc.get("when") for arc in group]
+        if len(group) > 1 and (None in whens or len(set(whens)) != len(whens)):
+            raise ValueError(f"{label}: listed twice without a `when` of its own")
+        if [arc.get("held", False) for arc in group] not in ([False], [False, True]):
+            raise ValueError(f"{label}: expected one arc, or one and a held arc after it")
     for pin in outputs:
         for related in inputs:
             if related in reads[pin] and (related, pin) not in found:
                 raise ValueError(f"{where}: arc {related}->{pin} is missing")
-    return [found[(related, pin)] for pin in outputs for related in inputs if (related, pin) in found]
+    return [arc for pin in outputs for related in inputs for arc in found.get((related, pin), [])]
 
 
 # WRITER
@@ -400,13 +426,14 @@ def write_cell(lines, name, cell, slews):
             lines += [
                 "      timing () {",
                 f'        related_pin : "{arc["related_pin"]}";',
+                *([f'        when : "{arc["when"]}";'] if "when" in arc else []),
                 f'        timing_sense : "{arc["sense"]}";',
                 '        timing_type : "combinational";',
             ]
             for key in DELAY_TABLES:
                 write_table(lines, key, DELAY_TEMPLATE, arc[key], slews, loads, NS, 8)
             lines.append("      }")
-        for arc in (a for a in cell["arcs"] if a["pin"] == pin):
+        for arc in (a for a in cell["arcs"] if a["pin"] == pin and "rise_energy" in a):
             lines += ["      internal_power () {", f'        related_pin : "{arc["related_pin"]}";']
             write_table(lines, "rise_power", ENERGY_TEMPLATE, arc["rise_energy"], slews, loads, PJ, 8)
             write_table(lines, "fall_power", ENERGY_TEMPLATE, arc["fall_energy"], slews, loads, PJ, 8)

@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import os
 import sys
 import tomllib
@@ -7,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import spice
-from .characteriser import RAMP_SHARE, outputs_of
+from .characteriser import RAMP_SHARE, evaluate, outputs_of
 from .timing import TimingError, parse, table_of
 from ..layout.library import CONFIG, ROOT, LibraryError, cells as library_cells, configuration
 
@@ -20,6 +21,7 @@ START = 100e-12                                      # operating point to the ra
 TAIL = 2e-9                                          # after the ramp's end
 STEP = 1e-12
 SETTLED_RAIL = 0.01                                  # of VDD, the output at the end
+CHUNK = 16                                           # instances a deck
 
 # The requirements' allowance for a Liberty table against a fresh simulation.
 ALLOWED_SHARE = 0.05
@@ -45,6 +47,11 @@ class Case:
     slew: float                                      # 20 to 80 %, s
     load: float                                      # on every output, F
     output: str
+
+    @property
+    def stimulus(self):
+        """The case without its output, which one instance of the cell serves."""
+        return (self.cell, self.corner, self.pin, self.edge, self.state, self.slew, self.load)
 
     @property
     def name(self):
@@ -115,7 +122,10 @@ def ports(netlist, name):
 
 
 def deck(cell, name, netlist, corner, cases):
-    """One transient with an instance of the cell for each case, every node named by its case."""
+    """One transient with an instance of the cell for each case, every node named by its case.
+
+    Every output of every instance is written out, in the order of the cases and the cell's outputs.
+    """
     vdd = corner.vdd
     order = ports(netlist, name)
     lines = [f"* settling of {name} at {corner.name}", spice.header(corner),
@@ -139,7 +149,7 @@ def deck(cell, name, netlist, corner, cases):
         lines.append(f"X{index} {' '.join(wired)} {name}")
         lines += [f"C{index}_{out.lower()} {node[out]} 0 {case.load:.6g}" for out in cell.outputs]
         stop = max(stop, end + TAIL)
-    probes = " ".join(f"v(c{index}_{case.output.lower()})" for index, case in enumerate(cases))
+    probes = " ".join(f"v(c{index}_{out.lower()})" for index in range(len(cases)) for out in cell.outputs)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}", f"wrdata waves.txt {probes}", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -181,13 +191,14 @@ def crossings(times, values, level):
     return found
 
 
-def last_crossing(case, times, values, vdd, final):
-    """The output's last 50 % crossing after the related pin's 50 %, as (delay, edge), or None.
+def last_crossing(case, times, values, vdd, final, output=None):
+    """An output's last 50 % crossing after the related pin's 50 %, as (delay, edge), or None.
 
     The output must end within SETTLED_RAIL of the level that the function gives.
     """
+    output = output or case.output
     if abs(values[-1] - final * vdd) > SETTLED_RAIL * vdd:
-        raise SettlingError(f"{case.name}: {case.output} ends at {values[-1]:.4g} V, not at {final * vdd:g} V")
+        raise SettlingError(f"{case.name}: {output} ends at {values[-1]:.4g} V, not at {final * vdd:g} V")
     _, middle, _ = ramp_times(case)
     found = crossings(times, values, vdd / 2)
     if not found:
@@ -209,8 +220,8 @@ def liberty_of(corner, config=CONFIG):
     return ROOT / files[0][0]
 
 
-def arc_of(path, cell, output, pin):
-    """(timing_sense, {cell_rise, cell_fall: Table}) of the arc from pin to output."""
+def arcs_of(path, cell, output, pin):
+    """[(when or None, timing_sense, {cell_rise, cell_fall: Table})] of each timing group from pin to output."""
     try:
         library = parse(Path(path).read_text(), str(path))
     except OSError as error:
@@ -221,93 +232,140 @@ def arc_of(path, cell, output, pin):
     groups = [group for group in library.groups if group.kind == "cell" and group.name == cell]
     if len(groups) != 1:
         raise SettlingError(f"{path} holds {len(groups)} cells {cell}")
-    found = [timing for out in groups[0].groups if out.kind == "pin" and out.name == output
-             for timing in out.groups if timing.kind == "timing" and timing.attributes.get("related_pin") == pin]
-    if not found:
-        return None, {}
-    if len(found) > 1:
-        raise SettlingError(f"{where}: {len(found)} timing groups")
-    sense = found[0].attributes.get("timing_sense")
-    if sense not in COVERS:
-        raise SettlingError(f"{where}: timing_sense {sense!r}")
-    try:
-        tables = {group.kind: table_of(group, f"{where} {group.kind}") for group in found[0].groups
-                  if group.kind in ("cell_rise", "cell_fall")}
-    except TimingError as error:
-        raise SettlingError(str(error)) from None
-    return sense, tables
+    found = []
+    for timing in (timing for out in groups[0].groups if out.kind == "pin" and out.name == output
+                   for timing in out.groups if timing.kind == "timing" and timing.attributes.get("related_pin") == pin):
+        sense = timing.attributes.get("timing_sense")
+        if sense not in COVERS:
+            raise SettlingError(f"{where}: timing_sense {sense!r}")
+        try:
+            tables = {group.kind: table_of(group, f"{where} {group.kind}") for group in timing.groups
+                      if group.kind in ("cell_rise", "cell_fall")}
+        except TimingError as error:
+            raise SettlingError(str(error)) from None
+        found.append((timing.attributes.get("when"), sense, tables))
+    whens = [when for when, _, _ in found]
+    if len(found) > 1 and (None in whens or len(set(whens)) != len(whens)):
+        raise SettlingError(f"{where}: {len(found)} timing groups, not each under a when of its own")
+    return found
 
 
 # JUDGEMENT
-def judge(case, crossing, sense, tables):
-    """(passed, text): the arc covers the output's last edge and its table is not short of it."""
+def judge(case, crossing, arcs):
+    """(passed, text): an arc that holds in the case's state covers the output's last edge, and its table is not short of it."""
     if crossing is None:
         return False, f"{case.output} never crosses 50 %, so the case has nothing to bound"
     delay, edge = crossing
     text = f"{case.output} last crosses 50 % ({edge}) {delay * 1e12:.1f} ps after {case.pin}"
-    if sense is None:
-        return False, f"{text}; the Liberty has no arc from {case.pin} to {case.output}"
-    table = tables.get(f"cell_{edge}")
-    if table is None:
-        raise SettlingError(f"{case.name}: the arc has no cell_{edge}")
+    try:
+        holding = [(sense, tables) for when, sense, tables in arcs
+                if when is None or evaluate(when, dict(case.state))]
+    except ValueError as error:
+        raise SettlingError(f"{case.name}: {error}") from None
+    if not holding:
+        return False, f"{text}; the Liberty has no arc from {case.pin} to {case.output} in this state"
     slew, load = case.slew * 1e9, case.load * 1e12
-    if not table.holds(slew, load):
-        raise SettlingError(f"{case.name}: {slew:g} ns, {load:g} pF lies outside the table")
-    stated = table.at(slew, load) * 1e-9
-    text += f"; cell_{edge} gives {stated * 1e12:.1f} ps ({stated / delay - 1:+.1%})"
-    if (case.edge, edge) not in COVERS[sense]:
-        return False, f"{text}, but the arc is {sense}, which has no {case.output} {edge} after {case.pin} {case.edge}s"
-    return stated >= delay - max(ALLOWED_SHARE * delay, ALLOWED_SECONDS), text
+    stated = []
+    for sense, tables in holding:
+        table = tables.get(f"cell_{edge}")
+        if table is None:
+            raise SettlingError(f"{case.name}: an arc has no cell_{edge}")
+        if not table.holds(slew, load):
+            raise SettlingError(f"{case.name}: {slew:g} ns, {load:g} pF lies outside the table")
+        if (case.edge, edge) in COVERS[sense]:
+            stated.append(table.at(slew, load) * 1e-9)
+    if not stated:
+        senses = " and ".join(sorted({sense for sense, _ in holding}))
+        return False, f"{text}; the arc is {senses}, which has no {case.output} {edge} after {case.pin} {case.edge}s"
+    text += f"; cell_{edge} gives {max(stated) * 1e12:.1f} ps ({max(stated) / delay - 1:+.1%})"
+    return max(stated) >= delay - max(ALLOWED_SHARE * delay, ALLOWED_SECONDS), text
 
 
 # RUN
-def run_group(cell, name, corner, members, netlists, folder):
+def run_deck(cell, name, corner, stimuli, netlists, folder):
+    """{stimulus: {output: (delay, edge) or None}} of one deck."""
     netlist = Path(netlists) / f"{name}.spice"
     if not netlist.is_file():
         raise SettlingError(f"{netlist} is missing; run make extract")
-    run = Path(folder) / f"{name}_{corner.name}"
     try:
-        spice.run(deck(cell, name, netlist, corner, members), run, "settling")
+        spice.run(deck(cell, name, netlist, corner, stimuli), folder, "settling")
     except spice.SpiceError as error:
         raise SettlingError(str(error)) from None
-    times, waves = read_waves(run / "waves.txt", len(members))
+    times, waves = read_waves(Path(folder) / "waves.txt", len(stimuli) * len(cell.outputs))
     found = {}
-    for case, values in zip(members, waves):
-        final = outputs_of(cell, {**dict(case.state), case.pin: int(case.edge == "rise")})[case.output]
-        found[case] = last_crossing(case, times, values, corner.vdd, final)
+    for number, case in enumerate(stimuli):
+        levels = outputs_of(cell, {**dict(case.state), case.pin: int(case.edge == "rise")})
+        found[case.stimulus] = {out: last_crossing(case, times, waves[number * len(cell.outputs) + k], corner.vdd,
+                                                   levels[out], out)
+                                for k, out in enumerate(cell.outputs)}
     return found
 
 
 def simulate(cases, folder=BUILD, library=None, netlists=EXTRACTED, workers=None):
-    """{case: (delay, edge) or None}, one transient for each cell and corner, run side by side."""
+    """{case: (delay, edge) or None}: the cases of a cell and corner share a transient, CHUNK instances each."""
     library = library if library is not None else library_cells()
     corners = spice.known_corners()
-    groups = {}
+    stimuli = {}
     for case in cases:
-        groups.setdefault((case.cell, case.corner), []).append(case)
+        stimuli.setdefault(case.stimulus, case)
+    decks = {}
+    for case in stimuli.values():
+        decks.setdefault((case.cell, case.corner), []).append(case)
+    runs = [(name, corner, members[start:start + CHUNK]) for (name, corner), members in decks.items()
+            for start in range(0, len(members), CHUNK)]
     workers = workers or int(os.environ.get("ITSEL_JOBS") or len(os.sched_getaffinity(0)))
-    with ThreadPoolExecutor(max_workers=min(workers, len(groups))) as pool:
-        runs = [pool.submit(run_group, library[name], name, corners[corner], members, netlists, folder)
-                for (name, corner), members in groups.items()]
+    with ThreadPoolExecutor(max_workers=min(workers, len(runs))) as pool:
+        done = [pool.submit(run_deck, library[name], name, corners[corner], members, netlists,
+                            Path(folder) / f"{name}_{corner}_{number}")
+                for number, (name, corner, members) in enumerate(runs)]
         found = {}
-        for run in runs:
+        for run in done:
             found.update(run.result())
-    return found
+    return {case: found[case.stimulus][case.output] for case in cases}
+
+
+def sweep(cell, name, corner, slew, load):
+    """A case for every related pin, side state, edge and output of a cell at one table point."""
+    cases = []
+    for pin in cell.inputs:
+        others = [other for other in cell.inputs if other != pin]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            for edge in ("rise", "fall"):
+                cases += [Case(name, corner, pin, edge, tuple(zip(others, bits)), slew, load, out)
+                          for out in cell.outputs]
+    return cases
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m itsel.char.settling")
-    parser.add_argument("cases", type=Path)
+    parser.add_argument("cases", type=Path, nargs="?", help="a TOML file of [[case]] entries")
+    parser.add_argument("--sweep", metavar="CELL", help="every pin, side state, edge and output of CELL instead")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--slew-ps", type=float, default=50.0)
+    parser.add_argument("--load-ff", type=float, default=4.5)
     args = parser.parse_args(argv)
-    cases = read_cases(args.cases)
-    found = simulate(cases)
-    failed = 0
+    if bool(args.cases) == bool(args.sweep):
+        parser.error("give a case file or --sweep CELL")
+    library = library_cells()
+    if args.sweep:
+        if args.sweep not in library or not library[args.sweep].function:
+            parser.error(f"{args.sweep} is no logic cell of the library")
+        cases = sweep(library[args.sweep], args.sweep, args.corner, args.slew_ps * 1e-12, args.load_ff * 1e-15)
+    else:
+        cases = read_cases(args.cases, library)
+    found = simulate(cases, library=library)
+    failed = quiet = 0
     for case in cases:
-        sense, tables = arc_of(liberty_of(case.corner), case.cell, case.output, case.pin)
-        passed, text = judge(case, found[case], sense, tables)
+        # In a sweep, a held output that never crosses 50 % has nothing to bound.
+        if args.sweep and found[case] is None:
+            quiet += 1
+            continue
+        arcs = arcs_of(liberty_of(case.corner), case.cell, case.output, case.pin)
+        passed, text = judge(case, found[case], arcs)
         failed += not passed
         print(f"{'pass' if passed else 'FAIL'} {case.name}: {text}")
-    print(f"settling: {len(cases) - failed} of {len(cases)} cases pass")
+    print(f"settling: {len(cases) - failed - quiet} of {len(cases) - quiet} cases pass"
+          + (f", {quiet} held outputs never cross 50 %" if quiet else ""))
     return 1 if failed else 0
 
 

@@ -116,15 +116,28 @@ def table_of(group, where):
     return Table(slews, loads, rows)
 
 
+def larger(first, second, where):
+    """The entry-by-entry larger of two tables on the same axes."""
+    if (first.slews, first.loads) != (second.slews, second.loads):
+        raise TimingError(f"{where}: the tables of one arc have different indices")
+    return Table(first.slews, first.loads,
+                 [[max(a, b) for a, b in zip(row, other)] for row, other in zip(first.values, second.values)])
+
+
 def read_liberty(path):
-    """{cell: {(output, related pin): {table: Table}}} of every combinational arc."""
+    """{cell: {(output, related pin): {table: Table}}} of every combinational arc.
+
+    Timing groups of one pair that hold under different `when` conditions are read as one
+    arc with the larger entry of each table, which is what OpenSTA times without case
+    analysis.
+    """
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise TimingError(f"cannot read {path}: {error.strerror}") from None
     library = parse(text, str(path))
-    cells = {}
+    cells, conditions = {}, {}
     for cell in (g for g in library.groups if g.kind == "cell"):
         arcs = cells.setdefault(cell.name, {})
         for pin in (g for g in cell.groups if g.kind == "pin"):
@@ -138,9 +151,15 @@ def read_liberty(path):
                 if set(tables) != set(DELAYS):
                     raise TimingError(f"{where} from {related}: tables {sorted(tables)}, "
                                       f"expected {', '.join(DELAYS)}")
-                if (pin.name, related) in arcs:
-                    raise TimingError(f"{where}: two timing groups from {related}")
-                arcs[(pin.name, related)] = tables
+                key = (pin.name, related)
+                whens = conditions.setdefault((cell.name, key), [])
+                whens.append(timing.attributes.get("when"))
+                if key in arcs:
+                    if None in whens or len(set(whens)) != len(whens):
+                        raise TimingError(f"{where}: two timing groups from {related}, not each under a when of its own")
+                    tables = {kind: larger(arcs[key][kind], table, f"{where} from {related}")
+                              for kind, table in tables.items()}
+                arcs[key] = tables
     if not cells:
         raise TimingError(f"{path}: no cell")
     return cells

@@ -47,8 +47,12 @@ def specify_delays(name, cell, results):
 
 
 def centre_delays(results, name):
-    """(input, output, rise, fall) in ns at table entry [2][2] for each arc of one cell."""
+    """(input, output, rise, fall) in ns at table entry [2][2] for each arc of one cell.
+
+    A held arc times an output's swing in states where the model holds the output, so the
+    model's delays come from the other arc of the pair.
+    """
     cell = check_cell(name, field(field(results, "cells", "results"), name, "results cells"))
     middle = SIZE // 2
     return [(arc["related_pin"], arc["pin"], arc["cell_rise"][middle][middle] * NS,
-             arc["cell_fall"][middle][middle] * NS) for arc in cell.get("arcs", [])]
+             arc["cell_fall"][middle][middle] * NS) for arc in cell.get("arcs", []) if not arc.get("held")]

@@ -12,7 +12,7 @@ import time
 from pathlib import Path
 
 from ..char.netlist import lanes
-from ..char.timing import TimingError, parse, table_of
+from ..char.timing import TimingError, larger, parse, table_of
 from ..layout.library import CONFIG, ROOT, LibraryError, cells, entries
 from ..layout.template import TEMPLATE
 
@@ -174,7 +174,7 @@ def read_cell(cell, facts, where):
                              f"{sorted(inputs + outputs)}")
     found = {"area": value(cell, "area", f"{where} {name}"),
              "mean_leakage": value(cell, "cell_leakage_power", f"{where} {name}"),
-             "capacitance": {}, "leakage": {}, "arcs": {}}
+             "capacitance": {}, "leakage": {}, "arcs": {}, "split": []}
     for pin in inputs:
         found["capacitance"][pin] = value(pins[pin], "capacitance", f"{where} {name}/{pin}")
 
@@ -196,12 +196,26 @@ def read_cell(cell, facts, where):
         if function != facts["function"][pin]:
             raise DatasheetError(f"{where}: {name}/{pin} has function {function!r}, the library "
                                  f"declares {facts['function'][pin]!r}")
+        # Timing groups of one pair under different `when` conditions are shown as one arc,
+        # each entry the larger of theirs.
+        whens = {}
         for timing in (g for g in group.groups if g.kind == "timing"):
             related = timing.attributes.get("related_pin")
             label = f"{where} {name} {related} to {pin}"
             tables = tables_of(timing, DELAYS, label)
-            if set(tables) != set(DELAYS) or (related, pin) in found["arcs"]:
-                raise DatasheetError(f"{label}: expected one timing group with {', '.join(DELAYS)}")
+            if set(tables) != set(DELAYS):
+                raise DatasheetError(f"{label}: expected a timing group with {', '.join(DELAYS)}")
+            whens.setdefault(related, []).append(timing.attributes.get("when"))
+            if whens[related][-1] is not None and (related, pin) not in found["split"]:
+                found["split"].append((related, pin))
+            if (related, pin) in found["arcs"]:
+                if None in whens[related] or len(set(whens[related])) != len(whens[related]):
+                    raise DatasheetError(f"{label}: expected one timing group, or one under each `when`")
+                try:
+                    tables = {kind: larger(found["arcs"][(related, pin)][kind], table, label)
+                              for kind, table in tables.items()}
+                except TimingError as error:
+                    raise DatasheetError(str(error)) from None
             found["arcs"][(related, pin)] = tables
         for power in (g for g in group.groups if g.kind == "internal_power"):
             related = power.attributes.get("related_pin")
@@ -495,9 +509,16 @@ def timing_lines(facts, ours):
         f"dashed, from {liberty_runs(facts)}, command `{COMMAND}`.",
         "",
         f"The table gives delay and output transition in ps at the {short_ps(first.slews[middle])} ps "
-        f"input slew. Delay runs from {delay} % of the input to {delay} % of the output, and "
-        f"transition from {lower} % to {upper} % of the output's swing.",
+        f"input slew. Delay runs from {delay} % of the input to the output's last crossing of "
+        f"{delay} %, and transition between its last crossings of {lower} % and {upper} % of the swing.",
         ""]
+    split = [arc for arc in tt["arcs"] if arc in tt["split"]]
+    if split:
+        names = " and ".join(arc_name(arc) for arc in split)
+        lines += [f"{names} {'has' if len(split) == 1 else 'have'} one timing group for the side states "
+                  f"that move the output and one for those that hold it, where it can swing past {delay} % "
+                  f"and come back. The table and the plots give the larger entry of the two, "
+                  f"which where the output is held is the time at which its swing settles.", ""]
     rows = []
     for arc in tt["arcs"]:
         for edge in ("rise", "fall"):

@@ -468,3 +468,72 @@ def test_a_run_that_breaks_the_comment_fails(results, run):
     results["run"] = run
     with pytest.raises(ValueError, match="not one line of text"):
         liberty(results)
+
+
+# ARCS SPLIT BY WHEN
+def split(results, when=("!A&S | A&!S", "!A&!S | A&S"), energy=(True, False)):
+    """B to Y as two arcs under the whens given, the energy tables on those that energy marks
+    and the others marked held."""
+    first = arc(results, "B")
+    second = copy.deepcopy(first)
+    second["sense"] = "non_unate"
+    second["cell_fall"] = [[value * 2 for value in row] for row in second["cell_fall"]]
+    for found, condition, carries in zip((first, second), when, energy):
+        if condition is not None:
+            found["when"] = condition
+        if not carries:
+            found["held"] = True
+            for key in ENERGIES:
+                found.pop(key)
+    mux(results)["arcs"].append(second)
+    return first, second
+
+
+def test_split_arcs_carry_their_whens_and_one_internal_power(results):
+    first, second = split(results)
+    output = cell_group(results).find("pin", "Y")
+    groups = [g for g in output.all("timing") if g.attributes["related_pin"] == "B"]
+    assert [(g.attributes["when"], g.attributes["timing_sense"]) for g in groups] == [
+        ("!A&S | A&!S", first["sense"]), ("!A&!S | A&S", "non_unate")]
+    assert read_table(groups[1].find("cell_fall"))[2][0][0] == pytest.approx(second["cell_fall"][0][0] * 1e9, rel=1e-5)
+    assert len([g for g in output.all("internal_power") if g.attributes["related_pin"] == "B"]) == 1
+    assert "when" not in timing(results, "A").attributes
+
+
+def test_the_centre_delays_of_a_split_pair_come_from_the_moving_arc(results):
+    first, second = split(results)
+    delays = [(rise, fall) for related, pin, rise, fall in centre_delays(results, MUX) if related == "B"]
+    assert delays == [(pytest.approx(first["cell_rise"][2][2] * 1e9, rel=1e-12),
+                       pytest.approx(first["cell_fall"][2][2] * 1e9, rel=1e-12))]
+    assert second["cell_fall"][2][2] == 2 * first["cell_fall"][2][2]
+
+
+@pytest.mark.parametrize("when, energy, message", [
+    ((None, None), (True, True), "listed twice without a `when`"),
+    (("S", None), (True, True), "listed twice without a `when`"),
+    (("S", "S"), (True, False), "listed twice without a `when`"),
+    (("S", "!S"), (True, True), "expected one arc, or one and a held arc after it"),
+    (("S", "!S"), (False, False), "expected one arc, or one and a held arc after it"),
+    ((None, "!S"), (True, False), "listed twice without a `when`"),
+    (("B&S", "!S"), (True, False), "reads B, which are no inputs"),
+    (("1", "!S"), (True, False), "when must be a condition"),
+])
+def test_split_arcs_that_do_not_add_up_fail(results, when, energy, message):
+    split(results, when, energy)
+    with pytest.raises(ValueError, match=re.escape(message)):
+        liberty(results)
+
+
+def test_a_held_arc_without_a_when_or_with_energy_fails(results):
+    first, second = split(results)
+    second.pop("when")
+    with pytest.raises(ValueError, match="a held arc needs a when"):
+        liberty(results)
+    second["when"] = "!A&!S | A&S"
+    second["rise_energy"] = first["rise_energy"]
+    with pytest.raises(ValueError, match="a held arc needs a when"):
+        liberty(results)
+    second.pop("rise_energy")
+    second["held"] = "yes"
+    with pytest.raises(ValueError, match="held must be true or false"):
+        liberty(results)

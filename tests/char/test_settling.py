@@ -53,33 +53,54 @@ NON = {"cell_rise": TABLE, "cell_fall": TABLE}
 def test_a_table_five_percent_short_of_the_crossing_fails(stated, passed):
     case = settling.Case("x_2", "tt", "A", "rise", (), 5e-12, 0.5e-15, "Y")
     table = Table([0.005, 0.5], [0.0005, 0.04], [[stated, stated], [stated, stated]])
-    assert settling.judge(case, (100e-12, "rise"), "positive_unate", {"cell_rise": table})[0] is passed
+    assert settling.judge(case, (100e-12, "rise"), [(None, "positive_unate", {"cell_rise": table})])[0] is passed
 
 
 @pytest.mark.parametrize("stated, passed", [(0.01795, False), (0.01805, True)])
 def test_below_forty_ps_the_allowance_is_two_ps(stated, passed):
     case = settling.Case("x_2", "tt", "A", "rise", (), 5e-12, 0.5e-15, "Y")
     table = Table([0.005, 0.5], [0.0005, 0.04], [[stated, stated], [stated, stated]])
-    assert settling.judge(case, (20e-12, "rise"), "positive_unate", {"cell_rise": table})[0] is passed
+    assert settling.judge(case, (20e-12, "rise"), [(None, "positive_unate", {"cell_rise": table})])[0] is passed
 
 
 @pytest.mark.parametrize("sense, passed", [("positive_unate", False), ("negative_unate", True),
                                            ("non_unate", True)])
 def test_the_arc_must_cover_the_edge_that_the_output_ends_with(sense, passed):
-    passed_now, text = settling.judge(ONE, (50e-12, "fall"), sense, NON)
+    passed_now, text = settling.judge(ONE, (50e-12, "fall"), [(None, sense, NON)])
     assert passed_now is passed
     assert ("has no CARRY fall after X1 rises" in text) is not passed
 
 
 def test_no_arc_and_no_crossing_fail():
-    assert settling.judge(ONE, (50e-12, "fall"), None, {})[0] is False
-    assert settling.judge(ONE, None, "non_unate", NON)[0] is False
+    assert settling.judge(ONE, (50e-12, "fall"), [])[0] is False
+    assert settling.judge(ONE, None, [(None, "non_unate", NON)])[0] is False
+
+
+# ONE holds X2 = 1, X3 = 1, X4 = 0 and CIN = 0.
+HELD = "X2&!CIN&(X3 ^ X4)"
+MOVED = "!(X2&!CIN&(X3 ^ X4))"
+
+
+@pytest.mark.parametrize("held, moved, passed", [(0.5, 0.1, True), (0.1, 0.5, False)])
+def test_only_the_arcs_whose_when_holds_bound_the_case(held, moved, passed):
+    def flat(value):
+        return Table([0.005, 0.5], [0.0005, 0.04], [[value, value], [value, value]])
+
+    arcs = [(MOVED, "positive_unate", {"cell_rise": flat(moved), "cell_fall": flat(moved)}),
+            (HELD, "non_unate", {"cell_rise": flat(held), "cell_fall": flat(held)})]
+    assert settling.judge(ONE, (300e-12, "fall"), arcs)[0] is passed
+    assert settling.judge(ONE, (300e-12, "fall"), arcs[:1])[0] is False
+
+
+def test_a_when_that_reads_no_side_input_fails():
+    with pytest.raises(settling.SettlingError, match="no inputs"):
+        settling.judge(ONE, (300e-12, "fall"), [("X9", "non_unate", NON)])
 
 
 def test_a_point_outside_the_table_fails():
     case = settling.Case("x_2", "tt", "A", "rise", (), 900e-12, 0.5e-15, "Y")
     with pytest.raises(settling.SettlingError, match="outside the table"):
-        settling.judge(case, (100e-12, "rise"), "non_unate", NON)
+        settling.judge(case, (100e-12, "rise"), [(None, "non_unate", NON)])
 
 
 # INPUTS
@@ -140,16 +161,17 @@ def test_missing_waves_fail(tmp_path):
         settling.read_waves(tmp_path / "waves.txt", 1)
 
 
-def test_the_arc_is_read_from_the_liberty():
-    sense, tables = settling.arc_of(settling.liberty_of("tt"), "cmp42_2", "CARRY", "X1")
-    assert sense in settling.COVERS and set(tables) == {"cell_rise", "cell_fall"}
-    assert settling.arc_of(settling.liberty_of("tt"), "cmp42_2", "COUT", "X1") == (None, {})
+def test_the_arcs_are_read_from_the_liberty():
+    found = settling.arcs_of(settling.liberty_of("tt"), "cmp42_2", "CARRY", "X1")
+    assert found and all(sense in settling.COVERS and set(tables) == {"cell_rise", "cell_fall"}
+                         for _, sense, tables in found)
+    assert settling.arcs_of(settling.liberty_of("tt"), "cmp42_2", "COUT", "X1") == []
 
 
 def test_a_garbled_liberty_and_an_unknown_corner_fail(tmp_path):
     with pytest.raises(settling.SettlingError, match="cannot read line"):
-        settling.arc_of(write(tmp_path, "library (x) {\n  cell (y) {\n    area 1;\n  }\n}\n", "x.lib"),
-                        "y", "Y", "A")
+        settling.arcs_of(write(tmp_path, "library (x) {\n  cell (y) {\n    area 1;\n  }\n}\n", "x.lib"),
+                         "y", "Y", "A")
     with pytest.raises(settling.SettlingError, match="exactly one Liberty"):
         settling.liberty_of("nokit")
 
@@ -179,7 +201,7 @@ def test_the_bench_agrees_with_the_inverters_tables(clean):
     for case in cases:
         delay, edge = crossings[case]
         assert edge == ("fall" if case.edge == "rise" else "rise")
-        _, tables = settling.arc_of(settling.liberty_of(case.corner), case.cell, case.output, case.pin)
+        ((_, _, tables),) = settling.arcs_of(settling.liberty_of(case.corner), case.cell, case.output, case.pin)
         stated = tables[f"cell_{edge}"].at(case.slew * 1e9, case.load * 1e12) * 1e-9
         assert stated == pytest.approx(delay, rel=0.01, abs=0)
     rise, fall = (crossings[case][0] for case in cases)
@@ -194,6 +216,31 @@ CASE_NAMES = [case.name for case in settling.read_cases(SETTLING / "cases.toml")
 def test_tables_bound_the_last_crossing(settle, name):
     cases, crossings = settle
     (case,) = [case for case in cases if case.name == name]
-    sense, tables = settling.arc_of(settling.liberty_of(case.corner), case.cell, case.output, case.pin)
-    passed, text = settling.judge(case, crossings[case], sense, tables)
+    arcs = settling.arcs_of(settling.liberty_of(case.corner), case.cell, case.output, case.pin)
+    passed, text = settling.judge(case, crossings[case], arcs)
     assert passed, text
+
+
+def test_timing_groups_of_a_pair_need_whens_of_their_own(tmp_path):
+    small = CASES / "timing" / "two_cells.lib"
+    ((when, sense, tables),) = settling.arcs_of(small, "small_inv", "Y", "A")
+    assert (when, sense, sorted(tables)) == (None, "negative_unate", ["cell_fall", "cell_rise"])
+    text = small.read_text()
+    start, end = text.index("      timing () {"), text.index("    }\n  }\n  cell (\"small_tie\")")
+    doubled = write(tmp_path, text[:start] + text[start:end] * 2 + text[end:], "doubled.lib")
+    with pytest.raises(settling.SettlingError, match="not each under a when"):
+        settling.arcs_of(doubled, "small_inv", "Y", "A")
+
+
+def test_a_sweep_holds_every_pin_state_edge_and_output(library):
+    cases = settling.sweep(library["fa_tg_2"], "fa_tg_2", "tt", 50e-12, 4.5e-15)
+    assert len(cases) == 3 * 4 * 2 * 2
+    assert len({case.stimulus for case in cases}) == 3 * 4 * 2
+    assert {case.output for case in cases} == {"SUM", "COUT"}
+
+
+@pytest.mark.parametrize("arguments", [[], ["cases.toml", "--sweep", "inv_4"], ["--sweep", "nokit_inv_1"]])
+def test_the_command_takes_a_case_file_or_one_cell(arguments, capsys):
+    with pytest.raises(SystemExit) as stop:
+        settling.main(arguments)
+    assert stop.value.code == 2

@@ -202,3 +202,46 @@ def test_port_slews_and_loads_lie_inside_every_table_they_reach(liberty):
                     assert all(t.loads[0] <= load <= t.loads[-1] for t in tables.values())
                     reached += 1
     assert reached > 32
+
+
+# ARCS SPLIT BY WHEN
+def split_inv(tmp_path, first, second, when=("B", "!B")):
+    """small_inv with its timing group twice, under the whens given, cell_rise's first row replaced."""
+    text = SMALL.read_text()
+    start, end = text.index("      timing () {"), text.index("    }\n  }\n  cell (\"small_tie\")")
+    group = text[start:end]
+    copies = []
+    for row, condition in zip((first, second), when):
+        copy = group.replace('"0.020, 0.040, 0.080"', f'"{row}"')
+        if condition:
+            copy = copy.replace('related_pin : "A";', f'related_pin : "A";\n        when : "{condition}";')
+        copies.append(copy)
+    path = tmp_path / "split.lib"
+    path.write_text(text[:start] + "".join(copies) + text[end:])
+    return path
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_arcs_under_whens_read_as_their_larger_entries(tmp_path, order):
+    rows = ["0.020, 0.050, 0.080", "0.025, 0.040, 0.070"]
+    if order:
+        rows.reverse()
+    table = read_liberty(split_inv(tmp_path, *rows))["small_inv"][("Y", "A")]["cell_rise"]
+    assert table.values == [[0.025, 0.050, 0.080], [0.030, 0.050, 0.090]]
+
+
+@pytest.mark.parametrize("when, message", [((None, None), "not each under a when"),
+                                           (("B", None), "not each under a when"),
+                                           (("B", "B"), "not each under a when")])
+def test_two_arcs_of_a_pair_need_whens_of_their_own(tmp_path, when, message):
+    with pytest.raises(TimingError, match=message):
+        read_liberty(split_inv(tmp_path, "0.020, 0.040, 0.080", "0.020, 0.040, 0.080", when))
+
+
+def test_arcs_under_whens_on_other_indices_are_refused(tmp_path):
+    path = split_inv(tmp_path, "0.020, 0.040, 0.080", "0.020, 0.040, 0.080")
+    text = path.read_text()
+    last = text.rindex('index_1 ("0.01, 0.11");')
+    path.write_text(text[:last] + 'index_1 ("0.01, 0.12");' + text[last + len('index_1 ("0.01, 0.11");'):])
+    with pytest.raises(TimingError, match="different indices"):
+        read_liberty(path)

@@ -116,3 +116,40 @@ def test_the_case_holds_the_committed_liberty():
     for label, corner in datasheet.PLOTTED.items():
         committed = datasheet.liberty_slice(ROOT / "lib" / f"itsel__{corner}.lib", [facts["cell"]])
         assert facts["liberty"][label]["text"] == committed
+
+
+# ARCS SPLIT BY WHEN
+def split_timing(text, whens, factor):
+    """inv_4's timing group twice, under the whens given, the second's cell_rise entries scaled."""
+    start = text.index("timing () {")
+    end = text.index("internal_power () {")
+    group = text[start:end]
+    first, second = group, group
+    rise = re.search(r"cell_rise \(.*?values \((.*?)\);", group, re.S).group(1)
+    scaled = re.sub(r"[0-9.]+(?:e-?[0-9]+)?", lambda m: f"{float(m.group(0)) * factor:.6g}", rise)
+    second = second.replace(rise, scaled)
+    if whens[0]:
+        first = first.replace("timing () {", f'timing () {{\n        when : "{whens[0]}";', 1)
+    if whens[1]:
+        second = second.replace("timing () {", f'timing () {{\n        when : "{whens[1]}";', 1)
+    return text[:start] + first + second + text[end:]
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_timing_groups_under_whens_show_their_larger_entries(factor):
+    facts = case()
+    before = datasheet.read_facts(facts)[0]["tt"]["arcs"][("A", "Y")]["cell_rise"].values
+    facts["liberty"]["tt"]["text"] = split_timing(facts["liberty"]["tt"]["text"], ("A", "!A"), factor)
+    after = datasheet.read_facts(facts)[0]["tt"]["arcs"][("A", "Y")]["cell_rise"].values
+    expected = [[max(value, float(f"{value * factor:.6g}")) for value in row] for row in before]
+    assert after == expected
+    assert "A to Y has one timing group for the side states that move the output" in datasheet.page(facts)
+    assert "timing group for the side states" not in datasheet.page(case())
+
+
+@pytest.mark.parametrize("whens", [(None, None), ("A", None), ("A", "A")])
+def test_timing_groups_of_a_pair_need_whens_of_their_own(whens):
+    facts = case()
+    facts["liberty"]["tt"]["text"] = split_timing(facts["liberty"]["tt"]["text"], whens, 2.0)
+    with pytest.raises(DatasheetError, match="one under each `when`"):
+        datasheet.read_facts(facts)

@@ -119,21 +119,30 @@ session serves one cell, corner and related pin, loads the models once and runs 
 transient a table point, in which the pin rises and then falls. Before each edge every
 inner net is set by a switch to its voltage at the operating point of the edge's start
 vector, and each window must have settled (outputs within 1% of their rails, the supply
-back at leakage) or it runs again twice as long. ngspice's step follows its truncation
-error (chgtol 1e-16 C, trtol 0.25) up to 50 ps. A pin with no more side states than output
+back at leakage) or it runs again twice as long. Delays end at the output's last 50 %
+crossing in the window and transitions run between its last 20 % and 80 % crossings,
+because in cmp42_2 and fa_tg_2 an output can cross 50 % and come back before it settles.
+ngspice's step follows its truncation error (chgtol 1e-16 C, trtol 0.25) up to 50 ps. A pin with no more side states than output
 arcs and edges runs every state over the full 5 by 5 table. Otherwise every side state
 runs at the smallest slew and load, states that agree there within 1% share the other
 three corners of the table, which one state of each class runs, and each of the other 21
 points runs the state that those four corners predict slowest in delay for each output arc
 and edge, and a state whose predicted transition leads by more than 5% where there is room. Delay and energy come from the slowest of the states run at each point, and the
-transition from the slowest transition among them. Every output that an edge moves carries the edge's
+transition from the slowest transition among them. An output that the function holds
+but that crosses 50 % and comes back (CARRY of cmp42_2 after X1) is timed like an edge,
+its swings choose states as arcs of their own, and its arc is split by `when`: the states
+that move the output keep the function's sense, tables and energy, and those that hold
+it get an arc whose tables take the slowest figure of every state, swings included. Every output that an edge moves carries the edge's
 whole energy. Slews run from 5 to 500 ps (20 to 80 %) and loads from 0.25 to 20 fF times
 the drive. The library is budgeted by count of transients a corner, for the whole
 library and for cmp42_2 on its own, and both figures are set in the characteriser. It
 refuses a plan past either and fails a run that went past it.
 Both corners share one pool of ngspice jobs, longest first.
 itsel/char/liberty.py writes one Liberty file a corner into lib/, and the Verilog models in
-verilog/ take their specify delays from the centre of the tt tables.
+verilog/ take their specify delays from the centre of the tt tables. itsel/char/settling.py
+checks the committed tables against single edges on the extracted cells
+(tests/cases/settling, run by `make test`), and with `--sweep CELL` against every pin,
+side state, edge and output at one table point.
 
 tiehl has no inputs, so it is characterised for leakage only, and its Liberty cell gives
 HI the function "1" and LO "0" with no timing. The tap and the fillers carry their area
