@@ -331,6 +331,12 @@ Found in our own runs
      - high
      - Last crossings; held swings split the arc by `when`.
      - tests/char/test_settling.py, tests/char/test_swings.py
+   * - O9
+     - No document said that leakage counts the VDD pin only, which leaves out what a
+       high input of fa_tg_2 or cmp42_2 draws through a pass gate.
+     - low
+     - The definition in the README, the adder study and both datasheets.
+     - tests/study/test_datasheet.py
 
 Review of the characteriser's input history and settling
 --------------------------------------------------------

@@ -414,7 +414,8 @@ def report(results, command):
         f"{adder_bench.STEP * 1e9:g} ns. Delays are taken from 50 % to 50 % on transitions that "
         "change one input, and the worst over every side state and both edges is given with its "
         "output edge. Energy per vector is the supply energy of one transition, less the "
-        "destination vector's leakage, loads included. Leakage is the mean over the input states.",
+        "destination vector's leakage, loads included. Leakage is the VDD pin's, the mean over the input "
+        "states, and leaves out what a high pass-gate input draws from its driver.",
         "",
         "Our adders use pfet_01v8 where the kit's use pfet_01v8_hvt, so leakage shows the "
         "device choice as much as the topology.",

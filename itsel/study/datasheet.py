@@ -486,7 +486,11 @@ def truth_lines(facts, ours):
         leakage = [nw(ours[c]["leakage"][state]) for c in PLOTTED]
         rows.append((*state, *levels, *leakage))
     lines += list_table((*inputs, *outputs, *(f"Leakage at {c} (nW)" for c in PLOTTED)), rows)
-    if inputs:
+    if inputs and facts["schematic"]["diffusion_inputs"]:
+        means = " and ".join(f"{nw(ours[c]['mean_leakage'])} nW at {c}" for c in PLOTTED)
+        lines += ["Leakage is the VDD pin's, the mean over the input states, and leaves out what a high "
+                  f"pass-gate input draws from its driver. The mean (cell_leakage_power) is {means}.", ""]
+    elif inputs:
         means = " and ".join(f"{nw(ours[c]['mean_leakage'])} nW at {c}" for c in PLOTTED)
         lines += [f"The mean over the states (cell_leakage_power) is {means}.", ""]
     return lines
@@ -795,7 +799,7 @@ def schematic(name, cell):
     ports = [p for p, _ in cell.ports] + ["VDD", "VSS"]
     if len(subckt) != 1 or subckt[0][1] != name or subckt[0][2:] != ports:
         raise DatasheetError(f"{path}: expected one .SUBCKT {name} {' '.join(ports)}")
-    devices = []
+    devices, diffusion = [], set()
     for line in lines:
         if line[:1].upper() != "M":
             continue
@@ -804,7 +808,11 @@ def schematic(name, cell):
         if "W" not in parameters or "L" not in parameters:
             raise DatasheetError(f"{path}: {fields[0]} has no W or L")
         devices.append([fields[5], float(parameters["W"]), float(parameters["L"])])
-    return {"path": relative(path), "title": lines[0].lstrip("*").strip(), "devices": devices}
+        diffusion |= {fields[1], fields[3]}
+    # An input on a drain or source feeds a pass gate, so its driver carries leakage too.
+    passed = [pin for pin in cell.inputs if pin in diffusion]
+    return {"path": relative(path), "title": lines[0].lstrip("*").strip(), "devices": devices,
+            "diffusion_inputs": passed}
 
 
 def layout_size(gds):

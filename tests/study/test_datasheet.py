@@ -153,3 +153,20 @@ def test_timing_groups_of_a_pair_need_whens_of_their_own(whens):
     facts["liberty"]["tt"]["text"] = split_timing(facts["liberty"]["tt"]["text"], whens, 2.0)
     with pytest.raises(DatasheetError, match="one under each `when`"):
         datasheet.read_facts(facts)
+
+
+# LEAKAGE DEFINITION
+def test_inputs_on_a_drain_or_source_are_read_from_the_schematic(library):
+    found = {name: datasheet.schematic(name, cell)["diffusion_inputs"] for name, cell in library.items()}
+    assert found["fa_tg_2"] == ["A", "CIN"] and found["cmp42_2"] == ["X1", "X4", "CIN"]
+    assert all(not pins for name, pins in found.items() if name not in ("fa_tg_2", "cmp42_2"))
+
+
+def test_the_leakage_sentence_says_what_it_leaves_out_where_an_input_feeds_a_pass_gate():
+    words = ("Leakage is the VDD pin's, the mean over the input states, and leaves out what a high "
+             "pass-gate input draws from its driver.")
+    facts = case()
+    assert facts["schematic"]["diffusion_inputs"] == []
+    assert words not in datasheet.page(facts)
+    facts["schematic"]["diffusion_inputs"] = ["A"]
+    assert words in datasheet.page(facts)

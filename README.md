@@ -145,7 +145,9 @@ checks the committed tables against single edges on the extracted cells
 side state, edge and output at one table point.
 
 tiehl has no inputs, so it is characterised for leakage only, and its Liberty cell gives
-HI the function "1" and LO "0" with no timing. The tap and the fillers carry their area
+HI the function "1" and LO "0" with no timing. Leakage is the VDD pin's current at each
+input state. A high input that drives a pass gate's diffusion (A and CIN of fa_tg_2, X1,
+X4 and CIN of cmp42_2) also draws leakage from its driver, which these figures leave out. The tap and the fillers carry their area
 and leakage, marked dont_use and dont_touch.
 
 ## Study
