@@ -257,8 +257,8 @@ def node_of(netlist, net):
 
 
 # DECKS
-def dut(cell, name, netlist):
-    """The instance line of the cell, its ports wired to the deck's nodes."""
+def dut(cell, name, netlist, prefix="", instance="Xdut"):
+    """The instance line of the cell, its ports wired to the deck's nodes, each pin's named prefix + pin."""
     text = Path(netlist).read_text()
     match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
     if not match:
@@ -268,13 +268,13 @@ def dut(cell, name, netlist):
         if port.upper() in SUPPLIES:
             nodes.append(SUPPLIES[port.upper()])
         elif port in cell.inputs or port in cell.outputs:
-            nodes.append(port.lower())
+            nodes.append(f"{prefix}{port.lower()}")
         else:
             raise CharError(f"{name}: port {port} is no pin of the cell")
     missing = [pin for pin in cell.inputs + cell.outputs if pin not in match.group(1).split()]
     if missing:
         raise CharError(f"{name}: its netlist has no port {', '.join(missing)}")
-    return f"Xdut {' '.join(nodes)} {name}"
+    return f"{instance} {' '.join(nodes)} {name}"
 
 
 def job_deck(cell, name, netlist, corner, pin, set_nodes=()):

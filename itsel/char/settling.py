@@ -1,4 +1,5 @@
 import argparse
+import functools
 import itertools
 import os
 import sys
@@ -8,13 +9,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import spice
-from .characteriser import RAMP_SHARE, evaluate, outputs_of
-from .timing import TimingError, parse, table_of
+from .characteriser import RAMP_SHARE, CharError, dut, evaluate, outputs_of
+from .timing import TimingError, parse, table_of, whens_of
 from ..layout.library import CONFIG, ROOT, LibraryError, cells as library_cells, configuration
 
 EXTRACTED = ROOT / "build" / "extracted"
 BUILD = ROOT / "build" / "settling"
-SUPPLIES = {"VDD": "vdd", "VPWR": "vdd", "VPB": "vdd", "VSS": "0", "VGND": "0", "VNB": "0"}
 
 # BENCH
 START = 100e-12                                      # operating point to the ramp's start
@@ -112,22 +112,12 @@ def ramp_times(case):
     return START, START + full / 2, START + full
 
 
-def ports(netlist, name):
-    text = Path(netlist).read_text()
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise SettlingError(f"{netlist} has no .subckt {name}")
-
-
 def deck(cell, name, netlist, corner, cases):
     """One transient with an instance of the cell for each case, every node named by its case.
 
     Every output of every instance is written out, in the order of the cases and the cell's outputs.
     """
     vdd = corner.vdd
-    order = ports(netlist, name)
     lines = [f"* settling of {name} at {corner.name}", spice.header(corner),
              f".include {Path(netlist).resolve()}", f"Vdd vdd 0 {vdd:g}"]
     stop = 0
@@ -138,15 +128,10 @@ def deck(cell, name, netlist, corner, cases):
         lines.append(f"V{index}_{case.pin.lower()} {node[case.pin]} 0 "
                      f"pwl(0 {low:g} {begin:.6g} {low:g} {end:.6g} {high:g})")
         lines += [f"V{index}_{pin.lower()} {node[pin]} 0 dc {level * vdd:g}" for pin, level in case.state]
-        wired = []
-        for port in order:
-            if port.upper() in SUPPLIES:
-                wired.append(SUPPLIES[port.upper()])
-            elif port in node:
-                wired.append(node[port])
-            else:
-                raise SettlingError(f"{name}: port {port} is no pin of the cell")
-        lines.append(f"X{index} {' '.join(wired)} {name}")
+        try:
+            lines.append(dut(cell, name, netlist, prefix=f"c{index}_", instance=f"X{index}"))
+        except CharError as error:
+            raise SettlingError(str(error)) from None
         lines += [f"C{index}_{out.lower()} {node[out]} 0 {case.load:.6g}" for out in cell.outputs]
         stop = max(stop, end + TAIL)
     probes = " ".join(f"v(c{index}_{out.lower()})" for index in range(len(cases)) for out in cell.outputs)
@@ -220,33 +205,37 @@ def liberty_of(corner, config=CONFIG):
     return ROOT / files[0][0]
 
 
-def arcs_of(path, cell, output, pin):
-    """[(when or None, timing_sense, {cell_rise, cell_fall: Table})] of each timing group from pin to output."""
+# A sweep asks for hundreds of arcs of one file, so each file is parsed once.
+@functools.lru_cache(maxsize=None)
+def library_of(path):
     try:
-        library = parse(Path(path).read_text(), str(path))
+        return parse(Path(path).read_text(), str(path))
     except OSError as error:
         raise SettlingError(f"cannot read {path}: {error.strerror}") from None
     except TimingError as error:
         raise SettlingError(str(error)) from None
+
+
+def arcs_of(path, cell, output, pin):
+    """[(when or None, timing_sense, {cell_rise, cell_fall: Table})] of each timing group from pin to output."""
+    library = library_of(str(path))
     where = f"{path}: {cell}/{output} from {pin}"
     groups = [group for group in library.groups if group.kind == "cell" and group.name == cell]
     if len(groups) != 1:
         raise SettlingError(f"{path} holds {len(groups)} cells {cell}")
+    timings = [timing for out in groups[0].groups if out.kind == "pin" and out.name == output
+               for timing in out.groups if timing.kind == "timing" and timing.attributes.get("related_pin") == pin]
     found = []
-    for timing in (timing for out in groups[0].groups if out.kind == "pin" and out.name == output
-                   for timing in out.groups if timing.kind == "timing" and timing.attributes.get("related_pin") == pin):
-        sense = timing.attributes.get("timing_sense")
-        if sense not in COVERS:
-            raise SettlingError(f"{where}: timing_sense {sense!r}")
-        try:
+    try:
+        for timing, when in zip(timings, whens_of(timings, where)):
+            sense = timing.attributes.get("timing_sense")
+            if sense not in COVERS:
+                raise SettlingError(f"{where}: timing_sense {sense!r}")
             tables = {group.kind: table_of(group, f"{where} {group.kind}") for group in timing.groups
                       if group.kind in ("cell_rise", "cell_fall")}
-        except TimingError as error:
-            raise SettlingError(str(error)) from None
-        found.append((timing.attributes.get("when"), sense, tables))
-    whens = [when for when, _, _ in found]
-    if len(found) > 1 and (None in whens or len(set(whens)) != len(whens)):
-        raise SettlingError(f"{where}: {len(found)} timing groups, not each under a when of its own")
+            found.append((when, sense, tables))
+    except TimingError as error:
+        raise SettlingError(str(error)) from None
     return found
 
 

@@ -124,42 +124,54 @@ def larger(first, second, where):
                  [[max(a, b) for a, b in zip(row, other)] for row, other in zip(first.values, second.values)])
 
 
-def read_liberty(path):
-    """{cell: {(output, related pin): {table: Table}}} of every combinational arc.
+def whens_of(timings, where):
+    """The `when` of each of one input and output's timing groups: one group, or one under each `when`."""
+    whens = [timing.attributes.get("when") for timing in timings]
+    if len(timings) > 1 and (None in whens or len(set(whens)) != len(whens)):
+        raise TimingError(f"{where}: {len(timings)} timing groups, not each under a when of its own")
+    return whens
 
-    Timing groups of one pair that hold under different `when` conditions are read as one
-    arc with the larger entry of each table, which is what OpenSTA times without case
-    analysis.
+
+def pair_tables(timings, kinds, where):
+    """The tables of one input and output's timing groups, as whens_of allows them.
+
+    Several groups are read as one arc with the larger entry of each table, which is what
+    OpenSTA times without case analysis.
     """
+    whens_of(timings, where)
+    merged = {}
+    for timing in timings:
+        for group in (g for g in timing.groups if g.kind in kinds):
+            table = table_of(group, f"{where} {group.kind}")
+            merged[group.kind] = larger(merged[group.kind], table, where) if group.kind in merged else table
+    return merged
+
+
+def read_liberty(path):
+    """{cell: {(output, related pin): {table: Table}}} of every combinational arc, as pair_tables reads it."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise TimingError(f"cannot read {path}: {error.strerror}") from None
     library = parse(text, str(path))
-    cells, conditions = {}, {}
+    cells = {}
     for cell in (g for g in library.groups if g.kind == "cell"):
         arcs = cells.setdefault(cell.name, {})
         for pin in (g for g in cell.groups if g.kind == "pin"):
+            where = f"{path}: {cell.name}/{pin.name}"
+            by_related = {}
             for timing in (g for g in pin.groups if g.kind == "timing"):
-                where = f"{path}: {cell.name}/{pin.name}"
                 related = timing.attributes.get("related_pin")
                 if related is None:
                     raise TimingError(f"{where}: a timing group has no related_pin")
-                tables = {g.kind: table_of(g, f"{where} from {related} {g.kind}")
-                          for g in timing.groups if g.kind in DELAYS}
-                if set(tables) != set(DELAYS):
-                    raise TimingError(f"{where} from {related}: tables {sorted(tables)}, "
+                kinds = {g.kind for g in timing.groups if g.kind in DELAYS}
+                if kinds != set(DELAYS):
+                    raise TimingError(f"{where} from {related}: tables {sorted(kinds)}, "
                                       f"expected {', '.join(DELAYS)}")
-                key = (pin.name, related)
-                whens = conditions.setdefault((cell.name, key), [])
-                whens.append(timing.attributes.get("when"))
-                if key in arcs:
-                    if None in whens or len(set(whens)) != len(whens):
-                        raise TimingError(f"{where}: two timing groups from {related}, not each under a when of its own")
-                    tables = {kind: larger(arcs[key][kind], table, f"{where} from {related}")
-                              for kind, table in tables.items()}
-                arcs[key] = tables
+                by_related.setdefault(related, []).append(timing)
+            for related, timings in by_related.items():
+                arcs[(pin.name, related)] = pair_tables(timings, DELAYS, f"{where} from {related}")
     if not cells:
         raise TimingError(f"{path}: no cell")
     return cells

@@ -12,7 +12,7 @@ import time
 from pathlib import Path
 
 from ..char.netlist import lanes
-from ..char.timing import TimingError, larger, parse, table_of
+from ..char.timing import TimingError, pair_tables, parse, table_of
 from ..layout.library import CONFIG, ROOT, LibraryError, cells, entries
 from ..layout.template import TEMPLATE
 
@@ -198,25 +198,21 @@ def read_cell(cell, facts, where):
                                  f"declares {facts['function'][pin]!r}")
         # Timing groups of one pair under different `when` conditions are shown as one arc,
         # each entry the larger of theirs.
-        whens = {}
+        by_related = {}
         for timing in (g for g in group.groups if g.kind == "timing"):
             related = timing.attributes.get("related_pin")
             label = f"{where} {name} {related} to {pin}"
-            tables = tables_of(timing, DELAYS, label)
-            if set(tables) != set(DELAYS):
+            if set(tables_of(timing, DELAYS, label)) != set(DELAYS):
                 raise DatasheetError(f"{label}: expected a timing group with {', '.join(DELAYS)}")
-            whens.setdefault(related, []).append(timing.attributes.get("when"))
-            if whens[related][-1] is not None and (related, pin) not in found["split"]:
+            by_related.setdefault(related, []).append(timing)
+        for related, timings in by_related.items():
+            label = f"{where} {name} {related} to {pin}"
+            try:
+                found["arcs"][(related, pin)] = pair_tables(timings, DELAYS, label)
+            except TimingError as error:
+                raise DatasheetError(f"{label}: expected one timing group, or one under each `when` ({error})") from None
+            if len(timings) > 1:
                 found["split"].append((related, pin))
-            if (related, pin) in found["arcs"]:
-                if None in whens[related] or len(set(whens[related])) != len(whens[related]):
-                    raise DatasheetError(f"{label}: expected one timing group, or one under each `when`")
-                try:
-                    tables = {kind: larger(found["arcs"][(related, pin)][kind], table, label)
-                              for kind, table in tables.items()}
-                except TimingError as error:
-                    raise DatasheetError(str(error)) from None
-            found["arcs"][(related, pin)] = tables
         for power in (g for g in group.groups if g.kind == "internal_power"):
             related = power.attributes.get("related_pin")
             label = f"{where} {name} {related} to {pin}"

@@ -503,8 +503,8 @@ def test_split_arcs_carry_their_whens_and_one_internal_power(results):
 def test_the_centre_delays_of_a_split_pair_come_from_the_moving_arc(results):
     first, second = split(results)
     delays = [(rise, fall) for related, pin, rise, fall in centre_delays(results, MUX) if related == "B"]
-    assert delays == [(pytest.approx(first["cell_rise"][2][2] * 1e9, rel=1e-12),
-                       pytest.approx(first["cell_fall"][2][2] * 1e9, rel=1e-12))]
+    assert delays == [(pytest.approx(first["cell_rise"][2][2] * 1e9, rel=1e-12, abs=0),
+                       pytest.approx(first["cell_fall"][2][2] * 1e9, rel=1e-12, abs=0))]
     assert second["cell_fall"][2][2] == 2 * first["cell_fall"][2][2]
 
 
